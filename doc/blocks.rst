@@ -1,0 +1,107 @@
+Blocks and their ports
+======================
+
+PIPSA is one loop of two gm-C integrators, a StrongARM comparator, a
+retiming flip-flop and three current DACs. This page fixes the ports,
+levels and currents of every block so that each file under ``netlist/``
+can be designed and simulated on its own, and so that ``pipsa_mod2`` only
+wires them together. Every block is a hand-written subcircuit on
+``sky130_fd_pr__nfet_01v8``, ``sky130_fd_pr__pfet_01v8``,
+``sky130_fd_pr__res_high_po`` and ``sky130_fd_pr__cap_mim_m3_1``. The
+sequencer alone uses ``sky130_fd_sc_hd`` cells, simulated at transistor
+level from the kit's netlist.
+
+Signal conventions
+------------------
+
+All differential quantities are taken p minus n. A differential current is
+the current into the p node minus the current into the n node.
+
+* The integrator nodes are x1p/x1n (Gm1 output, Gm2 input) and x2p/x2n
+  (Gm2 output). The comparator input q is x2 through R0, with DAC0 at q.
+  Every one of these nets sits at VCM, 1.1 V.
+* A DAC unit sinks its current from its ``outp`` when ``d`` is high, so
+  a decision of 1 lowers x1, x2 and q.
+* The transconductors are non-inverting: a positive input raises the
+  output. The resonator Gm3 is wired with its outputs crossed at the top,
+  so x2 feeds back into x1 with a negative sign.
+* Control inputs are at VDDD levels. Both supplies have the same value at
+  every corner, so no level shifter is needed.
+* RANGE high selects 200 MHz, RANGE low 50 MHz.
+
+Ports
+-----
+
+=================== ===================================================== ==============================================
+Block               Ports, in order                                       Function
+=================== ===================================================== ==============================================
+pipsa_bias          en iref vbn vcm vbdac vbcas vdda vss                  beta multiplier, start-up, VCM, IREF mirror
+pipsa_gm1           inp inn outp outn vcmfb vbn en vdda vss               first transconductor with PMOS loads
+pipsa_gm2           inp inn outp outn vcmfb vbn en vdda vss               second transconductor with PMOS loads
+pipsa_gm3           inp inn outp outn vbn en vdda vss                     resonator, current outputs only
+pipsa_cmfb          outp outn vcm vcmfb vbn en vdda vss                   continuous-time CM amplifier for one stage
+pipsa_intcap        p n range rst t0 t1 t2 t3 vdda vss (cnom)             trimmed floating capacitor bank
+pipsa_rccal         encal charge range t0 t1 t2 t3 vrep vref vdda vss     replica RC and reference divider
+pipsa_comparator    clk inp inn outp outn vdda vss                        StrongARM with NAND SR latch
+pipsa_retime        clk inp inn d db dout vddd vss                        falling-edge sense-amplifier flip-flop
+pipsa_dac_unit      d db outp outn vbdac vbcas vss                        5 uA cascoded unit and switch pair
+pipsa_seq           clk en cmp ck rst charge encal t0 t1 t2 t3 rdy vddd vss  clock gate, synchroniser, hold, SAR
+pipsa_mod2          inp inn iref clk en range dout rdy vdda vddd vss      the modulator
+=================== ===================================================== ==============================================
+
+Bias outputs
+------------
+
+``vbn`` is the gate of a diode-connected ``nfet_01v8 w=4 l=1`` that
+carries 10 uA. Every NMOS tail in the transconductors and CMFB amplifiers
+is a scaled copy of that device at ``l=1``, so a tail of N times 10 uA is
+``w=4N l=1``. ``vbn`` is pulled to VSS while ``en`` is low.
+
+``vbdac`` and ``vbcas`` bias the DAC unit: a source ``nfet_01v8 w=2 l=2``
+at 5 uA under a cascode ``nfet_01v8 w=2 l=0.5``. They come from IREF, which
+is 10 uA into the pin, mirrored into two such replica units. With ``en``
+low the IREF pin is disconnected, so the external reference sees an open
+input and draws no current.
+
+``vcm`` is 1.1 V at VDDA = 1.8 V, a ratio of res_high_po resistors, and
+drives gates only. It is released to VSS while ``en`` is low.
+
+Currents
+--------
+
+=================== ============================== =========================================
+Block               VDDA current                   Note
+=================== ============================== =========================================
+pipsa_bias          40 uA with VCM                 within 1% of final 100 ns after en
+pipsa_gm1           300 uA, plus DAC1's 80 uA      split tails, 150 uA a side, Gm1 200 uS
+pipsa_gm2           about 80 uA                    Gm2 50 uS
+pipsa_gm3           5 uA                           Gm3 about 8 uS
+pipsa_cmfb          20 uA each                     phase margin at least 55 deg, both ranges
+pipsa_comparator    15 uA average at 200 MHz       0.1 mV resolved before the falling edge
+pipsa_rccal         20 uA while encal is high      off otherwise
+=================== ============================== =========================================
+
+Capacitor banks
+---------------
+
+``pipsa_intcap`` is a floating capacitor between ``p`` and ``n`` built
+from ``cap_mim_m3_1`` halves with their bottom plates on opposite nodes,
+so its parasitic is balanced. Its instance parameter ``cnom`` is the
+floating capacitance at 200 MHz and mid trim. The trimmed value is
+``cnom * (0.75 + code / 30)``, code 0 to 15 from t3..t0, and RANGE low
+switches in three more copies of the whole trimmed bank, so the 50 MHz
+value is exactly four times the 200 MHz one at every code. ``rst`` high
+shorts ``p`` to ``n``. The loop uses ``cnom`` of about 2 pF for C1 and
+0.375 pF for C2 (effective differential capacitances of 4 pF and 0.75 pF),
+set at the top.
+
+Loop timing
+-----------
+
+The comparator decides on the rising edge of the internal clock ``ck``
+and holds its decision in its SR latch. The retiming flip-flop samples
+that latch on the falling edge of ``ck`` and drives D and DB to every DAC
+unit through mirrored drivers, so the loop delay is half a period plus the
+flip-flop and driver delay, about 150 ps, whatever the comparator input.
+The retiming stage's D and DB lines each carry 18 DAC unit switch gates,
+and ``dout`` carries the output pin.

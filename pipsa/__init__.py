@@ -1,0 +1,1 @@
+"""PIPSA design and measurement code."""

@@ -1,0 +1,78 @@
+"""SNDR of single-bit records, with in-band noise summed over several records."""
+
+import math
+
+import numpy as np
+
+LOBE = 4
+"""Half-width in bins of the four-term Blackman-Harris main lobe."""
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+def blackman_harris(length):
+    n = np.arange(length)
+    coefficients = (0.35875, 0.48829, 0.14128, 0.01168)
+    return sum((-1) ** k * a * np.cos(2 * np.pi * k * n / length) for k, a in enumerate(coefficients))
+
+
+def power_spectrum(record):
+    """One-sided power per bin, scaled so a sine's lobe sums to A^2/2 and white noise to its variance."""
+    record = np.asarray(record, dtype=float)
+    window = blackman_harris(len(record))
+    spectrum = np.fft.rfft((record - record.mean()) * window)
+    return 2 * np.abs(spectrum) ** 2 / (len(record) * np.sum(window ** 2))
+
+
+def check_record(record, minimum):
+    record = np.asarray(record, dtype=float)
+    if record.ndim != 1 or len(record) < minimum:
+        raise MeasurementError(f"record of shape {record.shape}; at least {minimum} samples needed")
+    if not np.all(np.isfinite(record)):
+        raise MeasurementError("record holds values that are not finite")
+    return record
+
+
+def sndr(records, osr, signal_bin=None):
+    """SNDR in dB over the band [0, fs/(2 osr)], signal and noise powers summed over records.
+
+    The signal is the tone's main lobe (the largest in-band bin unless signal_bin
+    is given); DC's lobe is left out; everything else in band is noise and distortion.
+    """
+    if len(records) == 0:
+        raise MeasurementError("no records")
+    records = [check_record(record, 16 * osr) for record in records]
+    length = len(records[0])
+    if any(len(record) != length for record in records):
+        raise MeasurementError("records differ in length")
+    band = length // (2 * osr)
+    signal_power = 0.0
+    noise_power = 0.0
+    for record in records:
+        spectrum = power_spectrum(record)
+        peak = signal_bin
+        if peak is None:
+            peak = LOBE + 1 + int(np.argmax(spectrum[LOBE + 1:band + 1]))
+        if not LOBE < peak <= band:
+            raise MeasurementError(f"signal bin {peak} is outside the band (bins {LOBE + 1} to {band})")
+        lobe = slice(peak - LOBE, peak + LOBE + 1)
+        in_band = spectrum[LOBE + 1:band + 1].sum()
+        signal = spectrum[lobe].sum()
+        signal_power += signal
+        noise_power += in_band - spectrum[max(peak - LOBE, LOBE + 1):min(peak + LOBE + 1, band + 1)].sum()
+    if noise_power <= 0 or signal_power <= 0:
+        raise MeasurementError("no in-band noise or no signal found")
+    return 10 * math.log10(signal_power / noise_power)
+
+
+def bits_to_levels(bits):
+    """0/1 or -1/+1 decisions as -1/+1 levels; anything else is refused."""
+    bits = np.asarray(bits, dtype=float)
+    values = set(np.unique(bits).tolist())
+    if values <= {0.0, 1.0}:
+        return 2 * bits - 1
+    if values <= {-1.0, 1.0}:
+        return bits
+    raise MeasurementError(f"decisions hold values other than 0/1 or -1/+1: {sorted(values)[:5]}")

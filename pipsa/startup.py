@@ -1,0 +1,58 @@
+"""Start-up time: bias settling and the first good 64-sample bitstream window."""
+
+import numpy as np
+
+from pipsa.sndr import MeasurementError, bits_to_levels
+
+
+def settle_time(times, values, start, tolerance=0.01, final_from=None):
+    """Time from start until values stay within tolerance of their final value.
+
+    The final value is the mean of the samples after final_from (default: the
+    last tenth of the record). A record that ends outside the band is refused.
+    """
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if times.ndim != 1 or times.shape != values.shape or len(times) < 10:
+        raise MeasurementError("settling needs matching time and value arrays of 10 points or more")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(values))):
+        raise MeasurementError("settling record holds values that are not finite")
+    if np.any(np.diff(times) < 0):
+        raise MeasurementError("time is not monotonic")
+    if not times[0] <= start < times[-1]:
+        raise MeasurementError(f"start {start} lies outside the record")
+    if final_from is None:
+        final_from = times[-1] - 0.1 * (times[-1] - start)
+    final = values[times >= final_from].mean()
+    if final == 0:
+        raise MeasurementError("final value is zero; nothing to settle to")
+    outside = (np.abs(values - final) > tolerance * abs(final)) & (times >= start)
+    if outside[-1]:
+        raise MeasurementError("the record ends outside the settling band")
+    if not outside.any():
+        return 0.0
+    last = np.flatnonzero(outside)[-1]
+    return times[last + 1] - start
+
+
+def window_settle_time(sample_times, decisions, expected, start, window=64, tolerance=0.06):
+    """Time from start to the end of the first window after which every window is good.
+
+    A window is the mean of window consecutive decisions (as -1/+1); it is good
+    when it lies within tolerance (a fraction of full scale) of expected.
+    """
+    sample_times = np.asarray(sample_times, dtype=float)
+    levels = bits_to_levels(decisions)
+    if sample_times.shape != levels.shape:
+        raise MeasurementError("sample times and decisions differ in length")
+    if len(levels) < 2 * window:
+        raise MeasurementError(f"{len(levels)} decisions; at least {2 * window} needed")
+    if np.any(np.diff(sample_times) <= 0):
+        raise MeasurementError("sample times are not increasing")
+    means = np.convolve(levels, np.ones(window) / window, mode="valid")
+    ends = sample_times[window - 1:]
+    bad = np.abs(means - expected) > tolerance
+    if bad[-1]:
+        raise MeasurementError("the last window is still outside the band")
+    first_good = np.flatnonzero(bad)[-1] + 1 if bad.any() else 0
+    return ends[first_good] - start
