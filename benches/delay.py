@@ -1,5 +1,251 @@
-import os, sys
-for k, v in sorted(os.environ.items()):
-    if k.startswith("SIGNOFF"):
-        print(k, "=", v[:3000])
-sys.exit(1)
+"""Clock-edge-to-DAC-edge delay of the comparator, retiming flip-flop and DACs."""
+
+import os
+import pathlib
+import subprocess
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
+from pipsa import delay  # noqa: E402
+from pipsa.ngspice import SimulationError, read_wrdata  # noqa: E402
+
+PERIOD = 5e-9
+FIRST_EDGE = 2.5e-9
+CHANGE = FIRST_EDGE + PERIOD + 0.5e-9
+SAMPLE = FIRST_EDGE + 2 * PERIOD
+STOP = SAMPLE + 3.5e-9
+MAGNITUDES = [0.1e-3, 0.3e-3, 1e-3, 3e-3, 10e-3, 30e-3, 100e-3]
+BRACKET = 0.15
+PRESET = 0.25
+RESOLUTION = 10e-6
+STEP = 10e-12
+VCM = 1.1
+
+SAVED = ["v(clk)", "v(cp)", "v(cn)", "v(d)", "v(db)", "v(qp)", "v(qn)",
+         "i(vi1p)", "i(vi1n)", "i(vi2p)", "i(vi2n)", "i(vi0p)", "i(vi0n)", "i(vcmp)"]
+DACS = {"dac1": ("i(vi1p)", "i(vi1n)"), "dac2": ("i(vi2p)", "i(vi2n)"), "dac0": ("i(vi0p)", "i(vi0n)")}
+
+DECK = """* Decision path delay
+.include {header}
+.include {netlist}
+
+* supplies
+vdda vdda 0 {{vdd}}
+vcmp vddacmp 0 {{vdd}}
+vddd vddd 0 {{vddd}}
+
+* clock
+vclk clksource 0 pulse(0 {{vddd}} 2.45n 100p 100p 2.4n 5n)
+rclk clksource clk 100
+
+* x2 held at the common mode, differential input stepped from the preset to the test value
+vx2p x2sourcep 0 pwl(0 {vcm} 1n {vcm})
+vx2n x2sourcen 0 pwl(0 {vcm} 1n {vcm})
+rx2p x2sourcep x2p 1k
+rx2n x2sourcen x2n 1k
+
+* C2, halves with opposite bottom plates
+xc2a x2p x2n sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc2b x2n x2p sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+
+* R0
+xr0p x2p qp 0 sky130_fd_pr__res_high_po w=1.41 l=25.7
+xr0n x2n qn 0 sky130_fd_pr__res_high_po w=1.41 l=25.7
+
+* comparator and retiming flip-flop
+xcmp clk qp qn cp cn vddacmp 0 pipsa_comparator
+xret clk cp cn d db dout vddd 0 pipsa_retime
+
+* Hold the latches decided in the operating point: from their metastable point the DACs start
+* starved and their bias takes several periods to recover.
+.ic v(cp)=0 v(cn)={{vdd}} v(d)=0 v(db)={{vddd}}
+
+* wire and pin loads
+cwd d 0 30f
+cwdb db 0 30f
+cwdout dout 0 50f
+
+* DAC bias stand-in
+ibdac vdda vbdac 5u
+xbdac vbdac vbdac 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+ibcas vdda vbcas 5u
+xbcas vbcas vbcas 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* DAC0 at q
+vi0p qp i0p 0
+vi0n qn i0n 0
+xdac0 d db i0p i0n vbdac vbcas 0 pipsa_dac_unit
+
+* DAC2 at x2
+vi2p x2p i2p 0
+vi2n x2n i2n 0
+xdac2 d db i2p i2n vbdac vbcas 0 pipsa_dac_unit
+
+* x1 with C1 and DAC1
+vx1 x1source 0 {vcm}
+rx1p x1source x1p 1k
+rx1n x1source x1n 1k
+xc1a x1p x1n sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xc1b x1n x1p sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+vi1p x1p i1p 0
+vi1n x1n i1n 0
+{dac1}
+.end
+"""
+
+
+class Session:
+    """One ngspice process in pipe mode, so the kit is read once per corner and sample."""
+
+    SENTINEL = "@@ready@@"
+
+    def __init__(self, deck, folder):
+        self.folder = folder
+        self.process = subprocess.Popen(["ngspice", "-p", deck.name], cwd=folder, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        self.log = open(folder / "session.log", "w")
+        self.command("set num_threads=1")
+        self.command("set wr_singlescale")
+        self.command("save " + " ".join(SAVED))
+
+    def command(self, text):
+        self.process.stdin.write(f"{text}\necho {self.SENTINEL}\n")
+        self.process.stdin.flush()
+        lines = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self.log.write("".join(lines))
+                raise SimulationError(f"ngspice stopped during '{text}'")
+            if line.strip() == self.SENTINEL:
+                break
+            lines.append(line)
+        output = "".join(lines)
+        self.log.write(output)
+        for line in lines:
+            lowered = line.lower()
+            if "error" in lowered or "no such" in lowered or "too small" in lowered or "aborted" in lowered:
+                raise SimulationError(f"ngspice failed on '{text}': {line.strip()}")
+        return output
+
+    def close(self):
+        self.process.stdin.write("quit\n")
+        self.process.stdin.close()
+        self.process.wait(timeout=60)
+        self.log.close()
+
+
+class Bench:
+    def __init__(self, session):
+        self.session = session
+        self.count = 0
+
+    def trial(self, preset, test):
+        """Two cycles at the preset differential input, then one at the test value."""
+        high, low = VCM + preset / 2, VCM - preset / 2
+        test_high, test_low = VCM + test / 2, VCM - test / 2
+        for side, (start, end) in (("p", (high, test_high)), ("n", (low, test_low))):
+            self.session.command(f"alter @vx2{side}[pwl] = [ 0 {start:.9f} {CHANGE:.4e} {start:.9f} "
+                                 f"{CHANGE + 20e-12:.4e} {end:.9f} ]")
+        self.session.command(f"tran {STEP:.4e} {STOP:.4e}")
+        self.count += 1
+        name = f"trial{self.count}.txt"
+        self.session.command(f"wrdata {name} {' '.join(SAVED)}")
+        self.session.command("destroy all")
+        table = read_wrdata(self.session.folder / name, SAVED)
+        (self.session.folder / name).unlink()
+        return table
+
+    def decision(self, preset, test):
+        table = self.trial(preset, test)
+        return bool(table["v(d)"][-1] > table["v(db)"][-1])
+
+
+def clock_edges(table, vddd):
+    time = table["scale"]
+    rising = delay.crossing(time, table["v(clk)"], vddd / 2, 1, after=SAMPLE - 0.5e-9, before=SAMPLE + 0.5e-9)
+    falling = delay.crossing(time, table["v(clk)"], vddd / 2, -1, after=rising, before=rising + PERIOD)
+    return rising, falling
+
+
+def measure(table, vddd, direction):
+    """Delays of one test cycle from its sampling edge."""
+    time = table["scale"]
+    rising, falling = clock_edges(table, vddd)
+    result = {"falling": falling - rising}
+    for name, (positive, negative) in DACS.items():
+        current = table[positive] - table[negative]
+        result[name] = delay.crossing(time, current, 0.0, direction, after=rising, before=rising + PERIOD) - rising
+    result["resolution"] = delay.crossing(time, table["v(cp)"] - table["v(cn)"], 0.0, direction,
+                                          after=rising, before=falling) - rising
+    result["threshold"] = np.interp(rising - 0.1e-9, time, table["v(qp)"] - table["v(qn)"])
+    window = (time >= rising - 0.2e-9) & (time <= falling)
+    start = np.interp(rising - 0.2e-9, time, table["v(qp)"] + table["v(qn)"])
+    result["kick_common"] = np.max(np.abs(table["v(qp)"][window] + table["v(qn)"][window] - start)) / 2
+    start = np.interp(rising - 0.2e-9, time, table["v(qp)"] - table["v(qn)"])
+    result["kick_differential"] = np.max(np.abs(table["v(qp)"][window] - table["v(qn)"][window] - start))
+    cycle = time >= rising - 0.2e-9
+    result["comparator_current"] = -np.trapezoid(table["i(vcmp)"][cycle], time[cycle]) / PERIOD
+    return result
+
+
+def main():
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    vddd = float(os.environ["SIGNOFF_VDDD"])
+    dac1 = "\n".join(f"xdac1u{index} d db i1p i1n vbdac vbcas 0 pipsa_dac_unit" for index in range(16))
+    deck = folder / "delay.sp"
+    deck.write_text(DECK.format(header=header, netlist=netlist, vcm=VCM, dac1=dac1))
+
+    session = Session(deck, folder)
+    bench = Bench(session)
+    try:
+        # trip points after a decision of 0 and of 1, since DAC0 shifts q by its step
+        trip_after_zero = delay.bisect_trip(lambda test: bench.decision(-PRESET, test), -BRACKET, BRACKET, RESOLUTION)
+        trip_after_one = delay.bisect_trip(lambda test: bench.decision(PRESET, test), -BRACKET, BRACKET, RESOLUTION)
+        print(f"trip_after_zero_mv = {trip_after_zero * 1e3:.4f}")
+        print(f"trip_after_one_mv = {trip_after_one * 1e3:.4f}")
+
+        rising, falling = {}, {}
+        for magnitude in MAGNITUDES:
+            up = bench.trial(-PRESET, trip_after_zero + magnitude)
+            down = bench.trial(PRESET, trip_after_one - magnitude)
+            if not (up["v(d)"][-1] > up["v(db)"][-1] and down["v(d)"][-1] < down["v(db)"][-1]):
+                raise delay.MeasurementError(f"wrong decision at {magnitude * 1e3} mV from the trip point")
+            rising[magnitude] = measure(up, vddd, 1)
+            falling[magnitude] = measure(down, vddd, -1)
+            for sign, result in (("+", rising[magnitude]), ("-", falling[magnitude])):
+                print(f"* {sign}{magnitude * 1e3:g} mV: " + " ".join(
+                    f"{name} {result[name] * 1e12:.1f} ps" for name in ("resolution", "dac1", "dac2", "dac0")))
+    finally:
+        session.close()
+
+    results = list(rising.values()) + list(falling.values())
+    for name in DACS:
+        print(f"spread_ps = {delay.spread(result[name] for result in results) * 1e12:.2f}")
+    worst = max(delay.rise_fall({key: value[name] for key, value in rising.items()},
+                                {key: value[name] for key, value in falling.items()}) for name in DACS)
+    print(f"rise_fall_ps = {worst * 1e12:.2f}")
+    print(f"delay_ps = {np.mean([result['dac1'] for result in results]) * 1e12:.1f}")
+    print(f"tff_ps = {np.mean([result['dac1'] - result['falling'] for result in results]) * 1e12:.1f}")
+    smallest = (rising[MAGNITUDES[0]], falling[MAGNITUDES[0]])
+    print(f"resolution_ps = {max(result['resolution'] for result in smallest) * 1e12:.1f}")
+    # comparator input at its trip point after each decision; a positive difference favours repeating
+    hysteresis = 0.5 * (smallest[0]["threshold"] - smallest[1]["threshold"]) - MAGNITUDES[0]
+    print(f"hysteresis_mv = {hysteresis * 1e3:.3f}")
+    print(f"kickback_common_mv = {max(result['kick_common'] for result in results) * 1e3:.2f}")
+    print(f"kickback_differential_mv = {max(result['kick_differential'] for result in results) * 1e3:.3f}")
+    print(f"comparator_ua = {np.mean([result['comparator_current'] for result in results]) * 1e6:.2f}")
+    print(f"trials = {bench.count}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, delay.MeasurementError) as error:
+        print(f"delay bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

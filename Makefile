@@ -1,0 +1,36 @@
+# PIPSA build, tests and sign-off
+PYTHON ?= python3
+CONFIG := signoff/pipsa.toml
+CORNER ?= tt
+
+.PHONY: all install tables test sim signoff lock clean
+
+all: test
+
+install: build/.installed
+
+build/.installed: requirements.txt pyproject.toml
+	mkdir -p build
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+	$(PYTHON) -m pip install --quiet --no-deps -e .
+	touch $@
+
+tables: install
+	$(PYTHON) -m pipsa.gmid --out build/tables
+
+test: install
+	$(PYTHON) -m pytest -q tests
+
+# the main job: the whole modulator at -4 dBFS on transistors, with its spectrum
+sim: install
+	signoff sim $(CONFIG) tran --corner $(CORNER)
+	$(PYTHON) -m pipsa.plots spectrum build/signoff/pipsa.sim.tran/spec/tran/$(CORNER)/bits.npy doc/spectrum_tran.png
+
+signoff: install
+	signoff run $(CONFIG)
+
+lock:
+	signoff lock
+
+clean:
+	rm -rf build

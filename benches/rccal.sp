@@ -1,0 +1,119 @@
+* RC calibration replica, switch code and residual RC error
+.param code=0
+.param period={range > 0.5 ? 5n : 20n}
+.csparam window={3 * period}
+.csparam supply={vdd}
+.csparam logic={vddd}
+
+* Replica time constant over the charge window, divided by the trim factor and averaged over
+* the codes, at tt with range high.
+.csparam tau_nominal=1.05933
+
+vdd vdda 0 {vdd}
+vcompare comparesupply 0 {vdd}
+
+* controls, 100 ohm drivers with 100 ps edges
+vencal encaldrive 0 pwl(0 0 1n 0 1.1n {vddd})
+vcharge chargedrive 0 pulse(0 {vddd} 40n 100p 100p {3 * period - 100p} 1)
+vrange rangedrive 0 {vddd * range}
+vt0 t0drive 0 {vddd * (floor(code) - 2 * floor(code / 2))}
+vt1 t1drive 0 {vddd * (floor(code / 2) - 2 * floor(code / 4))}
+vt2 t2drive 0 {vddd * (floor(code / 4) - 2 * floor(code / 8))}
+vt3 t3drive 0 {vddd * floor(code / 8)}
+rencal encaldrive encal 100
+rcharge chargedrive charge 100
+rrange rangedrive range 100
+rt0 t0drive t0 100
+rt1 t1drive t1 100
+rt2 t2drive t2 100
+rt3 t3drive t3 100
+
+xdut encal charge range t0 t1 t2 t3 vrep vref vdda 0 pipsa_rccal
+
+* comparator, clocked on the edge that ends the charge
+vclk clockdrive 0 pulse(0 {vddd} {40n + 3 * period} 100p 100p 2n 1)
+rclk clockdrive clk 100
+xcompare clk vrep vref above below comparesupply 0 pipsa_comparator
+cwrep vrep 0 5f   $ wiring
+cwref vref 0 5f   $ wiring
+
+.control
+let difference = vector(16)
+let tau = vector(16)
+let trim = vector(16)
+let levels = vector(3)
+let decided = vector(16)
+foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  alterparam code=$c
+  reset
+  let stop = 42n + window
+  let half = logic / 2
+  tran 20p $&stop
+  meas tran start when v(charge)=$&half rise=1
+  meas tran supply_off avg i(vdd) from=0.2n to=0.9n
+  meas tran supply_cal avg i(vdd) from=35n to=39n
+  let decision = start + window
+  meas tran rep find v(vrep) at=decision
+  meas tran ref find v(vref) at=decision
+  let settled = decision + 1.5n
+  meas tran latch find v(above) at=settled
+  let const.difference[$c] = rep - ref
+  let const.decided[$c] = latch gt half
+  let const.tau[$c] = 1 / ln(supply / (supply - rep))
+  let const.trim[$c] = 0.75 + $c / 30
+  let const.levels[0] = -supply_off
+  let const.levels[1] = -supply_cal
+  let const.levels[2] = ref
+end
+setplot const
+
+* code held by the successive-approximation register
+* A bit is kept while the comparator finds the replica above vref. The difference must fall
+* with the code, and the comparator must agree with it wherever it exceeds 12 mV. Kickback on
+* vref moves the comparator's own switch point by about 6 mV, a third of a code.
+let monotonic = vecmax(difference[1, 15] - difference[0, 14])
+let disagree = vecmax((decided ne (difference gt 0)) * (abs(difference) gt 12m))
+if monotonic > 0 or disagree > 0
+  echo "rccal.sp: replica voltage does not fall with the code, or the comparator disagrees"
+  print difference decided
+  quit 1
+end
+let code = 0
+if decided[8] > 0
+  let code = code + 8
+end
+if decided[code + 4] > 0
+  let code = code + 4
+end
+if decided[code + 2] > 0
+  let code = code + 2
+end
+if decided[code + 1] > 0
+  let code = code + 1
+end
+print code
+
+* crossing between codes, where the replica spans vref
+let above = difference gt 0
+if above[0] * (1 - above[15]) > 0
+  let edge = mean(above) * 16 - 1
+  let code_crossing = edge + difference[edge] / (difference[edge] - difference[edge + 1])
+  print code_crossing
+else
+  echo "rccal.sp: vref lies outside the trim range"
+end
+
+* residual error of the trimmed loop
+let shift = mean(tau / trim) / tau_nominal
+let rc_shift = shift
+let rc_error_pct = (shift * (0.75 + code / 30) - 1) * 100
+print rc_error_pct rc_shift
+
+* divider current with encal high and low, and vref
+let idd_cal_ua = levels[1] * 1e6
+let idd_off_na = levels[0] * 1e9
+let vref = levels[2]
+print idd_cal_ua idd_off_na vref
+print difference decided
+.endc
+.end

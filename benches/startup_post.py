@@ -1,0 +1,37 @@
+"""Start-up time from the startup deck's record: the later of bias settling and the first good window."""
+
+import os
+import pathlib
+import sys
+
+from pipsa import bench, ngspice, startup
+from pipsa.sndr import MeasurementError
+
+ENABLE_AT = 10.05e-9
+INPUT = 0.3
+PERIOD = 5e-9
+
+
+def main():
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+    vddd = float(os.environ.get("SIGNOFF_VDDD", os.environ.get("SIGNOFF_VDD", "1.8")))
+    wave = ngspice.read_wrdata(folder / "wave.txt", ["v(dout)", "v(rdy)", "i(vprobe)"])
+    times = wave["scale"]
+    bias = startup.settle_time(times, -wave["i(vprobe)"], ENABLE_AT, final_from=1.0e-6)
+    ready = bench.first_high(times, wave["v(rdy)"], vddd / 2)
+    edges = bench.rising_edges(1, times[-1] - PERIOD)
+    edges = edges[edges > ready]
+    bits = bench.sample_decisions(times, wave["v(dout)"], edges[1:], vddd)
+    window = startup.window_settle_time(edges[:-1], bits, INPUT, ENABLE_AT)
+    print(f"bias_settle_ns = {bias * 1e9:.1f}")
+    print(f"ready_ns = {(ready - ENABLE_AT) * 1e9:.1f}")
+    print(f"window_ns = {window * 1e9:.1f}")
+    print(f"startup_ns = {max(bias, window) * 1e9:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngspice.SimulationError, MeasurementError) as error:
+        print(f"startup: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,12 @@
+* DAC unit, cascoded 5 uA sink with a switch pair
+.subckt pipsa_dac_unit d db outp outn vbdac vbcas vss
+
+* current source and cascode
+xm1 source vbdac vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 2.5 uA/um, gm/ID 9.8 (tt, l=2)
+xm2 common vbcas source vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ gm/gds 101 (tt, l=0.5) at 2.5 uA/um
+
+* switch pair
+xm3 outp d common vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ small gate load on the drivers; common node 0.68 V at ss_cold keeps xm1 and xm2 saturated
+xm4 outn db common vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ mirror of xm3
+
+.ends

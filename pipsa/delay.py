@@ -1,0 +1,101 @@
+"""Decision-path timing: trip-point search, edge crossings, delay spread."""
+
+import math
+
+import numpy as np
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+def bisect_trip(decide, low, high, resolution):
+    """Input at which decide() turns from False to True, to within resolution.
+
+    decide(value) returns True for a decision of 1. The bracket must hold the trip point:
+    decide(low) is False and decide(high) is True.
+    """
+    for name, value in (("low", low), ("high", high), ("resolution", resolution)):
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise MeasurementError(f"{name} is not a finite number: {value!r}")
+    if not low < high:
+        raise MeasurementError(f"empty bracket {low} to {high}")
+    if resolution <= 0:
+        raise MeasurementError(f"resolution must be positive, got {resolution}")
+
+    def decision(value):
+        result = decide(value)
+        if not isinstance(result, (bool, np.bool_)):
+            raise MeasurementError(f"decision at {value} is not a boolean: {result!r}")
+        return bool(result)
+
+    if decision(low):
+        raise MeasurementError(f"decision is already 1 at the low end {low}")
+    if not decision(high):
+        raise MeasurementError(f"decision is still 0 at the high end {high}")
+
+    while high - low > resolution:
+        middle = 0.5 * (low + high)
+        if decision(middle):
+            high = middle
+        else:
+            low = middle
+    return 0.5 * (low + high)
+
+
+def crossing(time, signal, level=0.0, direction=1, after=None, before=None):
+    """Time of the first crossing of level by signal, rising (direction 1) or falling (-1).
+
+    Only crossings between after and before count; the time is linearly interpolated.
+    """
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.ndim != 1 or time.shape != signal.shape or time.size < 2:
+        raise MeasurementError(f"time and signal must be equal 1-D arrays, got {time.shape} and {signal.shape}")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
+        raise MeasurementError("waveform holds a value that is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError("time does not increase")
+    if direction not in (1, -1):
+        raise MeasurementError(f"direction must be 1 or -1, got {direction}")
+
+    offset = direction * (signal - level)
+    candidates = np.nonzero((offset[:-1] < 0) & (offset[1:] >= 0))[0]
+    for index in candidates:
+        fraction = -offset[index] / (offset[index + 1] - offset[index])
+        moment = time[index] + fraction * (time[index + 1] - time[index])
+        if after is not None and moment <= after:
+            continue
+        if before is not None and moment >= before:
+            break
+        return float(moment)
+    raise MeasurementError(f"no {'rising' if direction == 1 else 'falling'} crossing of {level} "
+                           f"between {after} and {before}")
+
+
+def _checked(values, name):
+    values = np.asarray(list(values), dtype=float)
+    if values.size == 0:
+        raise MeasurementError(f"no {name} to judge")
+    if not np.all(np.isfinite(values)):
+        raise MeasurementError(f"{name} holds a value that is not finite")
+    return values
+
+
+def spread(delays):
+    """Largest minus smallest delay."""
+    values = _checked(delays, "delays")
+    return float(values.max() - values.min())
+
+
+def rise_fall(rising, falling):
+    """Worst difference between a rising and a falling decision at equal input magnitude.
+
+    rising and falling map each input magnitude to its delay and must hold the same magnitudes.
+    """
+    if set(rising) != set(falling):
+        raise MeasurementError(f"magnitudes differ: {sorted(rising)} against {sorted(falling)}")
+    magnitudes = sorted(rising)
+    up = _checked((rising[magnitude] for magnitude in magnitudes), "rising delays")
+    down = _checked((falling[magnitude] for magnitude in magnitudes), "falling delays")
+    return float(np.max(np.abs(up - down)))
