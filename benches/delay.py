@@ -178,7 +178,9 @@ def measure(table, vddd, direction):
     result = {"falling": falling - rising}
     for name, (positive, negative) in DACS.items():
         current = table[positive] - table[negative]
-        result[name] = delay.crossing(time, current, 0.0, direction, after=rising, before=rising + PERIOD) - rising
+        # the last crossing, since the comparator's kick into q can briefly reverse DAC0's current
+        result[name] = delay.crossing(time, current, 0.0, direction, after=rising, before=rising + PERIOD,
+                                      last=True) - rising
     result["resolution"] = delay.crossing(time, table["v(cp)"] - table["v(cn)"], 0.0, direction,
                                           after=rising, before=falling) - rising
     result["threshold"] = np.interp(rising - 0.1e-9, time, table["v(qp)"] - table["v(qn)"])

@@ -28,8 +28,8 @@ rprobe vdda vprobe 10k
 .options method=gear
 .control
 set wr_singlescale
-save v(dout) v(rdy) i(vprobe)
+save v(dout) v(rdy) i(vprobe) v(xdut.t0) v(xdut.t1) v(xdut.t2) v(xdut.t3)
 tran 0.25n 1.2u
-wrdata wave.txt v(dout) v(rdy) i(vprobe)
+wrdata wave.txt v(dout) v(rdy) i(vprobe) v(xdut.t0) v(xdut.t1) v(xdut.t2) v(xdut.t3)
 .endc
 .end

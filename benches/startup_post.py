@@ -15,17 +15,26 @@ PERIOD = 5e-9
 def main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     vddd = float(os.environ.get("SIGNOFF_VDDD", os.environ.get("SIGNOFF_VDD", "1.8")))
-    wave = ngspice.read_wrdata(folder / "wave.txt", ["v(dout)", "v(rdy)", "i(vprobe)"])
+    wave = ngspice.read_wrdata(folder / "wave.txt", ["v(dout)", "v(rdy)", "i(vprobe)"] + [f"v(xdut.t{bit})" for bit in range(4)])
     times = wave["scale"]
     bias = startup.settle_time(times, -wave["i(vprobe)"], ENABLE_AT, final_from=1.0e-6)
     ready = bench.first_high(times, wave["v(rdy)"], vddd / 2)
     edges = bench.rising_edges(1, times[-1] - PERIOD)
     edges = edges[edges > ready]
     bits = bench.sample_decisions(times, wave["v(dout)"], edges[1:], vddd)
-    window = startup.window_settle_time(edges[:-1], bits, INPUT, ENABLE_AT)
+    try:
+        window = startup.window_settle_time(edges[:-1], bits, INPUT, ENABLE_AT)
+        print("window_settled = 1")
+    except startup.NotSettled as unsettled:
+        # A loop that never settles gets the record's length, a lower bound that
+        # fails the row, instead of no figure at all.
+        window = unsettled.bound
+        print("window_settled = 0")
     print(f"bias_settle_ns = {bias * 1e9:.1f}")
     print(f"ready_ns = {(ready - ENABLE_AT) * 1e9:.1f}")
     print(f"window_ns = {window * 1e9:.1f}")
+    code = sum((wave[f"v(xdut.t{bit})"][-1] > vddd / 2) << bit for bit in range(4))
+    print(f"trim_code = {code}")
     print(f"startup_ns = {max(bias, window) * 1e9:.1f}")
 
 

@@ -32,22 +32,22 @@ the current into the p node minus the current into the n node.
 Ports
 -----
 
-=================== ===================================================== ==============================================
-Block               Ports, in order                                       Function
-=================== ===================================================== ==============================================
-pipsa_bias          en iref vbn vcm vbdac vbcas vdda vss                  beta multiplier, start-up, VCM, IREF mirror
-pipsa_gm1           inp inn outp outn vcmfb vbn en vdda vss               first transconductor with PMOS loads
-pipsa_gm2           inp inn outp outn vcmfb vbn en vdda vss               second transconductor with PMOS loads
-pipsa_gm3           inp inn outp outn vbn en vdda vss                     resonator, current outputs only
-pipsa_cmfb          outp outn vcm vcmfb vbn en vdda vss                   continuous-time CM amplifier for one stage
-pipsa_intcap        p n range rst t0 t1 t2 t3 vdda vss (cnom)             trimmed floating capacitor bank
-pipsa_rccal         encal charge range t0 t1 t2 t3 vrep vref vdda vss     replica RC and reference divider
-pipsa_comparator    clk inp inn outp outn vdda vss                        StrongARM with NAND SR latch
-pipsa_retime        clk inp inn d db dout vddd vss                        falling-edge sense-amplifier flip-flop
-pipsa_dac_unit      d db outp outn vbdac vbcas vss                        5 uA cascoded unit and switch pair
-pipsa_seq           clk en cmp ck calck rst charge encal t0..t3 rdy vddd vss  clock gate, synchroniser, hold, SAR
-pipsa_mod2          inp inn iref clk en range dout rdy vdda vddd vss      the modulator
-=================== ===================================================== ==============================================
+================ ==================================================================== ===========================================
+Block            Ports, in order                                                      Function
+================ ==================================================================== ===========================================
+pipsa_bias       en iref vbn vcm vbdac vbcas vdda vss                                 beta multiplier, start-up, VCM, IREF mirror
+pipsa_gm1        inp inn outp outn vcmfb vbn preset vdda vss                          first transconductor with PMOS loads
+pipsa_gm2        inp inn outp outn vcmfb vbn preset vdda vss                          second transconductor with PMOS loads
+pipsa_gm3        inp inn outp outn vbn en vdda vss                                    resonator, current outputs only
+pipsa_cmfb       outp outn vcm vcmfb vbn en vdda vss                                  continuous-time CM amplifier for one stage
+pipsa_intcap     p n range rst t0 t1 t2 t3 vdda vss (cnom, ccopy)                     trimmed floating capacitor bank
+pipsa_rccal      encal charge range t0 t1 t2 t3 vrep vref vdda vss                    replica RC and reference divider
+pipsa_comparator clk inp inn outp outn vdda vss                                       StrongARM with NAND SR latch
+pipsa_retime     clk inp inn d db dout vddd vss                                       falling-edge sense-amplifier flip-flop
+pipsa_dac_unit   d db outp outn vbdac vbcas vss                                       5 uA cascoded unit and switch pair
+pipsa_seq        clk en cmp ck calck rst preset charge encal t0 t1 t2 t3 rdy vddd vss clock gate, synchroniser, hold, SAR
+pipsa_mod2       inp inn iref clk en range dout rdy vdda vddd vss                     the modulator
+================ ==================================================================== ===========================================
 
 Bias outputs
 ------------
@@ -87,13 +87,24 @@ Capacitor banks
 ``pipsa_intcap`` is a floating capacitor between ``p`` and ``n`` built
 from ``cap_mim_m3_1`` halves with their bottom plates on opposite nodes,
 so its parasitic is balanced. Its instance parameter ``cnom`` is the
-floating capacitance at 200 MHz and mid trim. The trimmed value is
-``cnom * (0.75 + code / 30)``, code 0 to 15 from t3..t0, and RANGE low
-switches in three more copies of the whole trimmed bank, so the 50 MHz
-value is exactly four times the 200 MHz one at every code. ``rst`` high
-shorts ``p`` to ``n``. The loop uses ``cnom`` of about 2 pF for C1 and
-0.375 pF for C2 (effective differential capacitances of 4 pF and 0.75 pF),
-set at the top.
+floating capacitance of the main bank at mid trim, trimmed as
+``cnom * (0.75 + code / 30)``, code 0 to 15 from t3..t0. RANGE low switches
+in three copies of the whole trimmed bank, each of ``ccopy``. The copies are
+sized apart from the main bank because the switches' off capacitance leaves
+part of them connected at 200 MHz. Both sizes are set at the top from an AC
+measurement of the effective differential capacitance in place, so that C1
+is 4.08 pF and 16.13 pF and C2 is 0.75 pF and 3.00 pF effective at tt.
+``rst`` high shorts ``p`` to ``n``.
+
+Start-up
+--------
+
+In power-down every tail, DAC and the IREF path are off, the CMFB amplifiers
+park the load gates at VSS, and the integrator nodes rest at VDDA with no
+path to ground. From enable until the hold counter reaches 8, ``preset``
+ties each stage's load gates to a replica load carrying 40 uA, which brings
+the outputs near VCM far faster than the CMFB amplifier can slew the load
+gates. The CM loops then settle for about 17 cycles before RDY.
 
 Loop timing
 -----------

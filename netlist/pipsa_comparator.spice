@@ -2,16 +2,16 @@
 .subckt pipsa_comparator clk inp inn outp outn vdda vss
 
 * tail
-xm0 tail clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ matches the pair, no static current with clk low
+xm0 tail clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ twice the pair, no static current with clk low
 
 * input pair
-xm1 xn inp tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 0.3 um2, about 6 mV offset sigma (AVT 3.4 mV um), held small for kickback into q
-xm2 xp inn tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm1 xn inp tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ narrow for kickback into q (DAC0 turns it into hysteresis), about 9 mV offset sigma
+xm2 xp inn tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * cross-coupled latch
-xm3 sn sp xn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ small regeneration nodes, 11 uA at 200 MHz (tt)
+xm3 sn sp xn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ small regeneration nodes, about 11 uA at 200 MHz (tt)
 xm4 sp sn xp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm5 sn sp vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ same width as xm3, 0.1 mV resolved in under 0.8 ns at ss_cold
+xm5 sn sp vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ same width as xm3, 0.1 mV resolved in about 0.9 ns at ss_cold
 xm6 sp sn vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * reset

@@ -6,7 +6,7 @@ xm1 source vbdac vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58
 xm2 common vbcas source vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ gm/gds 101 (tt, l=0.5) at 2.5 uA/um
 
 * switch pair
-xm3 outp d common vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ small gate load on the drivers; common node 0.68 V at ss_cold keeps xm1 and xm2 saturated
-xm4 outn db common vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ mirror of xm3
+xm3 outp d common vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ pair mismatch sets one unit's rise-fall difference; common node keeps xm1 and xm2 saturated at ss_cold
+xm4 outn db common vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ mirror of xm3
 
 .ends

@@ -37,8 +37,11 @@ xnready ready vss vss vddd vddd nrdy sky130_fd_sc_hd__inv_1
 xrst nrdy vss vss vddd vddd rst sky130_fd_sc_hd__buf_4   $ 8 reset and range switch gates in the two banks
 xrdy ready vss vss vddd vddd rdy sky130_fd_sc_hd__buf_2   $ output pin
 
-* load preset of the transconductors, until the count reaches 8
-xpreset c4 c3 vss vss vddd vddd preset sky130_fd_sc_hd__nor2_1
+* load preset of the transconductors, from enable until the count reaches 8
+* Gated by en because in power-down the CMFB clamps the load gates to vss, which the
+* replica load would fight.
+xbelow8 c4 c3 vss vss vddd vddd below8 sky130_fd_sc_hd__nor2_1
+xpreset en below8 vss vss vddd vddd preset sky130_fd_sc_hd__and2_1
 
 * calibration passes at counts 4 to 19, four cycles each
 xinv2 c2 vss vss vddd vddd nc2 sky130_fd_sc_hd__inv_1

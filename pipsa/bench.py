@@ -41,7 +41,7 @@ class Signoff:
         vdd = float(os.environ["SIGNOFF_VDD"])
         return cls(header=header, netlist=netlist, folder=pathlib.Path(os.environ["SIGNOFF_DIR"]),
                    vdd=vdd, vddd=float(os.environ.get("SIGNOFF_VDDD", vdd)),
-                   range=int(os.environ.get("SIGNOFF_RANGE", default_range)),
+                   range=int(float(os.environ.get("SIGNOFF_RANGE", default_range))),
                    corner=os.environ.get("SIGNOFF_CORNER", "unknown"))
 
 

@@ -43,8 +43,8 @@ def bisect_trip(decide, low, high, resolution):
     return 0.5 * (low + high)
 
 
-def crossing(time, signal, level=0.0, direction=1, after=None, before=None):
-    """Time of the first crossing of level by signal, rising (direction 1) or falling (-1).
+def crossing(time, signal, level=0.0, direction=1, after=None, before=None, last=False):
+    """Time of the first (or last) crossing of level by signal, rising (direction 1) or falling (-1).
 
     Only crossings between after and before count; the time is linearly interpolated.
     """
@@ -61,14 +61,14 @@ def crossing(time, signal, level=0.0, direction=1, after=None, before=None):
 
     offset = direction * (signal - level)
     candidates = np.nonzero((offset[:-1] < 0) & (offset[1:] >= 0))[0]
+    moments = []
     for index in candidates:
         fraction = -offset[index] / (offset[index + 1] - offset[index])
         moment = time[index] + fraction * (time[index + 1] - time[index])
-        if after is not None and moment <= after:
-            continue
-        if before is not None and moment >= before:
-            break
-        return float(moment)
+        if (after is None or moment > after) and (before is None or moment < before):
+            moments.append(float(moment))
+    if moments:
+        return moments[-1] if last else moments[0]
     raise MeasurementError(f"no {'rising' if direction == 1 else 'falling'} crossing of {level} "
                            f"between {after} and {before}")
 

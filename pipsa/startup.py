@@ -5,6 +5,14 @@ import numpy as np
 from pipsa.sndr import MeasurementError, bits_to_levels
 
 
+class NotSettled(MeasurementError):
+    """A valid record whose last window is still bad; bound is the record's length from start."""
+
+    def __init__(self, message, bound):
+        super().__init__(message)
+        self.bound = bound
+
+
 def settle_time(times, values, start, tolerance=0.01, final_from=None):
     """Time from start until values stay within tolerance of their final value.
 
@@ -53,6 +61,6 @@ def window_settle_time(sample_times, decisions, expected, start, window=64, tole
     ends = sample_times[window - 1:]
     bad = np.abs(means - expected) > tolerance
     if bad[-1]:
-        raise MeasurementError("the last window is still outside the band")
+        raise NotSettled("the last window is still outside the band", ends[-1] - start)
     first_good = np.flatnonzero(bad)[-1] + 1 if bad.any() else 0
     return ends[first_good] - start

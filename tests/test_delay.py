@@ -73,6 +73,15 @@ def test_crossing_window():
         crossing(time, signal, 0.0, 1, after=4.5e-9, before=7.5e-9)
 
 
+def test_crossing_last_skips_a_glitch():
+    time = np.linspace(0.0, 4e-9, 401)
+    current = np.interp(time, [0, 0.5e-9, 0.6e-9, 0.7e-9, 2e-9, 2.2e-9, 4e-9],
+                        [-5e-6, -5e-6, 1e-6, -5e-6, -5e-6, 5e-6, 5e-6])
+    assert crossing(time, current, 0.0, 1) == pytest.approx(0.5833e-9, abs=1e-12)
+    assert crossing(time, current, 0.0, 1, last=True) == pytest.approx(2.1e-9, abs=1e-12)
+    assert crossing(time, current, 0.0, -1, last=True) == pytest.approx(0.6167e-9, abs=1e-12)
+
+
 def test_crossing_missing_or_garbled():
     time, signal = pulse()
     with pytest.raises(MeasurementError):

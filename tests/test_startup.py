@@ -62,8 +62,9 @@ def test_first_good_window_is_found():
 def test_sign_of_expected_value_matters():
     bits = bitstream(0)
     times = np.arange(len(bits)) * 5e-9
-    with pytest.raises(MeasurementError):
+    with pytest.raises(startup.NotSettled) as refused:
         startup.window_settle_time(times, bits, -0.3, start=0.0)
+    assert refused.value.bound == pytest.approx(times[-1])
 
 
 def test_late_disturbance_moves_the_answer():

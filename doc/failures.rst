@@ -1,0 +1,164 @@
+Design failures
+===============
+
+Each failure met while designing, with its cause and the fix. Figures are
+from schematic runs at tt unless a corner is named.
+
+Transconductors and common-mode feedback
+----------------------------------------
+
+Gm1 HD3 was -57.6 dBc at -4 dBFS.
+   The split tails' output conductance is strongly nonlinear at their 0.35 V
+   of VDS. Tying the pair bodies to their sources (isolated p-well) and a
+   larger pair raised the tail VDS by about 85 mV and gave -69 dBc at tt and
+   -62 dBc at ss_cold. The -75 dBc line of the plan's budget is still missed;
+   it stays open for the model to judge its effect on SNDR.
+
+Gm1 input noise is 68 to 73 nV/rtHz against a 41 nV/rtHz budget.
+   The kit's nfet_01v8 has a thermal noise factor near 2.2, so each
+   150 uA tail alone contributes about 55 nV/rtHz at the input. Not fixed;
+   it stays open with the HD3 miss.
+
+Both CM loops were unstable without compensation (-34 and -7 deg).
+   Two high-impedance poles, the load gates and the output common mode.
+   Miller capacitors from each output to the load gates fixed it (at least
+   66 deg at every corner and range).
+
+The CMFB output could not reach 0.26 V at ss_cold.
+   A plain difference-pair output cannot pull that low. An NMOS output sink
+   fixed it.
+
+A -48 mV common-mode offset at ss_cold.
+   Channel-length modulation in short mirror devices. Longer mirrors and a
+   wider sink cut it to -37 mV at ss_cold and -17 mV at tt.
+
+The first loop-gain formula of the cmfb bench had the wrong sign.
+   A check on a test loop with a known answer caught it before any figure
+   was used.
+
+x1 stayed near 0 V for 300 ns after enable in the first whole-modulator run.
+   At enable the outputs sat low, the Gm1 pair had no drain voltage, and the
+   CMFB amplifier slews the load gates with about 7 uA into 3.7 pF. A 1:4
+   CMFB output mirror was tried first and dropped the phase margin to 21 deg,
+   because the mirror pole fell below the new crossover. The fix parks the
+   load gates at VSS in power-down and ties them to a 40 uA replica load for
+   the first eight counts of the hold, so the CM loops take over about 85 ns
+   before RDY.
+
+Capacitor banks
+---------------
+
+The 50 MHz bank was 3.5 times the 200 MHz one instead of four times.
+   The off capacitance of the range and trim switches leaves part of the
+   copies connected at 200 MHz. The three copies now have their own size
+   (ccopy), and both sizes of C1 and C2 were solved from an AC measurement of
+   the effective capacitance in place, with every block on the nodes: 4.08
+   and 16.13 pF for C1, 0.75 and 3.00 pF for C2.
+
+The first trim-switch sizing left 0.9 pF stuck on x1 at 200 MHz.
+   The switches were sized for 1% of the period, which made their off
+   capacitance large. Trim switches now have an off capacitance of 20% of
+   their capacitor and range switches 5%.
+
+Bias and RC calibration
+-----------------------
+
+The IREF input switch was too weak at ss_cold.
+   A w=2 series nfet had no overdrive there because of body effect, so the
+   pin rose to 1.66 V and only 6.7 uA got through. A w=10 switch drops
+   20 mV.
+
+One wide device stood for 18 DAC units in the bias bench.
+   w=36 mirrored 18% high against w=2 because the kit's model bins differ.
+   The bench now carries 18 separate units. The same effect makes one
+   w=60 l=1 tail about 4% high against the w=4 vbn reference.
+
+The supply current of the bias bench rang by about 3 uA.
+   The trapezoidal rule rang on the switched nodes. The benches use Gear
+   integration.
+
+The vcm switch leaked 100 nA at ff_hot.
+   An l=0.15 pfet. At l=0.5 the leakage with en low is 0.11 nA.
+
+The bias overshot six times at start-up and settled in 69 ns.
+   Smaller PMOS gates and a weaker kick that trips earlier give 2.4 times
+   and 55 ns.
+
+The range copies loaded the replica node with range high.
+   The two ranges differed by 7.5% in the replica. Minimum switches in the
+   copies and a balance plate bring it to 0.2%.
+
+Comparator kickback flipped calibration decisions 100 mV from the trip.
+   vref came from 21 kOhm with only 5 fF on it. 200 fF on vref fixes it,
+   leaving about 6 mV of offset, which is centred at tt.
+
+Small capacitor units widened the replica's RC spread to 0.758 to 1.275.
+   The MIM edge term. Single plates like those of pipsa_intcap give 0.783
+   to 1.236.
+
+The calibration leaves -3.2% at ss_cold and hits the end of the code at ff_hot.
+   ff_hot needs a trim factor of 1.28 against the bank's 1.25, and the
+   truncating search loses up to one code at ss_cold. Not fixed; the
+   rccal_error row stands pending with its figures.
+
+Power-down drew 332 uA at ff_hot in the first whole-modulator run.
+   The start-up preset of the load gates was still asserted in power-down,
+   so the replica load fought the CMFB's clamp to VSS through its switch.
+   The preset is now gated by en, which gives 1.15 uA.
+
+Comparator, retiming flip-flop and DAC unit
+-------------------------------------------
+
+t_ff was 356 ps in the first cut.
+   The NAND SR latch switched q and qb one after the other, and two driver
+   stages followed it. The symmetric latch was merged into mirrored drivers
+   (each sense node pulls its own line up and, inverted, the other line
+   down), and the local clock inverter was skewed: 232 ps, then 258 ps after
+   the mismatch fixes below. The 150 ps target is still missed; the delay is
+   fixed and enters rho.
+
+The comparator had 16 mV of hysteresis.
+   The NAND SR latch loaded the regeneration nodes with gate capacitance
+   that depends on the stored decision. Inverters into a NOR latch brought it
+   to -0.1 mV without DAC0.
+
+The delay bench started from the latches' metastable point.
+   The operating point left the DACs starved for several periods, which
+   skewed the trip points. Fixed with initial conditions on the latches and
+   one warm-up cycle.
+
+The mismatch spread was 33.8 ps with 0.5 um DAC switches.
+   A 60 mV Vgs difference in one switch pair moved the steering point near
+   the top of the gate swing, where the edge is slow. 1 um switches give
+   22.6 ps worst over eight samples.
+
+Hysteresis was 15.7 mV at ff_hot.
+   The comparator's kick into q (113 mV common mode) is made differential by
+   DAC0's decision-dependent impedance. A 1 um input pair cut the kick to
+   64 mV and the hysteresis to 5.6 mV, at the cost of about 9 mV offset
+   sigma and 911 ps resolution at ss_cold.
+
+The planted fault "retiming stage clocked on the comparator's edge" is not caught by delay_spread.
+   Clocked on the rising edge, the flip-flop resolves long before the
+   comparator's latch changes, so it always takes the previous decision and
+   every DAC edge comes a constant period late. A sound spread measurement
+   cannot see a constant delay; the bench stops with an error instead. The
+   entry stays and is listed as a miss. The same patch is also aimed at the
+   startup row, where the extra period of loop delay shows, and a second
+   slip that lets the comparator drive the DACs is caught by delay_spread.
+
+Benches
+-------
+
+A sequencer check took 2.4 minutes for 44 clock periods.
+   The analysis step of 10 ps also capped ngspice's time step. Every bench
+   now gives a step of a twentieth of the clock period, which took the same
+   run to 22 seconds.
+
+A 2 ps analysis step made one delay corner take 4 minutes.
+   A 10 ps step, and ngspice driven through a pipe so that the kit loads
+   once, brought it to about 1 minute.
+
+The bias bench's supply current included the IREF reference.
+   The reference model drew from the same VDDA. It now has its own supply
+   where a current is judged.
