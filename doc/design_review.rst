@@ -1,10 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had only the
-specification and the plan, and again later from the specification and the
-plan alone. Each row is a case that they worked through and that failed, with
-what we changed and the run that now covers it. A covering run that is not
+Each row is a case worked through the plan before design work, from the
+specification and the plan alone, that failed: headroom, range, stability,
+start-up and budgets at the worst corner. A second set of cases came from a
+later reading of the same two documents. Each row gives what we changed and
+the run that now covers it. A covering run that is not
 built yet is named as pending, and the item stands in ``signoff/pending``.
 
 First review

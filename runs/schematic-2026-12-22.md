@@ -1,0 +1,22 @@
+# Schematic runs, first cut of the whole modulator
+
+Each line is one `signoff sim signoff/pipsa.toml BENCH` run on the schematic
+netlists (no layout exists), with the figures it printed. Corner and range as
+given; range 1 is 200 MHz, range 0 is 50 MHz.
+
+| Bench | Corner, range | Figures |
+|---|---|---|
+| bias | tt, ss_cold, ff_hot | settle_ns 54.8, 62.0, 48.0 after enable; 0 after the 10 us ramp at each |
+| cmfb | tt, 0 and 1 | pm_deg 72.6 to 76.5 over both loops |
+| cmfb | ss_cold, 0 and 1 | pm_deg 76.9 to 79.9 (before the start-up preset was added) |
+| cmfb | ff_hot, 0 and 1 | pm_deg 66.3 to 71.5 (before the start-up preset was added) |
+| rccal | tt, 1 and 0 | code 7, rc_error_pct -1.67 |
+| rccal | ss_cold, 1 and 0 | code 1, rc_error_pct -3.17 and -3.34 (row missed) |
+| rccal | ff_hot, 1 and 0 | code 15 at the end of the trim, rc_error_pct -2.14 and -1.92 |
+| delay | tt, ss_cold, ff_hot | worst spread_ps 2.14, 1.60, 6.74; rise_fall_ps 0.21, 0.17, 0.67; tff_ps 258, 309, 214 |
+| delay | tt, 8 mismatch samples | worst spread_ps 22.58; rise_fall_ps up to 21.0 |
+| powerdown | ff_hot | idd_ua 1.15 (VDDA 0.50, VDDD 0.65, IREF pin 0.00005) |
+| startup | tt, 1 | startup_ns 452.5 (bias 111.1, RDY 133.1, window 452.5), trim_code 7 |
+| startup | ff_hot, 1 | startup_ns 452.5 (bias 110.8, RDY 133.0), trim_code 15 |
+| agree | tt, 1 | tran_error_pct 1.406, swing_peak_v 0.283 |
+| agree | tt, 0 | tran_error_pct 1.406, swing_peak_v 0.247 |
