@@ -7,10 +7,8 @@ import sys
 
 import numpy as np
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
-
-from pipsa import delay  # noqa: E402
-from pipsa.ngspice import SimulationError, read_wrdata  # noqa: E402
+from pipsa import delay
+from pipsa.ngspice import SimulationError, read_wrdata
 
 PERIOD = 5e-9
 FIRST_EDGE = 2.5e-9
