@@ -36,7 +36,23 @@ Every figure below names the run that made it. All of them come from the
 schematic (transistor-level netlists with estimated wire loads); nothing is
 drawn or extracted yet, and the model does not exist yet.
 
-RESULTS_TABLE
+| Row | Limit | Figure | Run (schematic) |
+|---|---|---|---|
+| startup | at most 500 ns | 452.5 ns at tt, ss_cold and ff_hot | startup bench, 200 MHz, +0.3 FS |
+| bias_start | at most 500 ns | 48.0 to 62.0 ns after enable, 0 after a 10 us ramp | bias bench, three corners |
+| cmfb_pm | at least 55 deg | 66.6 to 80.0 deg, both loops and ranges | cmfb bench, three corners |
+| powerdown | at most 2 uA | 1.15 uA at ff_hot (VDDA 0.50, VDDD 0.65, IREF pin 0.00005) | powerdown bench |
+| power | at most 1.3 mW | TRAN_POWER | tran bench, tt |
+| tran_sndr | at least 56 dB | TRAN_SNDR | tran bench, tt, four 2048-cycle records |
+| tran_dc | at most 6 %FS | 1.41 at tt (both ranges), 2.19 at ss_cold and 1.41 at ff_hot (200 MHz), 1.41 at ss_cold and 2.19 at ff_hot (50 MHz) | agree bench |
+| delay_spread | at most 25 ps | 2.1, 1.6 and 6.7 ps at tt, ss_cold and ff_hot | delay bench; not yet on an extracted layout |
+| delay_spread_mismatch | at most 25 ps | 22.6 ps worst of 8 seeded samples | delay bench, tt |
+| rccal_error (own row) | within 3% | -1.67% at tt, -3.34% at ss_cold (missed), -2.14% at ff_hot | rccal bench, both ranges |
+| sndr, sndr_mismatch, model_agreement, stretch rows | see the specification | not measured | the model is not built yet |
+| decim_bench, decim_reset, decim_setup, decim_hold, decim_route | see the specification | not measured | the decimator is not built yet |
+
+The runs are listed in `runs/schematic-2026-12-22.md`. Beside its own figure,
+the tran bench prints the ideal loop's SNDR on the same four inputs (TRAN_IDEAL).
 
 Items not met or not built are listed, with their reasons, in
 `signoff/pending`, which CI prints.
