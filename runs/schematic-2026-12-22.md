@@ -8,8 +8,7 @@ given; range 1 is 200 MHz, range 0 is 50 MHz.
 |---|---|---|
 | bias | tt, ss_cold, ff_hot | settle_ns 54.8, 62.0, 48.0 after enable; 0 after the 10 us ramp at each |
 | cmfb | tt, 0 and 1 | pm_deg 72.6 to 76.5 over both loops |
-| cmfb | ss_cold, 0 and 1 | pm_deg 76.9 to 79.9 (before the start-up preset was added) |
-| cmfb | ff_hot, 0 and 1 | pm_deg 66.3 to 71.5 (before the start-up preset was added) |
+| cmfb | ss_cold and ff_hot, 0 and 1 | pm_deg 66.6 to 80.0 over both loops |
 | rccal | tt, 1 and 0 | code 7, rc_error_pct -1.67 |
 | rccal | ss_cold, 1 and 0 | code 1, rc_error_pct -3.17 and -3.34 (row missed) |
 | rccal | ff_hot, 1 and 0 | code 15 at the end of the trim, rc_error_pct -2.14 and -1.92 |
@@ -20,3 +19,9 @@ given; range 1 is 200 MHz, range 0 is 50 MHz.
 | startup | ff_hot, 1 | startup_ns 452.5 (bias 110.8, RDY 133.0), trim_code 15 |
 | agree | tt, 1 | tran_error_pct 1.406, swing_peak_v 0.283 |
 | agree | tt, 0 | tran_error_pct 1.406, swing_peak_v 0.247 |
+| startup | ss_cold, 1 | startup_ns 452.5 (bias 111.6, RDY 133.4), trim_code 1 |
+| agree | ss_cold, 1 | tran_error_pct 2.187 |
+| agree | ff_hot, 1 | tran_error_pct 1.406 |
+| agree | ss_cold, 0 | tran_error_pct 1.406, swing_peak_v 0.260 |
+| agree | ff_hot, 0 | tran_error_pct 2.187, swing_peak_v 0.250 |
+| startup, retime_on_comparator_edge patch applied to a copy | tt, 1 | startup_ns 1092.5 (row missed, as the fault should) |
