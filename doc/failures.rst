@@ -162,3 +162,12 @@ A 2 ps analysis step made one delay corner take 4 minutes.
 The bias bench's supply current included the IREF reference.
    The reference model drew from the same VDDA. It now has its own supply
    where a current is judged.
+
+The first tran run did not finish within its 100 minutes.
+   Each 2048-cycle record took over 64 CPU minutes with Gear integration,
+   and the machine was shared with other benches. Trapezoidal integration
+   gave the same bitstream as Gear in a 300 ns whole-modulator run and took
+   25% less CPU, so the whole-modulator benches use it; the bias and
+   power-down benches keep Gear, where the trapezoidal rule rang on the
+   supply current. tran and agree now come first in the configuration so
+   that they start at once.

@@ -82,7 +82,7 @@ def modulator_deck(signoff, root, range_, stop, sources, saves, title="whole mod
         *sources,
         "xdut inp inn iref clk en range dout rdy vdda vddd 0 pipsa_mod2",
         "cdout dout 0 20f",
-        ".options method=gear",
+        ".options method=trap",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",

@@ -11,11 +11,15 @@ on this project's 8-core machine.
 | CPU per clock period, 300 ns from enable, final front end | 1.2 s |
 | CPU per clock period with a 10 ps analysis step (sequencer alone) | 3.3 s |
 | KLU instead of Sparse 1.3, 250 ns | 64 s against 58 s, so Sparse is kept |
+| Gear against trapezoidal integration, 300 ns, four runs side by side | 89 s against 67 s, the same 30 decisions |
+| trtol 15 or reltol 3e-3 | 56 s each, but the decisions differ, so neither is used |
+| One 2048-cycle tran record with Gear, machine shared with 15 other ngspice runs | over 64 CPU minutes; the bench hit its 100-minute limit |
+| agree at 50 MHz, one input, Gear | about 18 CPU minutes, 3.4 s a period |
 
-The long benches are budgeted from 1.2 s a period: one 2048-cycle tran record
-is about 45 CPU minutes, an agree input about 6 (200 MHz) CPU minutes, and a
-startup run about 5. `minutes` is set to 100 for tran and 80 for agree because
-signoff runs benches side by side and the command benches start several
-ngspice processes each, so the machine is shared.
+The long runs cost more per period than the first short ones: about 1.8 s a
+period at 200 MHz and 3.4 s at 50 MHz with Gear. With trapezoidal
+integration a tran record is expected near 49 CPU minutes. `minutes` is 105
+for tran and 80 for agree, because signoff runs benches side by side and the
+command benches start several ngspice processes each.
 
 CPU time of every bench in the CI run is recorded in `runs/ci-benches.md`.
