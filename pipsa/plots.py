@@ -19,7 +19,7 @@ def spectrum(bits_file, output, osr=32, title="Whole modulator, transistors, tt,
     axes.semilogx(bins[1:], 10 * np.log10(powers[1:] + 1e-20), linewidth=0.8)
     axes.axvline(0.5 / osr, color="gray", linestyle="--", linewidth=0.8)
     axes.set_xlabel("frequency / fs")
-    axes.set_ylabel("power per bin, dBFS")
+    axes.set_ylabel("power per bin, dB (full-scale sine: -3 dB)")
     axes.set_title(f"{title}, SNDR {sndr.sndr(list(records), osr):.1f} dB", fontsize=9)
     axes.grid(True, which="both", linewidth=0.3)
     figure.tight_layout()

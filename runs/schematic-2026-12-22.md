@@ -25,3 +25,8 @@ given; range 1 is 200 MHz, range 0 is 50 MHz.
 | agree | ss_cold, 0 | tran_error_pct 1.406, swing_peak_v 0.260 |
 | agree | ff_hot, 0 | tran_error_pct 2.187, swing_peak_v 0.250 |
 | startup, retime_on_comparator_edge patch applied to a copy | tt, 1 | startup_ns 1092.5 (row missed, as the fault should) |
+| startup, trapezoidal integration | tt, ss_cold, ff_hot, 1 | startup_ns 452.5 at each; trim_code 8, 1, 14 (7, 1, 15 with Gear) |
+| tran, trapezoidal integration | tt, 1 | sndr_db 58.19 (records 57.35, 56.32, 62.80, 58.62), sndr_ideal_db 58.82, vdda_mw 1.0402, x1_peak_v 0.302, x2_peak_v 0.198; about 40 minutes a record on an otherwise quiet machine |
+| tran, Gear | tt, 1 | no figure: the bench hit its 100-minute limit while sharing the machine |
+| agree, trapezoidal integration | tt, 1 | tran_error_pct 1.406, the same means as with Gear |
+| startup, retime_on_comparator_edge patch, trapezoidal integration | ss_cold, 1 | startup_ns 1017.5 (row missed, as the fault should) |
