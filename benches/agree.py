@@ -13,40 +13,43 @@ SETTLE = 32
 SAVES = ["v(dout)", "v(rdy)", "v(xdut.x1p)", "v(xdut.x1n)", "v(xdut.x2p)", "v(xdut.x2n)"]
 
 
-def main():
-    signoff = bench.Signoff.from_environment()
+def timing(signoff):
     period = bench.period_of(signoff.range)
     ready_limit = 30 * period
-    stop = ready_limit + (SETTLE + WINDOW + 1) * period
+    return period, ready_limit, ready_limit + (SETTLE + WINDOW + 1) * period
+
+
+def simulate(signoff):
+    period, ready_limit, stop = timing(signoff)
     decks = {f"dc{index}": bench.modulator_deck(signoff, pathlib.Path.cwd(), signoff.range, stop,
                                                 bench.input_sources(dc=value), SAVES, title=f"agree input {value}")
              for index, value in enumerate(INPUTS)}
     bench.run_all(decks, signoff.folder, workers=len(decks))
 
+
+def analyse(signoff):
+    period, ready_limit, stop = timing(signoff)
     rho = 0.5 + 150e-12 / period
     coefficients = loop.solve(loop.resonator_g(32), rho)
     errors, swings = [], []
     for index, value in enumerate(INPUTS):
         wave = ngspice.read_wrdata(signoff.folder / f"dc{index}" / "wave.txt", SAVES)
-        times = wave["scale"]
-        ready = bench.first_high(times, wave["v(rdy)"], signoff.vddd / 2)
-        if ready > ready_limit:
-            raise sndr.MeasurementError(f"RDY rose at {ready * 1e9:.0f} ns, after {ready_limit * 1e9:.0f} ns")
-        edges = bench.rising_edges(signoff.range, stop)
-        edges = edges[edges > ready + SETTLE * period][:WINDOW + 1]
-        if len(edges) < WINDOW + 1:
-            raise sndr.MeasurementError("record too short")
-        bits = bench.sample_decisions(times, wave["v(dout)"], edges[1:], signoff.vddd)
+        bits, edges = bench.decisions_after_ready(wave, signoff, stop, SETTLE, WINDOW, ready_limit)
         mean = sndr.bits_to_levels(bits).mean()
         reference = ideal.run(SETTLE + WINDOW, lambda t: np.full(np.shape(t), value), coefficients)[SETTLE:].mean()
         errors.append(abs(mean - value) * 100)
-        inside = times >= edges[0]
-        swings.append(max(np.max(np.abs(wave["v(xdut.x1p)"] - wave["v(xdut.x1n)"])[inside]),
-                          np.max(np.abs(wave["v(xdut.x2p)"] - wave["v(xdut.x2n)"])[inside])))
+        inside = wave["scale"] >= edges[0]
+        swings.append(max(bench.differential_peak(wave, "x1", inside), bench.differential_peak(wave, "x2", inside)))
         print(f"mean_{index} = {mean:.4f}")
         print(f"ideal_mean_{index} = {reference:.4f}")
     print(f"tran_error_pct = {max(errors):.3f}")
     print(f"swing_peak_v = {max(swings):.4f}")
+
+
+def main():
+    signoff = bench.Signoff.from_environment()
+    simulate(signoff)
+    analyse(signoff)
 
 
 if __name__ == "__main__":

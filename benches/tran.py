@@ -17,11 +17,13 @@ SAVES = ["v(dout)", "v(rdy)", "i(vdda)", "v(xdut.x1p)", "v(xdut.x1n)", "v(xdut.x
 READY_LIMIT = 400e-9
 
 
-def main():
-    signoff = bench.Signoff.from_environment()
+def timing(signoff):
     period = bench.period_of(signoff.range)
-    frequency = CYCLES / (RECORD * period)
-    stop = READY_LIMIT + (SETTLE + RECORD + 1) * period
+    return CYCLES / (RECORD * period), READY_LIMIT + (SETTLE + RECORD + 1) * period
+
+
+def simulate(signoff):
+    frequency, stop = timing(signoff)
     decks = {}
     for index, phase in enumerate(PHASES):
         sources = bench.input_sources(amplitude=AMPLITUDE, frequency=frequency, phase=phase)
@@ -29,26 +31,21 @@ def main():
                                                        sources, SAVES, title=f"tran record {index}")
     bench.run_all(decks, signoff.folder, workers=len(decks))
 
+
+def analyse(signoff):
+    frequency, stop = timing(signoff)
     records, ideal_records, powers, x1_peak, x2_peak = [], [], [], [], []
     coefficients = loop.solve(loop.resonator_g(32), 0.53)
     for index, phase in enumerate(PHASES):
         wave = ngspice.read_wrdata(signoff.folder / f"record{index}" / "wave.txt", SAVES)
-        times = wave["scale"]
-        ready = bench.first_high(times, wave["v(rdy)"], signoff.vddd / 2)
-        if ready > READY_LIMIT:
-            raise sndr.MeasurementError(f"RDY rose at {ready * 1e9:.0f} ns, after {READY_LIMIT * 1e9:.0f} ns")
-        edges = bench.rising_edges(signoff.range, stop)
-        edges = edges[edges > ready + SETTLE * period][:RECORD + 1]
-        if len(edges) < RECORD + 1:
-            raise sndr.MeasurementError("record too short")
-        # the decision of edge n is read at edge n + 1
-        bits = bench.sample_decisions(times, wave["v(dout)"], edges[1:], signoff.vddd)
+        bits, edges = bench.decisions_after_ready(wave, signoff, stop, SETTLE, RECORD, READY_LIMIT)
         records.append(sndr.bits_to_levels(bits))
         start, end = edges[0], edges[-1]
+        times = wave["scale"]
         powers.append(-bench.mean_current(times, wave["i(vdda)"], start, end) * signoff.vdd)
         inside = (times >= start) & (times <= end)
-        x1_peak.append(np.max(np.abs(wave["v(xdut.x1p)"] - wave["v(xdut.x1n)"])[inside]))
-        x2_peak.append(np.max(np.abs(wave["v(xdut.x2p)"] - wave["v(xdut.x2n)"])[inside]))
+        x1_peak.append(bench.differential_peak(wave, "x1", inside))
+        x2_peak.append(bench.differential_peak(wave, "x2", inside))
         record_phase = phase + 2 * math.pi * frequency * start
         ideal_records.append(ideal.run(RECORD, ideal.sine(AMPLITUDE, CYCLES, RECORD, record_phase), coefficients))
 
@@ -60,6 +57,12 @@ def main():
     print(f"x1_peak_v = {max(x1_peak):.4f}")
     print(f"x2_peak_v = {max(x2_peak):.4f}")
     np.save(signoff.folder / "bits.npy", np.array(records))
+
+
+def main():
+    signoff = bench.Signoff.from_environment()
+    simulate(signoff)
+    analyse(signoff)
 
 
 if __name__ == "__main__":

@@ -129,6 +129,25 @@ def sample_decisions(times, dout, edges, vddd):
     return (levels > 0.5).astype(int)
 
 
+def decisions_after_ready(wave, signoff, stop, settle, count, ready_limit):
+    """The count decisions that follow RDY by settle periods, and the count + 1 edges around them."""
+    times = wave["scale"]
+    ready = first_high(times, wave["v(rdy)"], signoff.vddd / 2)
+    if ready > ready_limit:
+        raise MeasurementError(f"RDY rose at {ready * 1e9:.0f} ns, after {ready_limit * 1e9:.0f} ns")
+    edges = rising_edges(signoff.range, stop)
+    edges = edges[edges > ready + settle * period_of(signoff.range)][:count + 1]
+    if len(edges) < count + 1:
+        raise MeasurementError("record too short")
+    # the decision of edge n is read at edge n + 1
+    return sample_decisions(times, wave["v(dout)"], edges[1:], signoff.vddd), edges
+
+
+def differential_peak(wave, node, inside):
+    """Largest |p - n| of an integrator node over the samples selected by inside."""
+    return float(np.max(np.abs(wave[f"v(xdut.{node}p)"] - wave[f"v(xdut.{node}n)"])[inside]))
+
+
 def first_high(times, values, threshold):
     """Time at which values first exceed threshold; never reaching it raises."""
     above = np.flatnonzero(np.asarray(values) > threshold)

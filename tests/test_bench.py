@@ -63,3 +63,36 @@ def test_input_sources_put_full_scale_differentially():
     assert "dc 1.300000" in lines[0] and "dc 0.900000" in lines[1]
     lines = bench.input_sources(dc=-0.5)
     assert "dc 1.000000" in lines[0] and "dc 1.200000" in lines[1]
+
+
+def synthetic_wave(ready_at, stop=400e-9):
+    times = np.linspace(0, stop, 400001)
+    edges = bench.rising_edges(1, stop)
+    # DOUT alternates after each falling edge, as the retiming stage drives it
+    dout = np.zeros_like(times)
+    for index, edge in enumerate(edges):
+        dout[times >= edge + 2.6e-9] = 1.8 * (index % 2)
+    return {"scale": times, "v(rdy)": np.where(times > ready_at, 1.8, 0.0), "v(dout)": dout}
+
+
+def test_decisions_follow_ready_by_the_settling_periods():
+    signoff = bench.Signoff(header=None, netlist=None, folder=None, vdd=1.8, vddd=1.8, range=1, corner="tt")
+    bits, edges = bench.decisions_after_ready(synthetic_wave(100e-9), signoff, 390e-9, 4, 16, 150e-9)
+    assert len(bits) == 16 and len(edges) == 17
+    assert edges[0] > 120e-9 and edges[0] - 120e-9 < 5e-9
+    # the decision of edge n, read at edge n + 1, alternates
+    assert list(bits[:4]) in ([0, 1, 0, 1], [1, 0, 1, 0])
+
+
+def test_late_ready_or_short_record_is_refused():
+    signoff = bench.Signoff(header=None, netlist=None, folder=None, vdd=1.8, vddd=1.8, range=1, corner="tt")
+    with pytest.raises(MeasurementError):
+        bench.decisions_after_ready(synthetic_wave(200e-9), signoff, 390e-9, 4, 16, 150e-9)
+    with pytest.raises(MeasurementError):
+        bench.decisions_after_ready(synthetic_wave(100e-9), signoff, 390e-9, 4, 100, 150e-9)
+
+
+def test_differential_peak_takes_the_magnitude():
+    wave = {"v(xdut.x1p)": np.array([1.0, 1.1, 0.8]), "v(xdut.x1n)": np.array([1.0, 1.0, 1.1])}
+    assert bench.differential_peak(wave, "x1", np.array([True, True, True])) == pytest.approx(0.3)
+    assert bench.differential_peak(wave, "x1", np.array([True, True, False])) == pytest.approx(0.1)
