@@ -22,4 +22,5 @@ integration a tran record is expected near 49 CPU minutes. `minutes` is 105
 for tran and 80 for agree, because signoff runs benches side by side and the
 command benches start several ngspice processes each.
 
-CPU time of every bench in the CI run is recorded in `runs/ci-benches.md`.
+The CPU time of every bench from a whole CI run is not recorded yet: no whole run
+has finished on this machine so far.
