@@ -41,7 +41,7 @@ drawn or extracted yet, and the model does not exist yet.
 | startup | at most 500 ns | 452.5 ns at tt, ss_cold and ff_hot | startup bench, 200 MHz, +0.3 FS |
 | bias_start | at most 500 ns | 48.0 to 62.0 ns after enable, 0 after a 10 us ramp | bias bench, three corners |
 | cmfb_pm | at least 55 deg | 66.6 to 80.0 deg, both loops and ranges | cmfb bench, three corners |
-| powerdown | at most 2 uA | 1.15 uA at ff_hot (VDDA 0.50, VDDD 0.65, IREF pin 0.00005) | powerdown bench |
+| powerdown | at most 2 uA | 1.15 uA at ff_hot (VDDA 0.50, VDDD 0.65, IREF pin under 0.001) | powerdown bench |
 | power | at most 1.3 mW | 1.040 mW at tt, -4 dBFS, 200 MHz | tran bench, tt |
 | tran_sndr | at least 56 dB | 58.19 dB (records 57.35, 56.32, 62.80, 58.62) | tran bench, tt, four 2048-cycle records |
 | tran_dc | at most 6 %FS | 1.41 at tt (both ranges), 2.19 at ss_cold and 1.41 at ff_hot (200 MHz), 1.41 at ss_cold and 2.19 at ff_hot (50 MHz) | agree bench |
@@ -52,9 +52,10 @@ drawn or extracted yet, and the model does not exist yet.
 | decim_bench, decim_reset, decim_setup, decim_hold, decim_route | see the specification | not measured | the decimator is not built yet |
 
 The runs are listed in `runs/schematic-2026-12-22.md`. Beside its own figure,
-the tran bench prints the ideal loop's SNDR on the same four inputs (58.82 dB), and the peak swings between samples (x1 0.302 V, x2 0.198 V
-differential). `doc/spectrum_tran.png` is the mean spectrum of the four
-transistor records of that run..
+the tran bench prints the ideal loop's SNDR on the same four inputs
+(58.82 dB) and the peak differential swings between samples (x1 0.302 V,
+x2 0.198 V). `doc/spectrum_tran.png` is the mean spectrum of the four
+transistor records of that run.
 
 Items not met or not built are listed, with their reasons, in
 `signoff/pending`, which CI prints.
