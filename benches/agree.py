@@ -1,7 +1,6 @@
 """Whole modulator at five DC inputs: mean of 256 decisions against the input."""
 
 import pathlib
-import sys
 
 import numpy as np
 
@@ -46,15 +45,6 @@ def analyse(signoff):
     print(f"swing_peak_v = {max(swings):.4f}")
 
 
-def main():
-    signoff = bench.Signoff.from_environment()
-    simulate(signoff)
-    analyse(signoff)
-
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (ngspice.SimulationError, sndr.MeasurementError) as error:
-        print(f"agree: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench.command("agree", simulate, analyse)

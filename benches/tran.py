@@ -2,7 +2,6 @@
 
 import math
 import pathlib
-import sys
 
 import numpy as np
 
@@ -59,15 +58,6 @@ def analyse(signoff):
     np.save(signoff.folder / "bits.npy", np.array(records))
 
 
-def main():
-    signoff = bench.Signoff.from_environment()
-    simulate(signoff)
-    analyse(signoff)
-
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (ngspice.SimulationError, sndr.MeasurementError) as error:
-        print(f"tran: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench.command("tran", simulate, analyse)

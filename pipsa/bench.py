@@ -2,6 +2,7 @@
 
 import os
 import pathlib
+import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
@@ -164,3 +165,14 @@ def mean_current(times, current, start, stop):
     if inside.sum() < 2:
         raise MeasurementError("too few points to average the supply current")
     return float(np.trapezoid(current[inside], times[inside]) / (times[inside][-1] - times[inside][0]))
+
+
+def command(name, simulate, analyse):
+    """Entry of a command bench: simulate and analyse under signoff, exit 1 on any failure."""
+    try:
+        signoff = Signoff.from_environment()
+        simulate(signoff)
+        analyse(signoff)
+    except (ngspice.SimulationError, MeasurementError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)
