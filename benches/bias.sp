@@ -191,5 +191,8 @@ let vdac_margin = mid_on - vdsat_on
 let voff_sum_mv = (abs(vbn_off) + abs(vbdac_off) + abs(vbcas_off) + abs(vcm_off)) * 1e3
 print idd_ua idd_off_na iref_ua iref_off_na itail_ua idac_unit_ua
 print vbn vcm vbdac vbcas vstart vdac_margin voff_sum_mv
+
+* CPU seconds of the analyses, for the run records
+rusage time
 .endc
 .end

@@ -127,5 +127,8 @@ let funity_mhz = funity/1e6
 echo "pm_deg = $&pm"
 echo "loop2_funity_mhz = $&funity_mhz"
 echo "loop2_dcgain_db = $&dcgain_db"
+
+* CPU seconds of the analyses, for the run records
+rusage time
 .endc
 .end

@@ -8,6 +8,7 @@ import sys
 import numpy as np
 
 from pipsa import delay
+from pipsa.bench import children_cpu_seconds
 from pipsa.ngspice import SimulationError, read_wrdata
 
 PERIOD = 5e-9
@@ -241,6 +242,7 @@ def main():
     print(f"kickback_differential_mv = {max(result['kick_differential'] for result in results) * 1e3:.3f}")
     print(f"comparator_ua = {np.mean([result['comparator_current'] for result in results]) * 1e6:.2f}")
     print(f"trials = {bench.count}")
+    print(f"cpu_s = {children_cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

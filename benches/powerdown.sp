@@ -38,5 +38,8 @@ let vdda_ua = -ia * 1e6
 let vddd_ua = -id * 1e6
 let iref_ua = ir * 1e6
 print idd_ua vdda_ua vddd_ua iref_ua
+
+* CPU seconds of the analyses, for the run records
+rusage time
 .endc
 .end

@@ -115,5 +115,8 @@ let idd_off_na = levels[0] * 1e9
 let vref = levels[2]
 print idd_cal_ua idd_off_na vref
 print difference decided
+
+* CPU seconds of the analyses, for the run records
+rusage time
 .endc
 .end

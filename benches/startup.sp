@@ -31,5 +31,8 @@ set wr_singlescale
 save v(dout) v(rdy) i(vprobe) v(xdut.t0) v(xdut.t1) v(xdut.t2) v(xdut.t3)
 tran 0.25n 1.2u
 wrdata wave.txt v(dout) v(rdy) i(vprobe) v(xdut.t0) v(xdut.t1) v(xdut.t2) v(xdut.t3)
+
+* CPU seconds of the analyses, for the run records
+rusage time
 .endc
 .end

@@ -171,3 +171,13 @@ The first tran run did not finish within its 100 minutes.
    power-down benches keep Gear, where the trapezoidal rule rang on the
    supply current. tran and agree now come first in the configuration so
    that they start at once.
+
+The startup row failed in the first whole CI run.
+   The CI run printed only the end of its report, where the fault check
+   said that the startup row failed without any fault. The deck needs 3.7
+   CPU minutes at ss_cold alone, but its time-out counts wall time, and
+   tran and agree start several ngspice runs each in one slot of signoff,
+   so the decks beside them got a fraction of a core: in a partial whole
+   run the deck took 18 minutes at tt and 19 at ff_hot against its 20. The
+   limit is now 60 minutes for startup and 105 for agree, and every bench
+   prints its CPU time (cpu_s, or ngspice's analysis time in its log).

@@ -2,6 +2,7 @@
 
 import os
 import pathlib
+import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -167,12 +168,19 @@ def mean_current(times, current, start, stop):
     return float(np.trapezoid(current[inside], times[inside]) / (times[inside][-1] - times[inside][0]))
 
 
+def children_cpu_seconds():
+    """User and system CPU seconds of the finished simulator runs."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def command(name, simulate, analyse):
     """Entry of a command bench: simulate and analyse under signoff, exit 1 on any failure."""
     try:
         signoff = Signoff.from_environment()
         simulate(signoff)
         analyse(signoff)
+        print(f"cpu_s = {children_cpu_seconds():.1f}")
     except (ngspice.SimulationError, MeasurementError) as error:
         print(f"{name}: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,3 +1,6 @@
+import subprocess
+import sys
+
 import numpy as np
 import pytest
 
@@ -96,3 +99,11 @@ def test_differential_peak_takes_the_magnitude():
     wave = {"v(xdut.x1p)": np.array([1.0, 1.1, 0.8]), "v(xdut.x1n)": np.array([1.0, 1.0, 1.1])}
     assert bench.differential_peak(wave, "x1", np.array([True, True, True])) == pytest.approx(0.3)
     assert bench.differential_peak(wave, "x1", np.array([True, True, False])) == pytest.approx(0.1)
+
+
+def test_children_cpu_counts_a_finished_child():
+    before = bench.children_cpu_seconds()
+    subprocess.run([sys.executable, "-c", "import time\nend = time.process_time() + 0.3\nwhile time.process_time() < end: pass"],
+                   check=True)
+    spent = bench.children_cpu_seconds() - before
+    assert 0.25 < spent < 1.5
