@@ -23,7 +23,7 @@ def simulate(signoff):
     decks = {f"dc{index}": bench.modulator_deck(signoff, pathlib.Path.cwd(), signoff.range, stop,
                                                 bench.input_sources(dc=value), SAVES, title=f"agree input {value}")
              for index, value in enumerate(INPUTS)}
-    bench.run_all(decks, signoff.folder, workers=len(decks))
+    bench.run_all(decks, signoff.folder, workers=len(decks), stop=stop)
 
 
 def analyse(signoff):

@@ -28,7 +28,7 @@ def simulate(signoff):
         sources = bench.input_sources(amplitude=AMPLITUDE, frequency=frequency, phase=phase)
         decks[f"record{index}"] = bench.modulator_deck(signoff, pathlib.Path.cwd(), signoff.range, stop,
                                                        sources, SAVES, title=f"tran record {index}")
-    bench.run_all(decks, signoff.folder, workers=len(decks))
+    bench.run_all(decks, signoff.folder, workers=len(decks), stop=stop)
 
 
 def analyse(signoff):

@@ -172,12 +172,16 @@ The first tran run did not finish within its 100 minutes.
    supply current. tran and agree now come first in the configuration so
    that they start at once.
 
-The startup row failed in the first whole CI run.
-   The CI run printed only the end of its report, where the fault check
-   said that the startup row failed without any fault. The deck needs 3.7
-   CPU minutes at ss_cold alone, but its time-out counts wall time, and
-   tran and agree start several ngspice runs each in one slot of signoff,
-   so the decks beside them got a fraction of a core: in a partial whole
-   run the deck took 18 minutes at tt and 19 at ff_hot against its 20. The
-   limit is now 60 minutes for startup and 105 for agree, and every bench
+The startup row failed in the first whole CI run, and a tran record died in the second.
+   Each whole-modulator ngspice run holds about 0.7 GB, mostly the kit's
+   models. tran and agree start four and five runs in one of signoff's
+   eight slots each, so over 30 ran at once on this 23 GB machine and the
+   kernel's out-of-memory killer stopped some: its log named a tran record
+   and, by the truncated deck log, the startup deck at ss_cold. We first
+   took it for a time-out, because the deck had taken 18 and 19 minutes of
+   wall time at tt and ff_hot against its 20, and raised the limits (60
+   minutes for startup, 105 for agree); the next clean-clone run showed the
+   kill. Every ngspice run of the command benches now takes one of the
+   machine's slots (one a core, at most one per 2 GB), shared through lock
+   files, and the longest records take free slots first. Every bench now
    prints its CPU time (cpu_s, or ngspice's analysis time in its log).

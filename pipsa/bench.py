@@ -104,13 +104,16 @@ def rising_edges(range_, stop):
     return first + period * np.arange(int((stop - first) / period) + 1)
 
 
-def run_all(decks, folder, workers):
-    """Run each deck in its own folder, at most workers at once; every failure raises."""
+def run_all(decks, folder, workers, stop=0.0):
+    """Run each deck in its own folder, at most workers at once; every failure raises.
+
+    Longer records (stop, the simulated span) take the machine's free slots first.
+    """
     folder = pathlib.Path(folder)
 
     def one(item):
         name, text = item
-        return ngspice.run(text, folder / name, name="run", timeout=3 * 3600)
+        return ngspice.run(text, folder / name, name="run", timeout=3 * 3600, rank=round(stop * 1e9))
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
         return list(pool.map(one, decks.items()))

@@ -1,16 +1,101 @@
 """Running ngspice in batch mode and reading its wrdata tables."""
 
+import contextlib
+import fcntl
 import os
 import pathlib
 import subprocess
+import tempfile
+import threading
+import time
 
 import numpy as np
 
 KIT_LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
 
 
+# A whole-modulator run holds about 0.7 GB, mostly the kit's models, and signoff may run as
+# many decks of its own beside ours, so each slot sets aside 2 GB for both and the rest.
+SLOT_MEMORY = 2 * 2**30
+SLOT_FOLDER = pathlib.Path(tempfile.gettempdir()) / "pipsa-ngspice-slots"
+
+
 class SimulationError(RuntimeError):
     pass
+
+
+def slot_count():
+    """Simulation slots of this machine: one a core, at most one per SLOT_MEMORY."""
+    memory = os.sysconf("SC_PHYS_PAGES") * os.sysconf("SC_PAGE_SIZE")
+    return max(1, min(os.cpu_count() or 1, memory // SLOT_MEMORY))
+
+
+@contextlib.contextmanager
+def machine_slot(rank=0, count=None, folder=None, poll=1.0):
+    """Hold one of the machine's simulation slots, shared by every bench process through lock files.
+
+    While a run of a higher rank waits, no lower one takes a slot; the benches rank their
+    records by simulated span, so the longest start first.
+    """
+    folder = pathlib.Path(folder or SLOT_FOLDER)
+    folder.mkdir(parents=True, exist_ok=True)
+    count = count or slot_count()
+    ticket, ticket_path = _ticket(folder, rank)
+    try:
+        while True:
+            slot = None if _higher_waiting(folder, rank) else _free_slot(folder, count)
+            if slot:
+                break
+            time.sleep(poll)
+    finally:
+        ticket_path.unlink(missing_ok=True)
+        ticket.close()
+    index, handle = slot
+    try:
+        yield index
+    finally:
+        fcntl.flock(handle, fcntl.LOCK_UN)
+        handle.close()
+
+
+def _ticket(folder, rank):
+    """A waiting run's file, locked before it gets its name, so that an unlocked one is stale."""
+    name = f"{rank:012d}-{os.getpid()}-{threading.get_ident()}"
+    handle = open(folder / f"new-{name}", "w")
+    fcntl.flock(handle, fcntl.LOCK_EX)
+    path = folder / f"wait-{name}"
+    (folder / f"new-{name}").rename(path)
+    return handle, path
+
+
+def _higher_waiting(folder, rank):
+    for path in folder.glob("wait-*"):
+        if int(path.name.split("-")[1]) <= rank:
+            continue
+        try:
+            handle = open(path)
+        except FileNotFoundError:
+            continue
+        with handle:
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                return True
+            # left by a run that died
+            path.unlink(missing_ok=True)
+    return False
+
+
+def _free_slot(folder, count):
+    for index in range(count):
+        handle = open(folder / f"slot{index}", "a")
+        try:
+            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            handle.close()
+            continue
+        return index, handle
+    return None
 
 
 def kit_library(corner="tt"):
@@ -23,15 +108,16 @@ def kit_library(corner="tt"):
     return f".lib {path} {corner}"
 
 
-def run(deck_text, folder, name="run", timeout=1800):
-    """Run one deck in folder and return its log; any ngspice error raises."""
+def run(deck_text, folder, name="run", timeout=1800, rank=0):
+    """Run one deck in folder in a machine slot and return its log; any ngspice error raises."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
-    result = subprocess.run(
-        ["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=timeout
-    )
+    with machine_slot(rank):
+        result = subprocess.run(
+            ["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=timeout
+        )
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
     fatal = [line for line in log.splitlines() if line.lower().startswith(("error", "fatal"))]

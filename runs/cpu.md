@@ -19,8 +19,9 @@ on this project's 8-core machine.
 The long runs cost more per period than the first short ones: about 1.8 s a
 period at 200 MHz and 3.4 s at 50 MHz with Gear. With trapezoidal
 integration a tran record is expected near 49 CPU minutes. `minutes` is 105
-for tran and 80 for agree, because signoff runs benches side by side and the
-command benches start several ngspice processes each.
+for tran and agree, because signoff runs benches side by side and the command
+benches' ngspice runs wait for one of the machine's simulation slots
+(pipsa/ngspice.py), the longest records first.
 
 The CPU time of every bench from a whole CI run is not recorded yet: no whole run
 has finished on this machine so far.
