@@ -23,5 +23,5 @@ for tran and agree, because signoff runs benches side by side and the command
 benches' ngspice runs wait for one of the machine's simulation slots
 (pipsa/ngspice.py), the longest records first.
 
-The CPU time of every bench from a whole CI run is not recorded yet: no whole run
-has finished on this machine so far.
+The CPU time of every bench from a whole CI run is in runs/ci-benches.md: a
+tran record took about 36 CPU minutes with trapezoidal integration there.
