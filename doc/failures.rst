@@ -176,8 +176,10 @@ The startup row failed in the first whole CI run, and a tran record died in the 
    Each whole-modulator ngspice run holds about 0.7 GB, mostly the kit's
    models. tran and agree start four and five runs in one of signoff's
    eight slots each, so over 30 ran at once on this 23 GB machine and the
-   kernel's out-of-memory killer stopped some: its log named a tran record
-   and, by the truncated deck log, the startup deck at ss_cold. We first
+   kernel's out-of-memory killer stopped some. In two clean-clone runs
+   here its log gave the killed ngspice processes; one was a tran record,
+   and each time the startup deck at ss_cold had stopped with its log cut
+   off. The CI run printed only that the startup row failed. We first
    took it for a time-out, because the deck had taken 18 and 19 minutes of
    wall time at tt and ff_hot against its 20, and raised the limits (60
    minutes for startup, 105 for agree); the next clean-clone run showed the
