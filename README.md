@@ -44,14 +44,18 @@ drawn or extracted yet, and the model does not exist yet.
 | powerdown | at most 2 uA | 1.15 uA at ff_hot (VDDA 0.50, VDDD 0.65, IREF pin under 0.001) | powerdown bench |
 | power | at most 1.3 mW | 1.040 mW at tt, -4 dBFS, 200 MHz | tran bench, tt |
 | tran_sndr | at least 56 dB | 58.19 dB (records 57.35, 56.32, 62.80, 58.62) | tran bench, tt, four 2048-cycle records |
-| tran_dc | at most 6 %FS | 1.41 at tt (both ranges), 2.19 at ss_cold and 1.41 at ff_hot (200 MHz), 1.41 at ss_cold and 2.19 at ff_hot (50 MHz) | agree bench |
+| tran_dc | at most 6 %FS | 1.41 at tt, ss_cold and ff_hot in both ranges | agree bench, whole CI run of 2026-12-23 |
 | delay_spread | at most 25 ps | 2.1, 1.6 and 6.7 ps at tt, ss_cold and ff_hot | delay bench; not yet on an extracted layout |
 | delay_spread_mismatch | at most 25 ps | 22.6 ps worst of 8 seeded samples | delay bench, tt |
-| rccal_error (own row) | within 3% | -1.67% at tt, -3.34% at ss_cold (missed), -2.14% at ff_hot | rccal bench, both ranges |
+| rccal_error (own row) | within 3% | -1.69 and -1.74% at tt, -3.36 and -3.23% at ss_cold (missed), -1.95 and -2.24% at ff_hot (50 and 200 MHz) | rccal bench, whole CI run of 2026-12-23 |
 | sndr, sndr_mismatch, model_agreement, stretch rows | see the specification | not measured | the model is not built yet |
 | decim_bench, decim_reset, decim_setup, decim_hold, decim_route | see the specification | not measured | the decimator is not built yet |
 
-The runs are listed in `runs/schematic-2026-12-22.md`. Beside its own figure,
+The runs are listed in `runs/schematic-2026-12-22.md`. A whole CI run on a
+clean clone (`runs/ci-benches.md`, 2026-12-23) gave the same figures for every
+other row; for tran_dc and rccal_error the table gives that run's, which differ
+from the earlier record by one output bit (0.78 %FS) at two corners and by up
+to 0.1% of RC. Beside its own figure,
 the tran bench prints the ideal loop's SNDR on the same four inputs
 (58.82 dB) and the peak differential swings between samples (x1 0.302 V,
 x2 0.198 V). `doc/spectrum_tran.png` is the mean spectrum of the four
