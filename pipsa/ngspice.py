@@ -81,8 +81,10 @@ def _higher_waiting(folder, rank):
                 fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
             except BlockingIOError:
                 return True
-            # left by a run that died
-            path.unlink(missing_ok=True)
+            # left by a run that died, unless a new waiter has since taken the same name
+            with contextlib.suppress(FileNotFoundError):
+                if os.stat(path).st_ino == os.fstat(handle.fileno()).st_ino:
+                    path.unlink()
     return False
 
 
