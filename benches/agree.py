@@ -45,6 +45,5 @@ def analyse(signoff):
     print(f"swing_peak_v = {max(swings):.4f}")
 
 
-
 if __name__ == "__main__":
     bench.command("agree", simulate, analyse)

@@ -58,6 +58,5 @@ def analyse(signoff):
     np.save(signoff.folder / "bits.npy", np.array(records))
 
 
-
 if __name__ == "__main__":
     bench.command("tran", simulate, analyse)
