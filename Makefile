@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/pipsa.toml
 CORNER ?= tt
 
-.PHONY: all install tables test sim signoff lock clean
+.PHONY: all install tables test sim signoff crossings lock clean
 
 all: test
 
@@ -28,6 +28,11 @@ sim: install
 
 signoff: install
 	signoff run $(CONFIG)
+
+# each block's shortest bench at the crossings of the operating range, outside CI; JOBS cores
+JOBS ?= 4
+crossings: install
+	signoff run crossings/pipsa_crossings.toml -j $(JOBS) --only spec -v | tee build/crossings.log
 
 lock:
 	signoff lock

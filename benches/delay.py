@@ -23,22 +23,32 @@ RESOLUTION = 10e-6
 STEP = 10e-12
 VCM = 1.1
 
-SAVED = ["v(clk)", "v(cp)", "v(cn)", "v(d)", "v(db)", "v(qp)", "v(qn)",
+SAVED = ["v(clk)", "v(ck)", "v(cp)", "v(cn)", "v(d)", "v(db)", "v(qp)", "v(qn)",
          "i(vi1p)", "i(vi1n)", "i(vi2p)", "i(vi2n)", "i(vi0p)", "i(vi0n)", "i(vcmp)"]
 DACS = {"dac1": ("i(vi1p)", "i(vi1n)"), "dac2": ("i(vi2p)", "i(vi2n)"), "dac0": ("i(vi0p)", "i(vi0n)")}
 
 DECK = """* Decision path delay
 .include {header}
 .include {netlist}
+.include {reference}
 
 * supplies
 vdda vdda 0 {{vdd}}
 vcmp vddacmp 0 {{vdd}}
 vddd vddd 0 {{vddd}}
 
-* clock
+* clock at the CLK pin, through the modulator's own gate and buffer
 vclk clksource 0 pulse(0 {{vddd}} 2.45n 100p 100p 2.4n 5n)
 rclk clksource clk 100
+xclk clk vddd ckg ck vddd 0 pipsa_clkgate
+
+* sequencer clock gates on ckg and ck, held off as after RDY
+xseqload ckg 0 0 0 vddd vddd seqclock sky130_fd_sc_hd__dlclkp_1
+xcalload ck 0 0 0 vddd vddd calclock sky130_fd_sc_hd__dlclkp_1
+
+* bias from the reference, as in the modulator
+xref iref vdda 0 bench_iref
+xbias vddd iref vbn vcm vbdac vbcas vdda 0 pipsa_bias
 
 * x2 held at the common mode, differential input stepped from the preset to the test value
 vx2p x2sourcep 0 pwl(0 {vcm} 1n {vcm})
@@ -55,23 +65,18 @@ xr0p x2p qp 0 sky130_fd_pr__res_high_po w=1.41 l=25.7
 xr0n x2n qn 0 sky130_fd_pr__res_high_po w=1.41 l=25.7
 
 * comparator and retiming flip-flop
-xcmp clk qp qn cp cn vddacmp 0 pipsa_comparator
-xret clk cp cn d db dout vddd 0 pipsa_retime
+xcmp ck qp qn cp cn vddacmp 0 pipsa_comparator
+xret ck cp cn d db dout vddd 0 pipsa_retime
 
 * Hold the latches decided in the operating point: from their metastable point the DACs start
 * starved and their bias takes several periods to recover.
 .ic v(cp)=0 v(cn)={{vdd}} v(d)=0 v(db)={{vddd}}
 
-* wire and pin loads
+* wire and pin loads, the estimates of pipsa_mod2
+cwck ck 0 20f
 cwd d 0 30f
 cwdb db 0 30f
 cwdout dout 0 50f
-
-* DAC bias stand-in
-ibdac vdda vbdac 5u
-xbdac vbdac vbdac 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-ibcas vdda vbcas 5u
-xbcas vbcas vbcas 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * DAC0 at q
 vi0p qp i0p 0
@@ -168,31 +173,33 @@ class Bench:
 
 
 def clock_edges(table, vddd):
+    """Rising and falling edges at the CLK pin around the test cycle, and the comparator's own rising clock."""
     time = table["scale"]
     rising = delay.crossing(time, table["v(clk)"], vddd / 2, 1, after=SAMPLE - 0.5e-9, before=SAMPLE + 0.5e-9)
     falling = delay.crossing(time, table["v(clk)"], vddd / 2, -1, after=rising, before=rising + PERIOD)
-    return rising, falling
+    sampling = delay.crossing(time, table["v(ck)"], vddd / 2, 1, after=rising, before=falling)
+    return rising, falling, sampling
 
 
 def measure(table, vddd, direction):
-    """Delays of one test cycle from its sampling edge."""
+    """Delays of one test cycle from its rising edge at the CLK pin."""
     time = table["scale"]
-    rising, falling = clock_edges(table, vddd)
-    result = {"falling": falling - rising}
+    rising, falling, sampling = clock_edges(table, vddd)
+    result = {"falling": falling - rising, "sampling": sampling - rising}
     for name, (positive, negative) in DACS.items():
         current = table[positive] - table[negative]
         # the last crossing, since the comparator's kick into q can briefly reverse DAC0's current
         result[name] = delay.crossing(time, current, 0.0, direction, after=rising, before=rising + PERIOD,
                                       last=True) - rising
     result["resolution"] = delay.crossing(time, table["v(cp)"] - table["v(cn)"], 0.0, direction,
-                                          after=rising, before=falling) - rising
-    result["threshold"] = np.interp(rising - 0.1e-9, time, table["v(qp)"] - table["v(qn)"])
-    window = (time >= rising - 0.2e-9) & (time <= falling)
-    start = np.interp(rising - 0.2e-9, time, table["v(qp)"] + table["v(qn)"])
+                                          after=sampling, before=falling) - sampling
+    result["threshold"] = np.interp(sampling - 0.1e-9, time, table["v(qp)"] - table["v(qn)"])
+    window = (time >= sampling - 0.2e-9) & (time <= falling)
+    start = np.interp(sampling - 0.2e-9, time, table["v(qp)"] + table["v(qn)"])
     result["kick_common"] = np.max(np.abs(table["v(qp)"][window] + table["v(qn)"][window] - start)) / 2
-    start = np.interp(rising - 0.2e-9, time, table["v(qp)"] - table["v(qn)"])
+    start = np.interp(sampling - 0.2e-9, time, table["v(qp)"] - table["v(qn)"])
     result["kick_differential"] = np.max(np.abs(table["v(qp)"][window] - table["v(qn)"][window] - start))
-    cycle = time >= rising - 0.2e-9
+    cycle = time >= sampling - 0.2e-9
     result["comparator_current"] = -np.trapezoid(table["i(vcmp)"][cycle], time[cycle]) / PERIOD
     return result
 
@@ -204,7 +211,8 @@ def main():
     vddd = float(os.environ["SIGNOFF_VDDD"])
     dac1 = "\n".join(f"xdac1u{index} d db i1p i1n vbdac vbcas 0 pipsa_dac_unit" for index in range(16))
     deck = folder / "delay.sp"
-    deck.write_text(DECK.format(header=header, netlist=netlist, vcm=VCM, dac1=dac1))
+    reference = pathlib.Path("benches/reference.spice").resolve()
+    deck.write_text(DECK.format(header=header, netlist=netlist, reference=reference, vcm=VCM, dac1=dac1))
 
     session = Session(deck, folder)
     bench = Bench(session)
@@ -232,11 +240,17 @@ def main():
     results = list(rising.values()) + list(falling.values())
     for name in DACS:
         print(f"spread_ps = {delay.spread(result[name] for result in results) * 1e12:.2f}")
-    worst = max(delay.rise_fall({key: value[name] for key, value in rising.items()},
-                                {key: value[name] for key, value in falling.items()}) for name in DACS)
-    print(f"rise_fall_ps = {worst * 1e12:.2f}")
+    skews = {name: delay.rise_fall({key: value[name] for key, value in rising.items()},
+                                   {key: value[name] for key, value in falling.items()}) for name in DACS}
+    for name, skew in skews.items():
+        print(f"{name}_rise_fall_ps = {skew * 1e12:.2f}")
+    print(f"rise_fall_ps = {max(skews.values()) * 1e12:.2f}")
     print(f"delay_ps = {np.mean([result['dac1'] for result in results]) * 1e12:.1f}")
     print(f"tff_ps = {np.mean([result['dac1'] - result['falling'] for result in results]) * 1e12:.1f}")
+    # loop delay from the comparator's sampling edge, which the clock buffer delays as well
+    print(f"clock_buffer_ps = {np.mean([result['sampling'] for result in results]) * 1e12:.1f}")
+    rho = delay.loop_delay([result["dac1"] for result in results], [result["sampling"] for result in results], PERIOD)
+    print(f"rho = {rho:.4f}")
     smallest = (rising[MAGNITUDES[0]], falling[MAGNITUDES[0]])
     print(f"resolution_ps = {max(result['resolution'] for result in smallest) * 1e12:.1f}")
     # comparator input at its trip point after each decision; a positive difference favours repeating

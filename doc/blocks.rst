@@ -45,7 +45,8 @@ pipsa_rccal      encal charge range t0 t1 t2 t3 vrep vref vdda vss              
 pipsa_comparator clk inp inn outp outn vdda vss                                       StrongARM with NAND SR latch
 pipsa_retime     clk inp inn d db dout vddd vss                                       falling-edge sense-amplifier flip-flop
 pipsa_dac_unit   d db outp outn vbdac vbcas vss                                       5 uA cascoded unit and switch pair
-pipsa_seq        clk en cmp ck calck rst preset charge encal t0 t1 t2 t3 rdy vddd vss clock gate, synchroniser, hold, SAR
+pipsa_clkgate    clk en ckg ck vddd vss                                               clock gate at the first gate, clock buffer
+pipsa_seq        ckg en cmp ck calck rst preset charge encal t0 t1 t2 t3 rdy vddd vss synchroniser, hold, SAR
 pipsa_mod2       inp inn iref clk en range dout rdy vdda vddd vss                     the modulator
 ================ ==================================================================== ===========================================
 

@@ -187,3 +187,16 @@ The startup row failed in the first whole CI run, and a tran record died in the 
    machine's slots (one a core, at most one per 2 GB), shared through lock
    files, and the longest records take free slots first. Every bench now
    prints its CPU time (cpu_s, or ngspice's analysis time in its log).
+
+Decision path
+-------------
+
+A single DAC unit's rising and falling edges differed by up to 21 ps with mismatch.
+   Worst of the eight seeded samples at tt, in DAC2 and DAC0, which have one
+   unit each. A unit's current moves from one output to the other while the
+   falling one of D and DB passes the one that is already high, so the
+   slope of the pull-down sets how far the switch pair's threshold mismatch
+   moves the edge. The w=1 pull-downs were slow. Pull-downs of w=4 and
+   pull-ups of w=12 cut it to 11.9 ps and the mismatch spread from 22.6 to
+   12.9 ps (``runs/edge-skew.md``). A wider switch pair was tried first and
+   made the nominal spread worse (12.9 ps), because it slowed D and DB.

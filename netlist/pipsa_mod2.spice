@@ -1,9 +1,10 @@
 * Second-order continuous-time delta-sigma modulator
 .subckt pipsa_mod2 inp inn iref clk en range dout rdy vdda vddd vss
 
-* bias and sequencer
+* bias, clock gate and sequencer
 xbias en iref vbn vcm vbdac vbcas vdda vss pipsa_bias
-xseq clk en calout ck calck rst preset charge encal t0 t1 t2 t3 rdy vddd vss pipsa_seq
+xclk clk en ckg ck vddd vss pipsa_clkgate
+xseq ckg en calout ck calck rst preset charge encal t0 t1 t2 t3 rdy vddd vss pipsa_seq
 
 * first integrator
 xgm1 inp inn x1p x1n vcmfb1 vbn preset vdda vss pipsa_gm1
@@ -60,5 +61,7 @@ cwx2n x2n vss 8f
 cwqp qp vss 3f   $ R0 to the comparator, short
 cwqn qn vss 3f
 cwck ck vss 20f   $ clock to the comparator, retiming flip-flop and sequencer
+cwd d vss 30f   $ D and DB trunks along the 18 DAC units, about 150 um of met2 each; the delay bench loads both alike
+cwdb db vss 30f
 cwcal calck vss 5f
 .ends

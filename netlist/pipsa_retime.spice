@@ -25,10 +25,13 @@ xm16 spb sp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 xm17 spb sp vddd vddd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * symmetric output latch and drivers
-xm18 d sn vddd vddd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ about 65 fF line (30 fF wire, 18 switch gates, buffer) in one FO4
-xm19 d spb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ slower than xm18, so d and db cross high with both switches on
-xm20 db sp vddd vddd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm21 db snb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The current of a DAC unit moves while the falling line passes the high one, so the pull-down's
+* slope sets a single unit's rise-fall difference under switch mismatch: 21 ps worst of 8 samples
+* with w=1, 12.9 ps with w=4.
+xm18 d sn vddd vddd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58   $ drives the 70 fF line (30 fF wire, 18 switch gates, buffer) to the high crossing
+xm19 d spb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ slower than xm18, so d and db cross high with both switches on
+xm20 db sp vddd vddd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xm21 db snb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * keeper for the precharge phase
 xm22 d db vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ long and narrow, far weaker than the drivers

@@ -1,9 +1,7 @@
-* Clock gate, enable synchroniser, hold counter and calibration register
-.subckt pipsa_seq clk en cmp ck calck rst preset charge encal t0 t1 t2 t3 rdy vddd vss
+* Enable synchroniser, hold counter and calibration register
+.subckt pipsa_seq ckg en cmp ck calck rst preset charge encal t0 t1 t2 t3 rdy vddd vss
 
-* clock gate at the first gate
-xgate clk en vss vss vddd vddd ckg sky130_fd_sc_hd__and2_1
-xckbuf ckg vss vss vddd vddd ck sky130_fd_sc_hd__clkbuf_4   $ drives the comparator and retiming clocks, about 30 fF
+* tie cell
 xtie vss vss vddd vddd high low sky130_fd_sc_hd__conb_1
 
 * sequencer clock, stopped once ready

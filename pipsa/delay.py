@@ -99,3 +99,20 @@ def rise_fall(rising, falling):
     up = _checked((rising[magnitude] for magnitude in magnitudes), "rising delays")
     down = _checked((falling[magnitude] for magnitude in magnitudes), "falling delays")
     return float(np.max(np.abs(up - down)))
+
+
+def loop_delay(dac_delays, sampling_delays, period):
+    """Mean DAC edge after the comparator's sampling edge, in periods (rho).
+
+    Both delays are taken from the same CLK pin edge, one pair for each test cycle.
+    """
+    dac = _checked(dac_delays, "DAC delays")
+    sampling = _checked(sampling_delays, "sampling delays")
+    if dac.shape != sampling.shape:
+        raise MeasurementError(f"{dac.size} DAC delays against {sampling.size} sampling delays")
+    if not period > 0:
+        raise MeasurementError(f"period must be positive, got {period}")
+    rho = float(np.mean(dac - sampling) / period)
+    if not 0 < rho < 1:
+        raise MeasurementError(f"loop delay of {rho:.3f} periods lies outside the period")
+    return rho

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from pipsa.delay import MeasurementError, bisect_trip, crossing, rise_fall, spread
+from pipsa.delay import MeasurementError, bisect_trip, crossing, loop_delay, rise_fall, spread
 
 
 class SyntheticComparator:
@@ -124,3 +124,23 @@ def test_rise_fall_missing_or_garbled():
         rise_fall({}, {})
     with pytest.raises(MeasurementError):
         rise_fall({0.1e-3: float("inf")}, {0.1e-3: 2.6e-9})
+
+
+def test_loop_delay_from_the_sampling_edge():
+    # DAC edges 2.78 ns after the pin's rising edge, the comparator clock 0.26 ns after it
+    rho = loop_delay([2.77e-9, 2.79e-9], [0.26e-9, 0.26e-9], 5e-9)
+    assert rho == pytest.approx(0.504, abs=1e-6)
+
+
+def test_loop_delay_refuses_swapped_edges():
+    with pytest.raises(MeasurementError):
+        loop_delay([0.26e-9], [2.78e-9], 5e-9)
+
+
+def test_loop_delay_refuses_missing_or_unequal_input():
+    with pytest.raises(MeasurementError):
+        loop_delay([], [], 5e-9)
+    with pytest.raises(MeasurementError):
+        loop_delay([2.78e-9, 2.8e-9], [0.26e-9], 5e-9)
+    with pytest.raises(MeasurementError):
+        loop_delay([2.78e-9], [float("nan")], 5e-9)

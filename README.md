@@ -30,6 +30,27 @@ delayed NRZ pulse, instead of turning into signal-dependent jitter.
                       RC calibration (replica R and C bank) ─► TRIM[3:0] to C1, C2
 ```
 
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| VDDA | supply | analog, 1.71 to 1.89 V |
+| VDDD | supply | retiming flip-flop, DAC drivers, clock and sequencer, 1.71 to 1.89 V |
+| VSS | ground | |
+| INP, INN | input | 0.4 V peak differential full scale, common mode 1.1 V |
+| IREF | input | 10 uA into the pin |
+| CLK | input | 200 MHz with RANGE high, 50 MHz with RANGE low, VDDD levels, duty cycle 47 to 53% |
+| EN | input | asynchronous enable, active high |
+| RANGE | input | static while EN is high |
+| DOUT | output | 1 for +FS; changes after the falling CLK edge |
+| RDY | output | high once the integrators are released |
+
+The duty cycle of CLK is part of the loop delay, because the retiming
+flip-flop takes the falling edge. The loop is solved for 50% at the CLK pin.
+On the ideal loop (a model run of the loop alone, 2^14 samples, three tones
+at -4 dBFS, `runs/clock-duty.md`) 55% costs 3.3 dB on one tone, while 47 to
+53% stays within the scatter of the tones, so we state 47 to 53%.
+
 ## Results
 
 Every figure below names the run that made it. All of them come from the
