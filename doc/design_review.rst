@@ -107,3 +107,92 @@ Second review
        the pin from a compliance-limited source on its own supply and adds
        the pin current to idd_ua.
      - powerdown bench (idd_ua, iref_ua).
+
+Review of the first whole modulator
+-----------------------------------
+
+These cases came from a reading of the first whole modulator at tt on the
+schematic, with a .noise of the first integrator, Gm1's HD3 with its
+outputs held, and an ideal-loop study of each error beside the CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The first integrator's in-band input noise is 204 to 242 uV rms,
+       flicker-dominated, as large as the quantization noise.
+     - serious
+     - The front end is mended against flicker noise within the power row
+       (see ``doc/failures.rst`` and ``runs/frontend-attempts.md``).
+     - frontend bench (noise_uv at every corner and range), the project's
+       row frontend_noise; tran with noise sources sized from .noise.
+   * - The tran bench's tone puts HD3 out of band, so Gm1's -62 dBc at
+       ss_cold is never seen.
+     - serious
+     - Tones of at most 10 cycles per 2048-cycle record; Gm1's HD3 held to
+       -66 dBc at every corner.
+     - tran (hd3_dbc); frontend bench (hd3_dbc), row frontend_hd3.
+   * - The calibration truncates (-3.36% at ss_cold) and runs out of range
+       at ff_hot.
+     - serious
+     - A search that rounds to the nearest code and a wider trim range.
+     - rccal_error and rccal_error_mismatch; loop_rc.
+   * - Mismatch leaves 2.4 ps of margin on delay_spread_mismatch before any
+       wiring.
+     - moderate
+     - Faster D and DB pull-downs in the retiming drivers: 15.5 ps worst
+       of 8 samples on the schematic with the clock gate, buffer and wire
+       loads in place.
+     - delay_spread_mismatch; ``runs/edge-skew.md``.
+   * - The loop was solved for a 150 ps flip-flop delay while the circuit
+       has 258 ps at tt.
+     - moderate
+     - The loop is solved at the measured delay; the delay bench prints rho
+       at every corner, from the comparator's own sampling edge.
+     - delay bench (rho, tff_ps); ``tests/test_delay.py``
+       (test_loop_delay_from_the_sampling_edge).
+   * - CI has spent its time before layout, model and logic arrive.
+     - moderate
+     - Every bench's CPU time is recorded from the final clean-clone run.
+     - ``runs/ci-benches.md``.
+   * - One R0 serves both ranges, so a0 is 5% high at 50 MHz.
+     - minor
+     - None needed for the rows; the model is to judge it.
+     - listed in ``signoff/pending`` (range-trim) until the model exists.
+   * - The trim corrects the MIM bank, not the loop's RC, whose
+       parasitics do not follow the code.
+     - serious
+     - Trim steps and range sized from each bank's trimmed share of its
+       node; the replica matched to the loop.
+     - loop_rc bench (C1 and C2 measured in place at the latched code),
+       the project's row loop_rc.
+   * - A 256-bit DC mean cannot see the loop's dynamics, and some model
+       elements have no block run.
+     - serious
+     - The model's loop elements are to come from a pulse response of the
+       modulator as built.
+     - pending with the model.
+   * - The difference between rising and falling DAC edges is distortion
+       that no row sees, and D and DB had no wire load in the modulator.
+     - serious
+     - Equal estimated D and DB loads in pipsa_mod2 and the delay bench;
+       each DAC's rise-fall difference printed; DAC1's held to 10 ps.
+     - delay bench (dac1_rise_fall_ps and the other DACs'), the project's
+       rows dac1_rise_fall and dac1_rise_fall_mismatch.
+   * - The loop delay follows the CLK duty cycle, and the delay bench
+       bypassed the clock gate and buffer.
+     - serious
+     - The delay bench drives the core through pipsa_clkgate from the CLK
+       pin; the README's ports table states 47 to 53% duty.
+     - delay bench (tff_ps from the pin, clock_buffer_ps, rho);
+       ``runs/clock-duty.md``; the model's SNDR at both ends is pending.
+   * - The front-end noise bench cancels the DAC's shared bias noise by
+       steering the units 8 each way.
+     - serious
+     - The frontend bench runs .noise with all 16 units one way as well as
+       8 each way.
+     - frontend bench (noise_uv with the units one way).
