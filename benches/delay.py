@@ -17,7 +17,8 @@ CHANGE = FIRST_EDGE + PERIOD + 0.5e-9
 SAMPLE = FIRST_EDGE + 2 * PERIOD
 STOP = SAMPLE + 3.5e-9
 MAGNITUDES = [0.1e-3, 0.3e-3, 1e-3, 3e-3, 10e-3, 30e-3, 100e-3]
-BRACKET = 0.15
+# offsets of 60 to 110 mV were seen with mismatch, so the search spans 0.3 V either way
+BRACKET = 0.3
 PRESET = 0.25
 RESOLUTION = 10e-6
 STEP = 10e-12
