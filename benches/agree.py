@@ -28,8 +28,7 @@ def simulate(signoff):
 
 def analyse(signoff):
     period, ready_limit, stop = timing(signoff)
-    rho = 0.5 + 150e-12 / period
-    coefficients = loop.solve(loop.resonator_g(32), rho)
+    coefficients = loop.solve(loop.resonator_g(32), loop.design_rho(period))
     errors, swings = [], []
     for index, value in enumerate(INPUTS):
         wave = ngspice.read_wrdata(signoff.folder / f"dc{index}" / "wave.txt", SAVES)

@@ -1,13 +1,10 @@
 * RC calibration replica, switch code and residual RC error
 .param code=0
 .param period={range > 0.5 ? 5n : 20n}
-.csparam window={3 * period}
+.param early=190p
+.csparam window={3 * period - early}
 .csparam supply={vdd}
 .csparam logic={vddd}
-
-* Replica time constant over the charge window, divided by the trim factor and averaged over
-* the codes, at tt with range high.
-.csparam tau_nominal=1.05933
 
 vdd vdda 0 {vdd}
 vcompare comparesupply 0 {vdd}
@@ -28,10 +25,12 @@ rt1 t1drive t1 100
 rt2 t2drive t2 100
 rt3 t3drive t3 100
 
-xdut encal charge range t0 t1 t2 t3 vrep vref vdda 0 pipsa_rccal
+xdut encal charge clk range t0 t1 t2 t3 vrep vref vdda 0 pipsa_rccal
 
 * comparator, clocked on the edge that ends the charge
-vclk clockdrive 0 pulse(0 {vddd} {40n + 3 * period} 100p 100p 2n 1)
+* In the modulator the sequencer's register starts the charge 190 ps after the edge that
+* clocks the comparator copy at tt, so the window is that much short of three periods.
+vclk clockdrive 0 pulse(0 {vddd} {40n + 3 * period - early} 100p 100p 2n 1)
 rclk clockdrive clk 100
 xcompare clk vrep vref above below comparesupply 0 pipsa_comparator
 cwrep vrep 0 5f   $ wiring
@@ -40,7 +39,6 @@ cwref vref 0 5f   $ wiring
 .control
 let difference = vector(16)
 let tau = vector(16)
-let trim = vector(16)
 let levels = vector(3)
 let decided = vector(16)
 foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
@@ -60,7 +58,6 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let const.difference[$c] = rep - ref
   let const.decided[$c] = latch gt half
   let const.tau[$c] = 1 / ln(supply / (supply - rep))
-  let const.trim[$c] = 0.75 + $c / 30
   let const.levels[0] = -supply_off
   let const.levels[1] = -supply_cal
   let const.levels[2] = ref
@@ -104,10 +101,18 @@ else
 end
 
 * residual error of the trimmed loop
-let shift = mean(tau / trim) / tau_nominal
-let rc_shift = shift
-let rc_error_pct = (shift * (0.75 + code / 30) - 1) * 100
-print rc_error_pct rc_shift
+* The replica is built half a code below the loop's banks, so that the truncating search
+* rounds; the loop at the latched code matches the replica half a code above it. The target
+* is the time constant at which the replica reaches vref at the end of the window.
+let tau_target = 1 / ln(supply / (supply - levels[2]))
+let lower = code
+if code > 14
+  let lower = 14
+end
+let upper = lower + 1
+let tau_latched = tau[lower] + (code + 0.5 - lower) * (tau[upper] - tau[lower])
+let rc_error_pct = (tau_latched / tau_target - 1) * 100
+print rc_error_pct tau_latched tau_target
 
 * divider current with encal high and low, and vref
 let idd_cal_ua = levels[1] * 1e6

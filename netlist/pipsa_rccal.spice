@@ -1,10 +1,10 @@
 * RC calibration replica and reference divider
 
-* One trimmed bank, C_rep * (0.75 + code / 30) with C_rep = 1 pF, drawn like the loop's banks
+* One trimmed bank, 0.805 pF + code * 33 fF, drawn like the loop's banks
 .subckt pipsa_rccal_bank top bottom t0 t1 t2 t3 vss wsw0=0.5 wsw1=1 wsw2=2 wsw3=4
 
 * fixed part
-xcf top bottom sky130_fd_pr__cap_mim_m3_1 w=19.215 l=19.215   $ 0.75 pF; one square plate for each value, as in pipsa_intcap, so the edge term tracks
+xcf top bottom sky130_fd_pr__cap_mim_m3_1 w=19.91 l=19.91   $ 0.805 pF, 24.5 codes' worth with the fixed load on vrep, half a code below the loop's share so that the truncating search rounds; one square plate for each value, as in pipsa_intcap, so the edge term tracks
 
 * trim bit 0
 xc0 top b0 sky130_fd_pr__cap_mim_m3_1 w=3.932 l=3.932   $ 33 fF times the bit weight
@@ -24,7 +24,7 @@ xs3 b3 t3 bottom vss sky130_fd_pr__nfet_01v8 w={wsw3} l=0.15 ad={0.29*wsw3} as={
 
 .ends pipsa_rccal_bank
 
-.subckt pipsa_rccal encal charge range t0 t1 t2 t3 vrep vref vdda vss
+.subckt pipsa_rccal encal charge clk range t0 t1 t2 t3 vrep vref vdda vss
 
 * control inverters
 xinvcn chargeb charge vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ about 40 ps into the charge switch gate
@@ -36,8 +36,17 @@ xinvrp rangeb range vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 
 * The switch sits on the supply side, so its junction never loads vrep. Its 290 ohm at tt
 * is 2% of the replica resistance and is part of the target, as is the fixed load on vrep.
 xpch top chargeb vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=0.25 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ l=0.25 leaks 2 pA/um at ff_hot against 47 nA/um at l=0.15
-xrrep top vrep vss sky130_fd_pr__res_high_po w=1 l=45.18   $ 15.1 kOhm; with the switch, the load on vrep and the comparator's kickback the decision flips near code 7.75 at tt
-xndis vrep chargeb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 200 ohm, 0.8 ns on the 4 pF bank against a period of low charge
+xrrep top vrep vss sky130_fd_pr__res_high_po w=1 l=44.2   $ 14.7 kOhm; in the modulator at tt the decision flips near code 6.6, so the latched code is 6, where C1 and C2 are nominal
+xndis vrep dump vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 200 ohm, 0.8 ns on the 4 pF bank against a period of low charge
+
+* discharge while the comparator copy's clock is low
+* The copy decides on the edge that ends the charge, so vrep is held through the high phase
+* that follows and discharged in the low phase. A discharge that followed the charge at once
+* pulled vrep down before a difference of a few mV was resolved. After RDY clk stays low.
+xnorp1 stack charge vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ NOR of charge and clk
+xnorp2 dump clk stack vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnorn1 dump charge vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnorn2 dump clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * replica banks, three more with range low
 xbank0 vrep vss t0 t1 t2 t3 vss pipsa_rccal_bank
@@ -50,8 +59,9 @@ xnr3 ground3 rangeb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 p
 
 * range balance
 * With range high the fixed load on vrep (comparator, discharge switch, floating copies) is about
-* 2.5% of the bank. This plate, switched in with range low, restores that share at 50 MHz.
-xcx vrep ground1 sky130_fd_pr__cap_mim_m3_1 w=7.692 l=7.692   $ 123 fF
+* 2.5% of the bank. This plate, switched in with range low, puts the 50 MHz decision at the
+* same code as the 200 MHz one, where the copy's timing moves the replica less.
+xcx vrep ground1 sky130_fd_pr__cap_mim_m3_1 w=8.88 l=8.88   $ 163 fF, sets the 50 MHz decision at code 6.6 too
 
 * reference divider
 xrd1 vdda d1 vss sky130_fd_pr__res_high_po w=1 l=14.2   $ 5 kOhm units, 11 of 18 under vref gives 1.1 V at 1.8 V

@@ -20,6 +20,17 @@ from scipy.linalg import expm
 
 SAMPLES = 24
 
+# Retiming flip-flop and driver delay at tt, from the clock edge to the DAC1 edge (delay bench)
+FLIP_FLOP_DELAY = 258e-12
+
+# Effective differential C1 and C2 in place at tt and the trim code 6, by range (1 is 200 MHz)
+NOMINAL_CAPACITANCE = {1: (4.1238e-12, 0.75e-12), 0: (16.174e-12, 3.0e-12)}
+
+
+def design_rho(period, flip_flop_delay=FLIP_FLOP_DELAY):
+    """Loop delay in periods: the falling edge at half a period, then the flip-flop."""
+    return 0.5 + flip_flop_delay / period
+
 
 def resonator_g(osr):
     """Resonator that puts the NTF zeros at plus and minus f_B/sqrt(3)."""
@@ -123,7 +134,7 @@ def size(coefficients, period, gm2, i1, i2, i0, c2):
 def main():
     parser = argparse.ArgumentParser(description="Solve the loop coefficients and size C1, R0, Gm3.")
     parser.add_argument("--osr", type=int, default=32)
-    parser.add_argument("--tff", type=float, default=150e-12, help="retiming and driver delay, s")
+    parser.add_argument("--tff", type=float, default=FLIP_FLOP_DELAY, help="retiming and driver delay, s")
     parser.add_argument("--gm2", type=float, default=50e-6)
     parser.add_argument("--i1", type=float, default=80e-6)
     parser.add_argument("--i2", type=float, default=5e-6)
@@ -132,7 +143,7 @@ def main():
     args = parser.parse_args()
     g = resonator_g(args.osr)
     for label, period in (("200 MHz", 5e-9), ("50 MHz", 20e-9)):
-        rho = 0.5 + args.tff / period
+        rho = design_rho(period, args.tff)
         coefficients = solve(g, rho)
         scale = period / 5e-9
         values = size(coefficients, period, args.gm2, args.i1, args.i2, args.i0, args.c2 * scale)
