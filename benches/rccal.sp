@@ -66,12 +66,13 @@ setplot const
 
 * code held by the successive-approximation register
 * A bit is kept while the comparator finds the replica above vref. The difference must fall
-* with the code, and the comparator must agree with it wherever it exceeds 12 mV. Kickback on
-* vref moves the comparator's own switch point by about 6 mV, a third of a code.
+* with the code, and the decisions must switch once, from above to below. Kickback on vref
+* moves the comparator's own switch point by about 6 mV, a third of a code, and its offset
+* with mismatch by more, which the residual error below shows.
 let monotonic = vecmax(difference[1, 15] - difference[0, 14])
-let disagree = vecmax((decided ne (difference gt 0)) * (abs(difference) gt 12m))
-if monotonic > 0 or disagree > 0
-  echo "rccal.sp: replica voltage does not fall with the code, or the comparator disagrees"
+let switches = vecmax(decided[1, 15] - decided[0, 14])
+if monotonic > 0 or switches > 0
+  echo "rccal.sp: replica voltage does not fall with the code, or the decisions switch back"
   print difference decided
   quit 1
 end

@@ -40,8 +40,8 @@ pipsa_gm1        inp inn outp outn vcmfb vbn preset vdda vss                    
 pipsa_gm2        inp inn outp outn vcmfb vbn preset vdda vss                          second transconductor with PMOS loads
 pipsa_gm3        inp inn outp outn vbn en vdda vss                                    resonator, current outputs only
 pipsa_cmfb       outp outn vcm vcmfb vbn en vdda vss                                  continuous-time CM amplifier for one stage
-pipsa_intcap     p n range rst t0 t1 t2 t3 vdda vss (cnom, ccopy)                     trimmed floating capacitor bank
-pipsa_rccal      encal charge range t0 t1 t2 t3 vrep vref vdda vss                    replica RC and reference divider
+pipsa_intcap     p n range rst t0 t1 t2 t3 vdda vss (base, step, copybase, copystep)  trimmed floating capacitor bank
+pipsa_rccal      encal charge clk range t0 t1 t2 t3 vrep vref vdda vss                replica RC and reference divider
 pipsa_comparator clk inp inn outp outn vdda vss                                       StrongARM with NAND SR latch
 pipsa_retime     clk inp inn d db dout vddd vss                                       falling-edge sense-amplifier flip-flop
 pipsa_dac_unit   d db outp outn vbdac vbcas vss                                       5 uA cascoded unit and switch pair
@@ -86,15 +86,31 @@ Capacitor banks
 
 ``pipsa_intcap`` is a floating capacitor between ``p`` and ``n`` built
 from ``cap_mim_m3_1`` halves with their bottom plates on opposite nodes,
-so its parasitic is balanced. Its instance parameter ``cnom`` is the
-floating capacitance of the main bank at mid trim, trimmed as
-``cnom * (0.75 + code / 30)``, code 0 to 15 from t3..t0. RANGE low switches
-in three copies of the whole trimmed bank, each of ``ccopy``. The copies are
-sized apart from the main bank because the switches' off capacitance leaves
-part of them connected at 200 MHz. Both sizes are set at the top from an AC
-measurement of the effective differential capacitance in place, so that C1
-is 4.08 pF and 16.13 pF and C2 is 0.75 pF and 3.00 pF effective at tt.
-``rst`` high shorts ``p`` to ``n``.
+so its parasitic is balanced. Its instance parameters are the floating
+capacitance (both halves together) of the main bank's fixed part
+(``base``) and trim step (``step``), and the same for each of the three
+50 MHz copies (``copybase``, ``copystep``), which RANGE low switches in.
+The copies are sized apart from the main bank because the switches' off
+capacitance leaves part of them connected at 200 MHz. ``rst`` high
+shorts ``p`` to ``n``.
+
+The code (t3..t0, 0 to 15) switches only part of each node's capacitance,
+so the steps are sized from what the code does not switch. We measure C1
+and C2 in place, with every block on the nodes, with the loop_rc bench.
+At tt the code 6 gives the nominal values in the table below, and one code
+is nominal divided by the number of codes' worth given there. The replica
+follows the same rule, half a code lower, so that its truncating search
+rounds, and the codes' worth was set from the codes that the modulator's
+own start-up latches at ss_cold (0 and 1) and ff_hot (14).
+
+===== ======== ============== =============
+Node  Range    Nominal (tt)   Codes' worth
+===== ======== ============== =============
+C1    200 MHz  4.124 pF       31
+C1    50 MHz   16.174 pF      32
+C2    200 MHz  0.750 pF       30
+C2    50 MHz   3.000 pF       30.5
+===== ======== ============== =============
 
 Start-up
 --------
@@ -113,6 +129,6 @@ The comparator decides on the rising edge of the internal clock ``ck``
 and holds its decision in its SR latch. The retiming flip-flop samples
 that latch on the falling edge of ``ck`` and drives D and DB to every DAC
 unit through mirrored drivers, so the loop delay is half a period plus the
-flip-flop and driver delay, about 150 ps, whatever the comparator input.
+flip-flop and driver delay, 258 ps at tt, whatever the comparator input.
 The retiming stage's D and DB lines each carry 18 DAC unit switch gates,
 and ``dout`` carries the output pin.

@@ -98,9 +98,10 @@ Second review
    * - No row depends on the trim code that the calibration produces, so a
        stuck code passes every row.
      - serious
-     - The rccal row judges the code at every corner. The model must take
-       C1 and C2 at the code that the transistor calibration latches.
-     - rccal_error; the model part is pending.
+     - The rccal row judges the code at every corner, and the loop_rc row
+       judges C1 and C2 in place at the code that the whole modulator's
+       start-up latches. The model must take C1 and C2 at that code.
+     - rccal_error, loop_rc; the model part is pending.
    * - The IREF pin current in power-down is neither defined nor measured.
      - serious
      - With EN low the IREF input path is open. The power-down bench feeds

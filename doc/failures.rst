@@ -96,10 +96,42 @@ Small capacitor units widened the replica's RC spread to 0.758 to 1.275.
    The MIM edge term. Single plates like those of pipsa_intcap give 0.783
    to 1.236.
 
-The calibration leaves -3.2% at ss_cold and hits the end of the code at ff_hot.
-   ff_hot needs a trim factor of 1.28 against the bank's 1.25, and the
-   truncating search loses up to one code at ss_cold. Not fixed; the
-   rccal_error row stands pending with its figures.
+The calibration left -3.2% at ss_cold and hit the end of the code at ff_hot.
+   ff_hot needed a trim factor of 1.28 against the bank's 1.25, and the
+   truncating search lost up to one code at ss_cold. The replica is now
+   built half a code below the loop's banks, so the same search rounds, and
+   the banks' range was widened (below).
+
+The trim moved only the MIM bank, so the loop's R*C stayed 5 to 12% low at ff_hot.
+   Of C1 in place about a quarter, and of C2 over a third, is capacitance
+   that the code does not switch (the base plates, the 50 MHz copies seen
+   through their off range switch, the blocks on the node), while the
+   replica was 97.5% bank. The loop_rc bench now measures C1 and C2 in
+   place at the code that the modulator's own start-up latches, and each
+   bank's step is sized from its node's untrimmed share, so that code 6 is
+   nominal at tt and 0 and 14 land at ss_cold and ff_hot.
+
+The modulator latched code 5 where the rccal bench gave 6.
+   The sequencer's register starts the charge about 190 ps after the edge
+   that clocks the comparator copy, so the window is that much short at
+   200 MHz. Worse, the discharge switch followed the end of the charge at
+   once and pulled vrep down before the copy had resolved a difference of a
+   few mV, so codes near the switch point depended on a race. The discharge
+   now waits for the copy's clock to fall, the rccal bench has the short
+   window, and the replica resistor was set from the modulator's own runs.
+
+At 200 MHz the modulator's code spread over the corners was a code narrower than the rccal bench's.
+   The charge ends 0.2 to 0.35 ns after the copy's clock edge, and the
+   replica still rises by about 57 mV/ns while the copy evaluates, which
+   takes longer at ss_cold. The loop's banks are sized to the spread that
+   the modulator's calibration shows (C1 31 codes to nominal, C2 30 at
+   200 MHz), not the rccal bench's. Ending the charge at the copy's edge
+   would remove the effect; it needs a change of the sequencer's ports.
+
+The loop was solved for a 150 ps flip-flop delay while the circuit has 258 ps.
+   rho at 200 MHz was 0.53 against 0.552. The loop is now solved at the tt
+   delay (rho 0.5516 and 0.5129), which raised C1 by 1.1% and R0 to
+   6.39 kOhm, and the agree bench's ideal reference uses the same rho.
 
 Power-down drew 332 uA at ff_hot in the first whole-modulator run.
    The start-up preset of the load gates was still asserted in power-down,

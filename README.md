@@ -38,7 +38,7 @@ drawn or extracted yet, and the model does not exist yet.
 
 | Row | Limit | Figure | Run (schematic) |
 |---|---|---|---|
-| startup | at most 500 ns | 452.5 ns at tt, ss_cold and ff_hot | startup bench, 200 MHz, +0.3 FS |
+| startup | at most 500 ns | 452.5 ns at tt, ss_cold and ff_hot; 452.5 ns at tt and ss_cold again after the calibration change (codes 6 and 1) | startup bench, 200 MHz, +0.3 FS |
 | bias_start | at most 500 ns | 48.0 to 62.0 ns after enable, 0 after a 10 us ramp | bias bench, three corners |
 | cmfb_pm | at least 55 deg | 66.6 to 80.0 deg, both loops and ranges | cmfb bench, three corners |
 | powerdown | at most 2 uA | 1.15 uA at ff_hot (VDDA 0.50, VDDD 0.65, IREF pin under 0.001) | powerdown bench |
@@ -47,7 +47,9 @@ drawn or extracted yet, and the model does not exist yet.
 | tran_dc | at most 6 %FS | 1.41 at tt, ss_cold and ff_hot in both ranges | agree bench, whole CI run of 2026-12-23 |
 | delay_spread | at most 25 ps | 2.1, 1.6 and 6.7 ps at tt, ss_cold and ff_hot | delay bench; not yet on an extracted layout |
 | delay_spread_mismatch | at most 25 ps | 22.6 ps worst of 8 seeded samples | delay bench, tt |
-| rccal_error (own row) | within 3% | -1.69 and -1.74% at tt, -3.36 and -3.23% at ss_cold (missed), -1.95 and -2.24% at ff_hot (50 and 200 MHz) | rccal bench, whole CI run of 2026-12-23 |
+| rccal_error (own row) | within 3% | +1.35 and +1.42% at tt, +1.71 and +1.15% at ss_cold, +1.31 and +1.87% at ff_hot (50 and 200 MHz) | rccal bench, three corners, 2026-12-23 |
+| rccal_error_mismatch (own row) | within 3% | -5.07 to +5.17% over 8 seeded samples at tt (missed) | rccal bench, tt, 8 samples, 2026-12-23 |
+| loop_rc (own row) | within 3% | worst -2.42% (ff_hot, 50 MHz) and +2.20% (ss_cold, 200 MHz); latched codes 6, 0 and 1, 14 | loop_rc bench, three corners, both ranges, `runs/loop-rc-attempts.md` |
 | sndr, sndr_mismatch, model_agreement, stretch rows | see the specification | not measured | the model is not built yet |
 | decim_bench, decim_reset, decim_setup, decim_hold, decim_route | see the specification | not measured | the decimator is not built yet |
 

@@ -1,0 +1,61 @@
+# Loop R*C over the corners: attempts
+
+The row loop_rc holds the loop's R*C1 and R*C2 within 3% of nominal at the trim
+code that the whole modulator's own start-up latches, at every corner and in
+both ranges. Nominal is C1 = 4.124 pF and C2 = 0.75 pF at 200 MHz (16.174 pF
+and 3.0 pF at 50 MHz), effective differential capacitance in place, with R0's
+res_high_po at tt. Every figure below is from the schematic (transistor-level
+netlists with estimated wire loads), run with `signoff sim signoff/pipsa.toml
+loop_rc` on 2026-12-23 unless another bench is named. "Sweep" means the same
+bench with `LOOP_RC_SWEEP=1`, which measures C1 and C2 at all 16 codes without
+a start-up, so its codes are the ones that the start-up gave in that attempt.
+
+Each cell gives the latched code, then the C1 and C2 errors in percent.
+
+| Attempt | What was changed | tt 50 / 200 MHz | ss_cold 50 / 200 MHz | ff_hot 50 / 200 MHz | Met |
+|---|---|---|---|---|---|
+| 0, as found | banks at cnom (0.75 + code/30), replica 97.5% bank, loop solved at 150 ps; R*C against the old nominal (4.08 and 0.75 pF, R0 of l = 17.8) | not run / 8: +3.28, +2.82 (sweep, code from the startup bench) | not run / 1: +4.09, +8.39 (sweep) | not run / 14: -5.18, -9.17 (sweep) | no |
+| 1 | both banks sized from their node's trimmed share, 31.5 codes to nominal with code 6 at tt; replica with the same share less half a code (fixed plate 0.805 pF); R0 l = 18.5 and C1 4.124 pF for rho 0.5516 | rccal bench codes 6, 0 and 15 at tt, ss_cold and ff_hot; sweep at 200 MHz: 6: -0.05, -0.16 | 0: -2.23, -1.37 (sweep, 200 MHz) | 15: +2.98, +0.91 (sweep, 200 MHz) | margin of 0.02% at ff_hot; the replica spread wider than C1 |
+| 2 | C1 sized to 35 codes and C2 to 32.7 codes to follow the rccal bench's replica spread | 5: -2.75, -3.05 / 5: -2.78, -3.10 | not run | not run | no; the modulator's start-up latched 5 where the rccal bench gave 6 |
+| 3 | replica resistor l = 43.18 for the sequencer's window, 190 ps short of three periods (the rccal bench now has it too) | 7: +2.97, +3.07 / 6: 0.00, -0.10 | not run | not run | no; the decisions near the switch point depended on a race (below) |
+| 4 | discharge of the replica held while the copy's clock is high (NOR of charge and clk); balance plate 256 fF | 6: +0.11, +0.01 / 7: +2.86, +2.95 | not run | not run | no |
+| 5 | replica resistor l = 44.2, balance plate 163 fF | 6: +0.11, +0.01 / 6: 0.00, -0.11 | 0: +1.39, +0.94 / 1: +3.77, +3.58 | 14: -3.18, -3.74 / 14: -1.49, -1.99 | no |
+| 6 | C1 sized to 31 codes (32 at 50 MHz) and C2 to 30 (30.5), from the modulator's own code spread in attempt 5 | 6: -0.05, -0.04 / 6: +0.16, +0.16 | 0: -0.79, -0.79 / 1: +1.68, +2.20 | 14: -1.62, -2.42 / 14: +1.00, -0.05 | yes |
+
+One code is about 3.2% of R*C, so the row holds only while the decision lands
+in its bin: in attempt 6 a code one step off misses at tt (code 5: -3.06 and
+-3.18%, code 7: +3.38 and +3.48% at 200 MHz), from the sweeps of that
+attempt. At tt and 200 MHz the copy switched between codes 6 and 7 with about
+7 mV to spare at its sampling moment, a third of a code (start-up deck rerun
+with vrep and vref saved). The comparator copy's offset with mismatch is of
+the same size, so loop_rc is not yet shown with mismatch. The bench's CPU
+time was 43 to 53 s a run (start-up deck and AC deck together).
+
+## Why attempts 2 to 5 failed
+
+The comparator copy decides on the clock edge that ends the charge, but the
+sequencer's register ends the charge 0.2 to 0.35 ns later, so at 200 MHz the
+replica still rises by about 57 mV/ns while the copy evaluates. In attempts 2
+and 3 the discharge switch followed the charge at once and pulled vrep down
+within a few hundred ps, before the copy had resolved a difference of a few
+mV, so the code depended on which came first. Holding the discharge until the
+copy's clock falls (attempts 4 and 5) made the decisions repeatable, but the copy
+samples vrep later at ss_cold (about 0.5 ns after the edge) than at ff_hot
+(under 0.1 ns), which moves the 200 MHz code by about one step between the
+two. Attempt 6 sizes the loop's banks to the spread that the modulator's own
+calibration shows, rather than the rccal bench's.
+
+## Calibration rows after attempt 6
+
+| Row | Run | Figures | Met |
+|---|---|---|---|
+| rccal_error | rccal bench, tt, ss_cold, ff_hot, both ranges | codes 6, 0, 15 in both ranges; +1.35 and +1.42% at tt, +1.71 and +1.15% at ss_cold, +1.31 and +1.87% at ff_hot (50 and 200 MHz) | yes |
+| rccal_error_mismatch | rccal bench, tt, 8 seeded samples, both ranges | codes 4 to 7; -5.07 to +5.17%, 6 of 16 runs outside | no |
+| startup | startup bench, tt and ss_cold, 200 MHz | 452.5 ns at both (bias 91.6 and 111.5 ns, RDY 133.2 and 133.5 ns), codes 6 and 1; 233 and 243 s of ngspice analysis time | yes |
+
+The rccal bench's error is the replica at the latched code plus half a code
+against the time constant that reaches vref at the end of the window; at tt it
+reads +1.4% because the bench's copy samples the replica earlier than the
+modulator's does. With mismatch the calibration comparator's offset (the
+main comparator's circuit, about 9 mV sigma) reaches about one code, so the
+mismatch row misses; the first attempt at it is this one.
