@@ -3,11 +3,13 @@
 .param period={range > 0.5 ? 5n : 20n}
 .param early=190p
 .csparam window={3 * period - early}
+
+* replica time constant in windows at code 6.5, tt, by range
+.csparam tau_nominal={range > 0.5 ? 1.07517 : 1.07154}
 .csparam supply={vdd}
 .csparam logic={vddd}
 
 vdd vdda 0 {vdd}
-vcompare comparesupply 0 {vdd}
 
 * controls, 100 ohm drivers with 100 ps edges
 vencal encaldrive 0 pwl(0 0 1n 0 1.1n {vddd})
@@ -25,14 +27,13 @@ rt1 t1drive t1 100
 rt2 t2drive t2 100
 rt3 t3drive t3 100
 
-xdut encal charge clk range t0 t1 t2 t3 vrep vref vdda 0 pipsa_rccal
+xdut encal charge clk range t0 t1 t2 t3 vrep vref above below vdda 0 pipsa_rccal
 
-* comparator, clocked on the edge that ends the charge
+* comparator clock, every period as in the modulator, the fourth edge ends the charge
 * In the modulator the sequencer's register starts the charge 190 ps after the edge that
 * clocks the comparator copy at tt, so the window is that much short of three periods.
-vclk clockdrive 0 pulse(0 {vddd} {40n + 3 * period - early} 100p 100p 2n 1)
+vclk clockdrive 0 pulse(0 {vddd} {40n - early} 100p 100p {period / 2 - 100p} {period})
 rclk clockdrive clk 100
-xcompare clk vrep vref above below comparesupply 0 pipsa_comparator
 cwrep vrep 0 5f   $ wiring
 cwref vref 0 5f   $ wiring
 
@@ -67,8 +68,7 @@ setplot const
 * code held by the successive-approximation register
 * A bit is kept while the comparator finds the replica above vref. The difference must fall
 * with the code, and the decisions must switch once, from above to below. Kickback on vref
-* moves the comparator's own switch point by about 6 mV, a third of a code, and its offset
-* with mismatch by more, which the residual error below shows.
+* and the comparator's offset move the switch point, which the residual error below shows.
 let monotonic = vecmax(difference[1, 15] - difference[0, 14])
 let switches = vecmax(decided[1, 15] - decided[0, 14])
 if monotonic > 0 or switches > 0
@@ -104,8 +104,8 @@ end
 * residual error of the trimmed loop
 * The replica is built half a code below the loop's banks, so that the truncating search
 * rounds; the loop at the latched code matches the replica half a code above it. The target
-* is the time constant at which the replica reaches vref at the end of the window.
-let tau_target = 1 / ln(supply / (supply - levels[2]))
+* is the replica's time constant, in windows, at code 6.5 at tt, where the loop is nominal.
+let tau_target = tau_nominal
 let lower = code
 if code > 14
   let lower = 14
@@ -120,7 +120,7 @@ let idd_cal_ua = levels[1] * 1e6
 let idd_off_na = levels[0] * 1e9
 let vref = levels[2]
 print idd_cal_ua idd_off_na vref
-print difference decided
+print difference decided tau
 
 * CPU seconds of the analyses, for the run records
 rusage time

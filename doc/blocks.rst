@@ -41,7 +41,7 @@ pipsa_gm2        inp inn outp outn vcmfb vbn preset vdda vss                    
 pipsa_gm3        inp inn outp outn vbn en vdda vss                                    resonator, current outputs only
 pipsa_cmfb       outp outn vcm vcmfb vbn en vdda vss                                  continuous-time CM amplifier for one stage
 pipsa_intcap     p n range rst t0 t1 t2 t3 vdda vss (base, step, copybase, copystep)  trimmed floating capacitor bank
-pipsa_rccal      encal charge clk range t0 t1 t2 t3 vrep vref vdda vss                replica RC and reference divider
+pipsa_rccal      encal charge clk range t0 t1 t2 t3 vrep vref out outb vdda vss       replica RC, divider, comparator
 pipsa_comparator clk inp inn outp outn vdda vss                                       StrongARM with NAND SR latch
 pipsa_retime     clk inp inn d db dout vddd vss                                       falling-edge sense-amplifier flip-flop
 pipsa_dac_unit   d db outp outn vbdac vbcas vss                                       5 uA cascoded unit and switch pair
@@ -101,14 +101,14 @@ At tt the code 6 gives the nominal values in the table below, and one code
 is nominal divided by the number of codes' worth given there. The replica
 follows the same rule, half a code lower, so that its truncating search
 rounds, and the codes' worth was set from the codes that the modulator's
-own start-up latches at ss_cold (0 and 1) and ff_hot (14).
+own start-up latches at ss_cold (0) and ff_hot (15).
 
 ===== ======== ============== =============
 Node  Range    Nominal (tt)   Codes' worth
 ===== ======== ============== =============
-C1    200 MHz  4.124 pF       31
+C1    200 MHz  4.124 pF       35
 C1    50 MHz   16.174 pF      32
-C2    200 MHz  0.750 pF       30
+C2    200 MHz  0.750 pF       32.7
 C2    50 MHz   3.000 pF       30.5
 ===== ======== ============== =============
 

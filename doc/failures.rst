@@ -124,9 +124,21 @@ At 200 MHz the modulator's code spread over the corners was a code narrower than
    The charge ends 0.2 to 0.35 ns after the copy's clock edge, and the
    replica still rises by about 57 mV/ns while the copy evaluates, which
    takes longer at ss_cold. The loop's banks are sized to the spread that
-   the modulator's calibration shows (C1 31 codes to nominal, C2 30 at
-   200 MHz), not the rccal bench's. Ending the charge at the copy's edge
-   would remove the effect; it needs a change of the sequencer's ports.
+   the modulator's own calibration shows, not the rccal bench's. Ending the
+   charge at the copy's edge would remove the effect; it needs a change of
+   the sequencer's ports.
+
+With mismatch the calibration comparator's offset moved the code by one step.
+   The copy was the main comparator, whose 1 um input pair (about 9 mV
+   offset sigma) is kept narrow for its kickback into q. One code moves
+   the replica by about 21 mV, so the rccal error spread from -5.1 to
+   +5.2% over eight samples. The calibration now has its own comparator
+   inside pipsa_rccal, the same circuit with a 2 um2 input pair and longer
+   latch devices, which gives -3.2 to +0.6%. Its larger kickback raises
+   vref by up to 14 mV at 200 MHz while it is clocked every period, so the
+   rccal bench now clocks it every period as the sequencer does, and the
+   loop's 200 MHz banks were sized again (C1 35 codes' worth, C2 32.7).
+   Three of the sixteen samples still land one code low at 200 MHz.
 
 The loop was solved for a 150 ps flip-flop delay while the circuit has 258 ps.
    rho at 200 MHz was 0.53 against 0.552. The loop is now solved at the tt

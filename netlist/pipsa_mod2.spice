@@ -8,12 +8,12 @@ xseq clk en calout ck calck rst preset charge encal t0 t1 t2 t3 rdy vddd vss pip
 * first integrator
 xgm1 inp inn x1p x1n vcmfb1 vbn preset vdda vss pipsa_gm1
 xcmfb1 x1p x1n vcm vcmfb1 vbn en vdda vss pipsa_cmfb
-xc1 x1p x1n range rst t0 t1 t2 t3 vdda vss pipsa_intcap base=1.06584p step=0.067333p copybase=1.5878p copystep=0.066752p   $ C1 4.13 and 16.17 pF effective in place at tt and code 6, 31 and 32 codes' worth, so the trim follows the replica's spread; a1 = 2.061 and 2.022 with I2 + I0 = 10 uA
+xc1 x1p x1n range rst t0 t1 t2 t3 vdda vss pipsa_intcap base=1.1217p step=0.05957p copybase=1.5686p copystep=0.069502p   $ C1 4.13 and 16.17 pF effective in place at tt and code 6, 35 and 32 codes' worth, so the trim follows the replica's spread; a1 = 2.061 and 2.022 with I2 + I0 = 10 uA
 
 * second integrator
 xgm2 x1p x1n x2p x2n vcmfb2 vbn preset vdda vss pipsa_gm2
 xcmfb2 x2p x2n vcm vcmfb2 vbn en vdda vss pipsa_cmfb
-xc2 x2p x2n range rst t0 t1 t2 t3 vdda vss pipsa_intcap base=0.13864p step=0.012649p copybase=0.29171p copystep=0.013158p   $ C2 0.75 and 3.0 pF effective in place at tt and code 6, 30 and 30.5 codes' worth; sets x2 swing
+xc2 x2p x2n range rst t0 t1 t2 t3 vdda vss pipsa_intcap base=0.14574p step=0.011607p copybase=0.2893p copystep=0.013528p   $ C2 0.75 and 3.0 pF effective in place at tt and code 6, 32.7 and 30.5 codes' worth; sets x2 swing
 
 * resonator, outputs crossed for negative feedback from x2 into x1
 xgm3 x2p x2n x1n x1p vbn en vdda vss pipsa_gm3
@@ -49,8 +49,7 @@ xdac2 d db x2p x2n vbdac vbcas vss pipsa_dac_unit
 xdac0 d db qp qn vbdac vbcas vss pipsa_dac_unit
 
 * RC calibration and its comparator
-xrccal encal charge calck range t0 t1 t2 t3 vrep vref vdda vss pipsa_rccal
-xcmpcal calck vrep vref calout caloutb vdda vss pipsa_comparator
+xrccal encal charge calck range t0 t1 t2 t3 vrep vref calout caloutb vdda vss pipsa_rccal
 
 * estimated wire loads
 cwx1p x1p vss 15f   $ x1 runs from Gm1 across C1 to 16 DAC units and Gm2

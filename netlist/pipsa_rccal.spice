@@ -24,7 +24,47 @@ xs3 b3 t3 bottom vss sky130_fd_pr__nfet_01v8 w={wsw3} l=0.15 ad={0.29*wsw3} as={
 
 .ends pipsa_rccal_bank
 
-.subckt pipsa_rccal encal charge clk range t0 t1 t2 t3 vrep vref vdda vss
+* Calibration comparator, the main comparator's circuit with larger devices for offset
+.subckt pipsa_rccal_comparator clk inp inn outp outn vdda vss
+
+* tail
+xm0 tail clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ half the pair's width, no static current with clk low
+
+* input pair
+xm1 xn inp tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 2 um2, about 2.4 mV offset sigma; its kickback on vref is tuned out at tt
+xm2 xp inn tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* cross-coupled latch
+xm3 sn sp xn vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ longer than the main comparator's, since a third of a code is 7 mV
+xm4 sp sn xp vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm5 sn sp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm6 sp sn vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* reset
+xm7 sn clk vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm8 sp clk vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm9 xn clk vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm10 xp clk vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* sense node buffers
+xm11 snb sn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xm12 snb sn vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm13 spb sp vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xm14 spb sp vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* SR latch
+xm15 outp spb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xm16 outp outn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xm17 resetp spb vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm18 outp outn resetp vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm19 outn snb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xm20 outn outp vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xm21 resetn snb vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm22 outn outp resetn vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+.ends pipsa_rccal_comparator
+
+.subckt pipsa_rccal encal charge clk range t0 t1 t2 t3 vrep vref out outb vdda vss
 
 * control inverters
 xinvcn chargeb charge vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ about 40 ps into the charge switch gate
@@ -85,4 +125,9 @@ xrd18 d16 enable vss sky130_fd_pr__res_high_po w=1 l=14.2
 xcref vref vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85   $ 200 fF holds vref against the comparator's kickback; 4.3 ns with the divider
 xnen enable encal vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ 240 ohm under 55 kOhm
 
+
+* comparator, clocked on the edge that ends the charge
+xcompare clk vrep vref out outb vdda vss pipsa_rccal_comparator
+
 .ends pipsa_rccal
+

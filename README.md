@@ -38,7 +38,7 @@ drawn or extracted yet, and the model does not exist yet.
 
 | Row | Limit | Figure | Run (schematic) |
 |---|---|---|---|
-| startup | at most 500 ns | 452.5 ns at tt, ss_cold and ff_hot; 452.5 ns at tt and ss_cold again after the calibration change (codes 6 and 1) | startup bench, 200 MHz, +0.3 FS |
+| startup | at most 500 ns | 452.5 ns at tt, ss_cold and ff_hot; 452.5 ns at tt and ss_cold again after the calibration change (codes 6 and 0) | startup bench, 200 MHz, +0.3 FS |
 | bias_start | at most 500 ns | 48.0 to 62.0 ns after enable, 0 after a 10 us ramp | bias bench, three corners |
 | cmfb_pm | at least 55 deg | 66.6 to 80.0 deg, both loops and ranges | cmfb bench, three corners |
 | powerdown | at most 2 uA | 1.15 uA at ff_hot (VDDA 0.50, VDDD 0.65, IREF pin under 0.001) | powerdown bench |
@@ -47,17 +47,20 @@ drawn or extracted yet, and the model does not exist yet.
 | tran_dc | at most 6 %FS | 1.41 at tt, ss_cold and ff_hot in both ranges | agree bench, whole CI run of 2026-12-23 |
 | delay_spread | at most 25 ps | 2.1, 1.6 and 6.7 ps at tt, ss_cold and ff_hot | delay bench; not yet on an extracted layout |
 | delay_spread_mismatch | at most 25 ps | 22.6 ps worst of 8 seeded samples | delay bench, tt |
-| rccal_error (own row) | within 3% | +1.35 and +1.42% at tt, +1.71 and +1.15% at ss_cold, +1.31 and +1.87% at ff_hot (50 and 200 MHz) | rccal bench, three corners, 2026-12-23 |
-| rccal_error_mismatch (own row) | within 3% | -5.07 to +5.17% over 8 seeded samples at tt (missed) | rccal bench, tt, 8 samples, 2026-12-23 |
-| loop_rc (own row) | within 3% | worst -2.42% (ff_hot, 50 MHz) and +2.20% (ss_cold, 200 MHz); latched codes 6, 0 and 1, 14 | loop_rc bench, three corners, both ranges, `runs/loop-rc-attempts.md` |
+| rccal_error (own row) | within 3% | 0.00 and 0.00% at tt, +0.39 and -0.19% at ss_cold, -0.03 and -2.08% at ff_hot (50 and 200 MHz) | rccal bench, three corners, 2026-12-23 |
+| rccal_error_mismatch (own row) | within 3% | -3.23 to +0.58% over 8 seeded samples at tt (missed in 3 of 16 runs) | rccal bench, tt, 8 samples, 2026-12-23 |
+| loop_rc (own row) | within 3% | -0.82 to +1.06% over tt, ss_cold and ff_hot in both ranges; latched codes 6, 0 and 15 | loop_rc bench, three corners, both ranges, `runs/loop-rc-attempts.md` |
 | sndr, sndr_mismatch, model_agreement, stretch rows | see the specification | not measured | the model is not built yet |
 | decim_bench, decim_reset, decim_setup, decim_hold, decim_route | see the specification | not measured | the decimator is not built yet |
 
 The runs are listed in `runs/schematic-2026-12-22.md`. A whole CI run on a
 clean clone (`runs/ci-benches.md`, 2026-12-23) gave the same figures for every
-other row; for tran_dc and rccal_error the table gives that run's, which differ
-from the earlier record by one output bit (0.78 %FS) at two corners and by up
-to 0.1% of RC. Beside its own figure,
+other row; for tran_dc the table gives that run's, which differ from the
+earlier record by one output bit (0.78 %FS) at two corners. The calibration
+rows and loop_rc come from the runs in `runs/loop-rc-attempts.md`, made after
+the trim was resized and the loop solved at the measured flip-flop delay; the
+tran, agree, cmfb, bias, delay and powerdown figures predate that change and
+were not rerun. Beside its own figure,
 the tran bench prints the ideal loop's SNDR on the same four inputs
 (58.82 dB) and the peak differential swings between samples (x1 0.302 V,
 x2 0.198 V). `doc/spectrum_tran.png` is the mean spectrum of the four

@@ -21,17 +21,16 @@ Each cell gives the latched code, then the C1 and C2 errors in percent.
 | 4 | discharge of the replica held while the copy's clock is high (NOR of charge and clk); balance plate 256 fF | 6: +0.11, +0.01 / 7: +2.86, +2.95 | not run | not run | no |
 | 5 | replica resistor l = 44.2, balance plate 163 fF | 6: +0.11, +0.01 / 6: 0.00, -0.11 | 0: +1.39, +0.94 / 1: +3.77, +3.58 | 14: -3.18, -3.74 / 14: -1.49, -1.99 | no |
 | 6 | C1 sized to 31 codes (32 at 50 MHz) and C2 to 30 (30.5), from the modulator's own code spread in attempt 5 | 6: -0.05, -0.04 / 6: +0.16, +0.16 | 0: -0.79, -0.79 / 1: +1.68, +2.20 | 14: -1.62, -2.42 / 14: +1.00, -0.05 | yes |
+| 7 | own calibration comparator in pipsa_rccal (2 um2 input pair); C1 at 200 MHz back to 35 codes' worth and C2 to 32.7, 50 MHz kept at 32 and 30.5 | 6: -0.04, -0.02 / 6: +0.25, +0.12 | 0: -0.82, -0.80 / 0: +0.40, -0.32 | 15: +0.79, -0.06 / 15: +1.06, +0.50 | yes |
 
 One code is about 3.2% of R*C, so the row holds only while the decision lands
-in its bin: in attempt 6 a code one step off misses at tt (code 5: -3.06 and
--3.18%, code 7: +3.38 and +3.48% at 200 MHz), from the sweeps of that
-attempt. At tt and 200 MHz the copy switched between codes 6 and 7 with about
-7 mV to spare at its sampling moment, a third of a code (start-up deck rerun
-with vrep and vref saved). The comparator copy's offset with mismatch is of
-the same size, so loop_rc is not yet shown with mismatch. The bench's CPU
-time was 43 to 53 s a run (start-up deck and AC deck together).
+in its bin. In attempt 7 the neighbouring codes from the sweeps of that
+attempt give at tt 5: -2.63, -2.96% and 7: +3.11, +3.18% (200 MHz), at ss_cold
+1: +3.97, +3.76% (200 MHz) and at ff_hot 14: -1.15, -1.68% (200 MHz) and
+-1.57, -2.38% (50 MHz). The bench's CPU time was 50 to 74 s a run (start-up
+deck and AC deck together), on two cores shared with the other run.
 
-## Why attempts 2 to 5 failed
+## Why attempts 2 to 5 failed, and attempt 7
 
 The comparator copy decides on the clock edge that ends the charge, but the
 sequencer's register ends the charge 0.2 to 0.35 ns later, so at 200 MHz the
@@ -43,19 +42,31 @@ copy's clock falls (attempts 4 and 5) made the decisions repeatable, but the cop
 samples vrep later at ss_cold (about 0.5 ns after the edge) than at ff_hot
 (under 0.1 ns), which moves the 200 MHz code by about one step between the
 two. Attempt 6 sizes the loop's banks to the spread that the modulator's own
-calibration shows, rather than the rccal bench's.
+calibration shows, rather than the rccal bench's. Attempt 7 gives the
+calibration its own comparator for the mismatch row (below); its copy decides
+sooner and kicks vref harder, which widened the 200 MHz code spread again, so
+the 200 MHz banks went back to the sizes of attempt 2.
 
-## Calibration rows after attempt 6
+## Calibration rows
 
-| Row | Run | Figures | Met |
+| Row | Attempt | Run | Figures | Met |
+|---|---|---|---|---|
+| rccal_error | 6 | rccal bench, three corners, both ranges | codes 6, 0, 15 in both ranges; +1.35 and +1.42% at tt, +1.71 and +1.15% at ss_cold, +1.31 and +1.87% at ff_hot (50 and 200 MHz), against the time constant that reaches vref | yes |
+| rccal_error_mismatch | 6 | rccal bench, tt, 8 seeded samples, both ranges | codes 4 to 7; -5.07 to +5.17%, 6 of 16 runs outside | no |
+| rccal_error | 7 | rccal bench, three corners, both ranges | codes 6, 0, 15 (50 MHz) and 6, 0, 14 (200 MHz); 0.00 and 0.00% at tt, +0.39 and -0.19% at ss_cold, -0.03 and -2.08% at ff_hot | yes |
+| rccal_error_mismatch | 7 | rccal bench, tt, 8 seeded samples, both ranges | codes 6 at 50 MHz, 5 or 6 at 200 MHz; -3.23 to +0.58%, 3 of 16 runs outside (all at 200 MHz, code 5) | no |
+
+In attempt 7 the rccal bench clocks the comparator every period, as the
+sequencer does, and its error is the replica at the latched code plus half a
+code against the replica's own time constant at code 6.5 at tt, where the
+loop is nominal. In attempt 6 the target was the time constant that reaches
+vref, which read +1.4% at tt because that bench's copy sampled the replica
+earlier than the modulator's. The signoff runs of the mismatch row start the
+eight samples side by side; we ran them under `taskset` on two cores.
+
+## Start-up after the change
+
+| Attempt | Run | Figures | Met |
 |---|---|---|---|
-| rccal_error | rccal bench, tt, ss_cold, ff_hot, both ranges | codes 6, 0, 15 in both ranges; +1.35 and +1.42% at tt, +1.71 and +1.15% at ss_cold, +1.31 and +1.87% at ff_hot (50 and 200 MHz) | yes |
-| rccal_error_mismatch | rccal bench, tt, 8 seeded samples, both ranges | codes 4 to 7; -5.07 to +5.17%, 6 of 16 runs outside | no |
-| startup | startup bench, tt and ss_cold, 200 MHz | 452.5 ns at both (bias 91.6 and 111.5 ns, RDY 133.2 and 133.5 ns), codes 6 and 1; 233 and 243 s of ngspice analysis time | yes |
-
-The rccal bench's error is the replica at the latched code plus half a code
-against the time constant that reaches vref at the end of the window; at tt it
-reads +1.4% because the bench's copy samples the replica earlier than the
-modulator's does. With mismatch the calibration comparator's offset (the
-main comparator's circuit, about 9 mV sigma) reaches about one code, so the
-mismatch row misses; the first attempt at it is this one.
+| 6 | startup bench, tt and ss_cold, 200 MHz | 452.5 ns at both (bias 91.6 and 111.5 ns, RDY 133.2 and 133.5 ns), codes 6 and 1; 233 and 243 s of ngspice analysis time | yes |
+| 7 | startup bench, tt and ss_cold, 200 MHz | 452.5 ns at both (bias 91.6 and 80.9 ns, RDY 133.2 and 133.5 ns), codes 6 and 0; 230 and 245 s of ngspice analysis time, one core each | yes |
