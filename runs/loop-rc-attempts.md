@@ -27,7 +27,11 @@ One code is about 3.2% of R*C, so the row holds only while the decision lands
 in its bin. In attempt 7 the neighbouring codes from the sweeps of that
 attempt give at tt 5: -2.63, -2.96% and 7: +3.11, +3.18% (200 MHz), at ss_cold
 1: +3.97, +3.76% (200 MHz) and at ff_hot 14: -1.15, -1.68% (200 MHz) and
--1.57, -2.38% (50 MHz). The bench's CPU time was 50 to 74 s a run (start-up
+-1.57, -2.38% (50 MHz). In the modulator at tt (start-up deck rerun with vrep
+and vref saved) the copy found code 7 below with the replica 5.7 mV (50 MHz)
+and -2.7 mV (200 MHz) from vref 0.2 ns after its edge, and code 6 above with
+27 and 22 mV, so the switch point lies within about one code's 21 mV; how far
+from code 7 it lies is not measured. The bench's CPU time was 50 to 74 s a run (start-up
 deck and AC deck together), on two cores shared with the other run.
 
 ## Why attempts 2 to 5 failed, and attempt 7
@@ -70,3 +74,6 @@ eight samples side by side; we ran them under `taskset` on two cores.
 |---|---|---|---|
 | 6 | startup bench, tt and ss_cold, 200 MHz | 452.5 ns at both (bias 91.6 and 111.5 ns, RDY 133.2 and 133.5 ns), codes 6 and 1; 233 and 243 s of ngspice analysis time | yes |
 | 7 | startup bench, tt and ss_cold, 200 MHz | 452.5 ns at both (bias 91.6 and 80.9 ns, RDY 133.2 and 133.5 ns), codes 6 and 0; 230 and 245 s of ngspice analysis time, one core each | yes |
+
+The power-down bench at ff_hot after attempt 7 gave 1.15 uA (VDDA 0.50,
+VDDD 0.65, IREF pin under 0.001), as before.
