@@ -1,20 +1,18 @@
 * Common-mode loop stability of both integrators
+.include reference.spice
 
 * supplies and bias
-* pipsa_bias is stood in for here: vbn from 10 uA into one diode-connected vbn unit, and vcm as
-* the VDDA ratio it is in the bias block.
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
-ibias vdda vbn 10u
-xunit vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-vcm vcm 0 {1.1*vdd/1.8}
+xref iref vdda 0 bench_iref
+xbias en iref vbn vcm vbdac vbcas vdda 0 pipsa_bias
 
-* controls: enable high, reset low, trim code 0111
+* controls: enable high, reset low, trim code 0110 (nominal at tt)
 vrange range 0 {range*vddd}
 ven en 0 {vddd}
 vrst rst 0 0
 vpreset preset 0 0
-vt0 t0 0 {vddd}
+vt0 t0 0 0
 vt1 t1 0 {vddd}
 vt2 t2 0 {vddd}
 vt3 t3 0 0
@@ -27,28 +25,45 @@ rinn in inn 1k
 * first integrator
 xgm1 inp inn x1p x1n fb1 vbn preset vdda 0 pipsa_gm1
 xcm1 x1p x1n vcm fa1 vbn en vdda 0 pipsa_cmfb
-xc1 x1p x1n range rst t0 t1 t2 t3 vdda 0 pipsa_intcap cnom=1.514p ccopy=2.027p
+xc1 x1p x1n range rst t0 t1 t2 t3 vdda 0 pipsa_intcap base=1.1217p step=0.05957p copybase=1.5686p copystep=0.069502p   $ as in pipsa_mod2
 xgm3 x2p x2n x1n x1p vbn en vdda 0 pipsa_gm3
-* 16 DAC units at about 2.5 fF of switch drain and wire each
-cwd1p x1p 0 40f
-cwd1n x1n 0 40f
-idac1p x1p 0 40u
-idac1n x1n 0 40u
+cwx1p x1p 0 15f   $ wire estimates of pipsa_mod2
+cwx1n x1n 0 15f
+
+* DAC1, 8 units each way as the loop's mean
+vdon don 0 {vddd}
+xdac1a don 0 x1p x1n vbdac vbcas 0 pipsa_dac_unit
+xdac1b don 0 x1p x1n vbdac vbcas 0 pipsa_dac_unit
+xdac1c don 0 x1p x1n vbdac vbcas 0 pipsa_dac_unit
+xdac1d don 0 x1p x1n vbdac vbcas 0 pipsa_dac_unit
+xdac1e don 0 x1p x1n vbdac vbcas 0 pipsa_dac_unit
+xdac1f don 0 x1p x1n vbdac vbcas 0 pipsa_dac_unit
+xdac1g don 0 x1p x1n vbdac vbcas 0 pipsa_dac_unit
+xdac1h don 0 x1p x1n vbdac vbcas 0 pipsa_dac_unit
+xdac1i 0 don x1p x1n vbdac vbcas 0 pipsa_dac_unit
+xdac1j 0 don x1p x1n vbdac vbcas 0 pipsa_dac_unit
+xdac1k 0 don x1p x1n vbdac vbcas 0 pipsa_dac_unit
+xdac1l 0 don x1p x1n vbdac vbcas 0 pipsa_dac_unit
+xdac1m 0 don x1p x1n vbdac vbcas 0 pipsa_dac_unit
+xdac1n 0 don x1p x1n vbdac vbcas 0 pipsa_dac_unit
+xdac1o 0 don x1p x1n vbdac vbcas 0 pipsa_dac_unit
+xdac1p 0 don x1p x1n vbdac vbcas 0 pipsa_dac_unit
 
 * second integrator
 xgm2 x1p x1n x2p x2n fb2 vbn preset vdda 0 pipsa_gm2
 xcm2 x2p x2n vcm fa2 vbn en vdda 0 pipsa_cmfb
-xc2 x2p x2n range rst t0 t1 t2 t3 vdda 0 pipsa_intcap cnom=0.2285p ccopy=0.3784p
-xr0p x2p qp 0 sky130_fd_pr__res_high_po w=1.41 l=25.7
-xr0n x2n qn 0 sky130_fd_pr__res_high_po w=1.41 l=25.7
-* comparator input pair gate, about 10 fF
-cwqp qp 0 10f
-cwqn qn 0 10f
-* 2 DAC units
-cwd2p x2p 0 5f
-cwd2n x2n 0 5f
-idac2p x2p 0 5u
-idac2n x2n 0 5u
+xc2 x2p x2n range rst t0 t1 t2 t3 vdda 0 pipsa_intcap base=0.14574p step=0.011607p copybase=0.2893p copystep=0.013528p   $ as in pipsa_mod2
+xr0p x2p qp 0 sky130_fd_pr__res_high_po w=1 l=18.5   $ R0 as in pipsa_mod2
+xr0n x2n qn 0 sky130_fd_pr__res_high_po w=1 l=18.5
+cwx2p x2p 0 8f   $ wire estimates of pipsa_mod2
+cwx2n x2n 0 8f
+
+* comparator at q, clock low
+xcmp 0 qp qn cp cn vdda 0 pipsa_comparator
+
+* DAC2 at x2 and DAC0 at q, steered opposite ways so that each side carries one unit
+xdac2 don 0 x2p x2n vbdac vbcas 0 pipsa_dac_unit
+xdac0 0 don qp qn vbdac vbcas 0 pipsa_dac_unit
 
 * loop probes between each amplifier output and its load gates
 vpr1 fb1 fa1 dc 0 ac 0

@@ -57,13 +57,22 @@ vx2n x2sourcen 0 pwl(0 {vcm} 1n {vcm})
 rx2p x2sourcep x2p 1k
 rx2n x2sourcen x2n 1k
 
-* C2, halves with opposite bottom plates
-xc2a x2p x2n sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
-xc2b x2n x2p sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+* integrator banks at 200 MHz, released, trim code 0110 (nominal at tt)
+vrange range 0 {{vddd}}
+vrst rst 0 0
+vt0 t0 0 0
+vt1 t1 0 {{vddd}}
+vt2 t2 0 {{vddd}}
+vt3 t3 0 0
 
-* R0
-xr0p x2p qp 0 sky130_fd_pr__res_high_po w=1.41 l=25.7
-xr0n x2n qn 0 sky130_fd_pr__res_high_po w=1.41 l=25.7
+* C2 and R0 as in pipsa_mod2
+xc2 x2p x2n range rst t0 t1 t2 t3 vdda 0 pipsa_intcap base=0.14574p step=0.011607p copybase=0.2893p copystep=0.013528p
+xr0p x2p qp 0 sky130_fd_pr__res_high_po w=1 l=18.5
+xr0n x2n qn 0 sky130_fd_pr__res_high_po w=1 l=18.5
+cwx2p x2p 0 8f
+cwx2n x2n 0 8f
+cwqp qp 0 3f
+cwqn qn 0 3f
 
 * comparator and retiming flip-flop
 xcmp ck qp qn cp cn vddacmp 0 pipsa_comparator
@@ -93,8 +102,9 @@ xdac2 d db i2p i2n vbdac vbcas 0 pipsa_dac_unit
 vx1 x1source 0 {vcm}
 rx1p x1source x1p 1k
 rx1n x1source x1n 1k
-xc1a x1p x1n sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xc1b x1n x1p sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xc1 x1p x1n range rst t0 t1 t2 t3 vdda 0 pipsa_intcap base=1.1217p step=0.05957p copybase=1.5686p copystep=0.069502p
+cwx1p x1p 0 15f
+cwx1n x1n 0 15f
 vi1p x1p i1p 0
 vi1n x1n i1n 0
 {dac1}

@@ -1,16 +1,15 @@
 * RC calibration replica, switch code and residual RC error
 .param code=0
 .param period={range > 0.5 ? 5n : 20n}
-.csparam window={3 * period}
+.param early=190p
+.csparam window={3 * period - early}
+
+* replica time constant in windows at code 6.5, tt, by range
+.csparam tau_nominal={range > 0.5 ? 1.07517 : 1.07154}
 .csparam supply={vdd}
 .csparam logic={vddd}
 
-* Replica time constant over the charge window, divided by the trim factor and averaged over
-* the codes, at tt with range high.
-.csparam tau_nominal=1.05933
-
 vdd vdda 0 {vdd}
-vcompare comparesupply 0 {vdd}
 
 * controls, 100 ohm drivers with 100 ps edges
 vencal encaldrive 0 pwl(0 0 1n 0 1.1n {vddd})
@@ -28,19 +27,19 @@ rt1 t1drive t1 100
 rt2 t2drive t2 100
 rt3 t3drive t3 100
 
-xdut encal charge range t0 t1 t2 t3 vrep vref vdda 0 pipsa_rccal
+xdut encal charge clk range t0 t1 t2 t3 vrep vref above below vdda 0 pipsa_rccal
 
-* comparator, clocked on the edge that ends the charge
-vclk clockdrive 0 pulse(0 {vddd} {40n + 3 * period} 100p 100p 2n 1)
+* comparator clock, every period as in the modulator, the fourth edge ends the charge
+* In the modulator the sequencer's register starts the charge 190 ps after the edge that
+* clocks the comparator copy at tt, so the window is that much short of three periods.
+vclk clockdrive 0 pulse(0 {vddd} {40n - early} 100p 100p {period / 2 - 100p} {period})
 rclk clockdrive clk 100
-xcompare clk vrep vref above below comparesupply 0 pipsa_comparator
 cwrep vrep 0 5f   $ wiring
 cwref vref 0 5f   $ wiring
 
 .control
 let difference = vector(16)
 let tau = vector(16)
-let trim = vector(16)
 let levels = vector(3)
 let decided = vector(16)
 foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
@@ -60,7 +59,6 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let const.difference[$c] = rep - ref
   let const.decided[$c] = latch gt half
   let const.tau[$c] = 1 / ln(supply / (supply - rep))
-  let const.trim[$c] = 0.75 + $c / 30
   let const.levels[0] = -supply_off
   let const.levels[1] = -supply_cal
   let const.levels[2] = ref
@@ -69,12 +67,12 @@ setplot const
 
 * code held by the successive-approximation register
 * A bit is kept while the comparator finds the replica above vref. The difference must fall
-* with the code, and the comparator must agree with it wherever it exceeds 12 mV. Kickback on
-* vref moves the comparator's own switch point by about 6 mV, a third of a code.
+* with the code, and the decisions must switch once, from above to below. Kickback on vref
+* and the comparator's offset move the switch point, which the residual error below shows.
 let monotonic = vecmax(difference[1, 15] - difference[0, 14])
-let disagree = vecmax((decided ne (difference gt 0)) * (abs(difference) gt 12m))
-if monotonic > 0 or disagree > 0
-  echo "rccal.sp: replica voltage does not fall with the code, or the comparator disagrees"
+let switches = vecmax(decided[1, 15] - decided[0, 14])
+if monotonic > 0 or switches > 0
+  echo "rccal.sp: replica voltage does not fall with the code, or the decisions switch back"
   print difference decided
   quit 1
 end
@@ -104,17 +102,25 @@ else
 end
 
 * residual error of the trimmed loop
-let shift = mean(tau / trim) / tau_nominal
-let rc_shift = shift
-let rc_error_pct = (shift * (0.75 + code / 30) - 1) * 100
-print rc_error_pct rc_shift
+* The replica is built half a code below the loop's banks, so that the truncating search
+* rounds; the loop at the latched code matches the replica half a code above it. The target
+* is the replica's time constant, in windows, at code 6.5 at tt, where the loop is nominal.
+let tau_target = tau_nominal
+let lower = code
+if code > 14
+  let lower = 14
+end
+let upper = lower + 1
+let tau_latched = tau[lower] + (code + 0.5 - lower) * (tau[upper] - tau[lower])
+let rc_error_pct = (tau_latched / tau_target - 1) * 100
+print rc_error_pct tau_latched tau_target
 
 * divider current with encal high and low, and vref
 let idd_cal_ua = levels[1] * 1e6
 let idd_off_na = levels[0] * 1e9
 let vref = levels[2]
 print idd_cal_ua idd_off_na vref
-print difference decided
+print difference decided tau
 
 * CPU seconds of the analyses, for the run records
 rusage time

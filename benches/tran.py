@@ -34,7 +34,7 @@ def simulate(signoff):
 def analyse(signoff):
     frequency, stop = timing(signoff)
     records, ideal_records, powers, x1_peak, x2_peak = [], [], [], [], []
-    coefficients = loop.solve(loop.resonator_g(32), 0.53)
+    coefficients = loop.solve(loop.resonator_g(32), loop.design_rho(bench.period_of(signoff.range)))
     for index, phase in enumerate(PHASES):
         wave = ngspice.read_wrdata(signoff.folder / f"record{index}" / "wave.txt", SAVES)
         bits, edges = bench.decisions_after_ready(wave, signoff, stop, SETTLE, RECORD, READY_LIMIT)
