@@ -23,101 +23,68 @@ xref2 irefout2 supply2 0 bench_iref
 xdut2 en2 iref2 vbn2 vcm2 vbdac2 vbcas2 vdda2 0 pipsa_bias
 
 * tails on vbn
-* Gm1 split tails 60 + 60 um, Gm2 16 um, Gm3 2 um, CMFB 2 x 8 um, drains at the tail node level.
+* Gm1's tail reference 4 um and load preset 16 um, Gm2 16 um, Gm3 2 um, CMFB 2 x 8 um, drains at the
+* tail node level.
 vtail1 tail1 0 0.4
-xt1a tail1 vbn1 0 0 sky130_fd_pr__nfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
-xt1b tail1 vbn1 0 0 sky130_fd_pr__nfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xt1a tail1 vbn1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xt1b tail1 vbn1 0 0 sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xt1c tail1 vbn1 0 0 sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xt1d tail1 vbn1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xt1e tail1 vbn1 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xt1f tail1 vbn1 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 cwvbn1 vbn1 0 100f   $ vbn wiring across the core
 vtail2 tail2 0 0.4
-xt2a tail2 vbn2 0 0 sky130_fd_pr__nfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
-xt2b tail2 vbn2 0 0 sky130_fd_pr__nfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xt2a tail2 vbn2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xt2b tail2 vbn2 0 0 sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xt2c tail2 vbn2 0 0 sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xt2d tail2 vbn2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xt2e tail2 vbn2 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xt2f tail2 vbn2 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 cwvbn2 vbn2 0 100f   $ vbn wiring across the core
 
-* DAC units on vbdac and vbcas, drains at the switch pair's source level
-vdac1 dac1 0 0.9
-xdc1_1 dac1 vbcas1 dmid1_1 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xds1_1 dmid1_1 vbdac1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdc1_2 dac1 vbcas1 dmid1_2 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xds1_2 dmid1_2 vbdac1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdc1_3 dac1 vbcas1 dmid1_3 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xds1_3 dmid1_3 vbdac1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdc1_4 dac1 vbcas1 dmid1_4 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xds1_4 dmid1_4 vbdac1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdc1_5 dac1 vbcas1 dmid1_5 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xds1_5 dmid1_5 vbdac1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdc1_6 dac1 vbcas1 dmid1_6 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xds1_6 dmid1_6 vbdac1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdc1_7 dac1 vbcas1 dmid1_7 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xds1_7 dmid1_7 vbdac1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdc1_8 dac1 vbcas1 dmid1_8 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xds1_8 dmid1_8 vbdac1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdc1_9 dac1 vbcas1 dmid1_9 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xds1_9 dmid1_9 vbdac1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdc1_10 dac1 vbcas1 dmid1_10 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xds1_10 dmid1_10 vbdac1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdc1_11 dac1 vbcas1 dmid1_11 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xds1_11 dmid1_11 vbdac1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdc1_12 dac1 vbcas1 dmid1_12 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xds1_12 dmid1_12 vbdac1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdc1_13 dac1 vbcas1 dmid1_13 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xds1_13 dmid1_13 vbdac1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdc1_14 dac1 vbcas1 dmid1_14 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xds1_14 dmid1_14 vbdac1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdc1_15 dac1 vbcas1 dmid1_15 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xds1_15 dmid1_15 vbdac1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdc1_16 dac1 vbcas1 dmid1_16 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xds1_16 dmid1_16 vbdac1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdc1_17 dac1 vbcas1 dmid1_17 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xds1_17 dmid1_17 vbdac1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdc1_18 dac1 vbcas1 dmid1_18 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xds1_18 dmid1_18 vbdac1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* DAC units on vbdac and vbcas, switched one way, outputs at the integrator level
+vdhigh dhigh 0 {vddd}
+vdlow dlow 0 0
+vdac1 dac1 0 1.1
+xdac1_1 dhigh dlow dac1 dac1 vbdac1 vbcas1 0 pipsa_dac_unit
+xdac1_2 dhigh dlow dac1 dac1 vbdac1 vbcas1 0 pipsa_dac_unit
+xdac1_3 dhigh dlow dac1 dac1 vbdac1 vbcas1 0 pipsa_dac_unit
+xdac1_4 dhigh dlow dac1 dac1 vbdac1 vbcas1 0 pipsa_dac_unit
+xdac1_5 dhigh dlow dac1 dac1 vbdac1 vbcas1 0 pipsa_dac_unit
+xdac1_6 dhigh dlow dac1 dac1 vbdac1 vbcas1 0 pipsa_dac_unit
+xdac1_7 dhigh dlow dac1 dac1 vbdac1 vbcas1 0 pipsa_dac_unit
+xdac1_8 dhigh dlow dac1 dac1 vbdac1 vbcas1 0 pipsa_dac_unit
+xdac1_9 dhigh dlow dac1 dac1 vbdac1 vbcas1 0 pipsa_dac_unit
+xdac1_10 dhigh dlow dac1 dac1 vbdac1 vbcas1 0 pipsa_dac_unit
+xdac1_11 dhigh dlow dac1 dac1 vbdac1 vbcas1 0 pipsa_dac_unit
+xdac1_12 dhigh dlow dac1 dac1 vbdac1 vbcas1 0 pipsa_dac_unit
+xdac1_13 dhigh dlow dac1 dac1 vbdac1 vbcas1 0 pipsa_dac_unit
+xdac1_14 dhigh dlow dac1 dac1 vbdac1 vbcas1 0 pipsa_dac_unit
+xdac1_15 dhigh dlow dac1 dac1 vbdac1 vbcas1 0 pipsa_dac_unit
+xdac1_16 dhigh dlow dac1 dac1 vbdac1 vbcas1 0 pipsa_dac_unit
+xdac1_17 dhigh dlow dac1 dac1 vbdac1 vbcas1 0 pipsa_dac_unit
+xdac1_18 dhigh dlow dac1 dac1 vbdac1 vbcas1 0 pipsa_dac_unit
 cwdac1 vbdac1 0 50f   $ vbdac wiring to three DACs
 cwcas1 vbcas1 0 50f   $ vbcas wiring to three DACs
-vdac2 dac2 0 0.9
-xdc2_1 dac2 vbcas2 dmid2_1 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xds2_1 dmid2_1 vbdac2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdc2_2 dac2 vbcas2 dmid2_2 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xds2_2 dmid2_2 vbdac2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdc2_3 dac2 vbcas2 dmid2_3 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xds2_3 dmid2_3 vbdac2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdc2_4 dac2 vbcas2 dmid2_4 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xds2_4 dmid2_4 vbdac2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdc2_5 dac2 vbcas2 dmid2_5 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xds2_5 dmid2_5 vbdac2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdc2_6 dac2 vbcas2 dmid2_6 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xds2_6 dmid2_6 vbdac2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdc2_7 dac2 vbcas2 dmid2_7 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xds2_7 dmid2_7 vbdac2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdc2_8 dac2 vbcas2 dmid2_8 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xds2_8 dmid2_8 vbdac2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdc2_9 dac2 vbcas2 dmid2_9 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xds2_9 dmid2_9 vbdac2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdc2_10 dac2 vbcas2 dmid2_10 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xds2_10 dmid2_10 vbdac2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdc2_11 dac2 vbcas2 dmid2_11 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xds2_11 dmid2_11 vbdac2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdc2_12 dac2 vbcas2 dmid2_12 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xds2_12 dmid2_12 vbdac2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdc2_13 dac2 vbcas2 dmid2_13 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xds2_13 dmid2_13 vbdac2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdc2_14 dac2 vbcas2 dmid2_14 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xds2_14 dmid2_14 vbdac2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdc2_15 dac2 vbcas2 dmid2_15 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xds2_15 dmid2_15 vbdac2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdc2_16 dac2 vbcas2 dmid2_16 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xds2_16 dmid2_16 vbdac2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdc2_17 dac2 vbcas2 dmid2_17 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xds2_17 dmid2_17 vbdac2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdc2_18 dac2 vbcas2 dmid2_18 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xds2_18 dmid2_18 vbdac2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vdac2 dac2 0 1.1
+xdac2_1 dhigh dlow dac2 dac2 vbdac2 vbcas2 0 pipsa_dac_unit
+xdac2_2 dhigh dlow dac2 dac2 vbdac2 vbcas2 0 pipsa_dac_unit
+xdac2_3 dhigh dlow dac2 dac2 vbdac2 vbcas2 0 pipsa_dac_unit
+xdac2_4 dhigh dlow dac2 dac2 vbdac2 vbcas2 0 pipsa_dac_unit
+xdac2_5 dhigh dlow dac2 dac2 vbdac2 vbcas2 0 pipsa_dac_unit
+xdac2_6 dhigh dlow dac2 dac2 vbdac2 vbcas2 0 pipsa_dac_unit
+xdac2_7 dhigh dlow dac2 dac2 vbdac2 vbcas2 0 pipsa_dac_unit
+xdac2_8 dhigh dlow dac2 dac2 vbdac2 vbcas2 0 pipsa_dac_unit
+xdac2_9 dhigh dlow dac2 dac2 vbdac2 vbcas2 0 pipsa_dac_unit
+xdac2_10 dhigh dlow dac2 dac2 vbdac2 vbcas2 0 pipsa_dac_unit
+xdac2_11 dhigh dlow dac2 dac2 vbdac2 vbcas2 0 pipsa_dac_unit
+xdac2_12 dhigh dlow dac2 dac2 vbdac2 vbcas2 0 pipsa_dac_unit
+xdac2_13 dhigh dlow dac2 dac2 vbdac2 vbcas2 0 pipsa_dac_unit
+xdac2_14 dhigh dlow dac2 dac2 vbdac2 vbcas2 0 pipsa_dac_unit
+xdac2_15 dhigh dlow dac2 dac2 vbdac2 vbcas2 0 pipsa_dac_unit
+xdac2_16 dhigh dlow dac2 dac2 vbdac2 vbcas2 0 pipsa_dac_unit
+xdac2_17 dhigh dlow dac2 dac2 vbdac2 vbcas2 0 pipsa_dac_unit
+xdac2_18 dhigh dlow dac2 dac2 vbdac2 vbcas2 0 pipsa_dac_unit
 cwdac2 vbdac2 0 50f   $ vbdac wiring to three DACs
 cwcas2 vbcas2 0 50f   $ vbcas wiring to three DACs
 
@@ -130,9 +97,9 @@ cwvcm2 vcm2 0 200f   $ two CMFB input gates and wiring
 .tran 0.1n 12u 0 0.5n
 
 .control
-save vbn1 vcm1 vbdac1 vbcas1 dmid1_1 i(vdd1) i(vtail1) i(vdac1) i(vin1) xdut1.start
+save vbn1 vcm1 vbdac1 vbcas1 xdac1_1.source xdac1_1.sr i(vdd1) i(vtail1) i(vdac1) i(vin1) xdut1.start
 save vbn2 i(vtail2)
-save @m.xds1_1.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdac1_1.xm1.msky130_fd_pr__nfet_01v8[vdsat]
 run
 
 * settling of the tail current
@@ -140,7 +107,7 @@ run
 let last = length(time) - 1
 let final1 = mean(-i(vtail1)[last - 20, last])
 let final2 = mean(-i(vtail2)[last - 20, last])
-if final1 < 150u or final1 > 1m or abs(final2 / final1 - 1) > 0.02
+if final1 < 80u or final1 > 1m or abs(final2 / final1 - 1) > 0.02
   echo "bias.sp: tail current out of range, or the two cases disagree"
   print final1 final2
   quit 1
@@ -158,6 +125,12 @@ print settle_ns
 let settle_ns = ((last2 - 9.9u) + abs(last2 - 9.9u)) / 2 * 1e9
 print settle_ns
 
+* settling of DAC1's current, logged beside the tail current's
+let dacfinal = mean(-i(vdac1)[last - 20, last])
+let dacoutside = (abs(-i(vdac1) / dacfinal - 1) gt 0.01) * (time gt 10u)
+let dac_settle_ns = (vecmax(time * dacoutside) - 10u) * 1e9
+print dac_settle_ns
+
 * currents and levels, disabled at 9.9 us and enabled at 11.9 us
 meas tran supply_on avg i(vdd1) from=11.5u to=11.9u
 meas tran supply_off avg i(vdd1) from=9.5u to=9.9u
@@ -170,12 +143,13 @@ meas tran vcm_on find v(vcm1) at=11.9u
 meas tran vbdac_on find v(vbdac1) at=11.9u
 meas tran vbcas_on find v(vbcas1) at=11.9u
 meas tran start_on find v(xdut1.start) at=11.9u
-meas tran mid_on find v(dmid1_1) at=11.9u
+meas tran mid_on find v(xdac1_1.source) at=11.9u
+meas tran degeneration_on find v(xdac1_1.sr) at=11.9u
 meas tran vbn_off find v(vbn1) at=9.9u
 meas tran vbdac_off find v(vbdac1) at=9.9u
 meas tran vbcas_off find v(vbcas1) at=9.9u
 meas tran vcm_off find v(vcm1) at=9.9u
-meas tran vdsat_on find @m.xds1_1.msky130_fd_pr__nfet_01v8[vdsat] at=11.9u
+meas tran vdsat_on find @m.xdac1_1.xm1.msky130_fd_pr__nfet_01v8[vdsat] at=11.9u
 let idd_ua = -supply_on * 1e6
 let idd_off_na = -supply_off * 1e9
 let iref_ua = pin_on * 1e6
@@ -187,7 +161,7 @@ let vcm = vcm_on
 let vbdac = vbdac_on
 let vbcas = vbcas_on
 let vstart = start_on
-let vdac_margin = mid_on - vdsat_on
+let vdac_margin = mid_on - degeneration_on - vdsat_on
 let voff_sum_mv = (abs(vbn_off) + abs(vbdac_off) + abs(vbcas_off) + abs(vcm_off)) * 1e3
 print idd_ua idd_off_na iref_ua iref_off_na itail_ua idac_unit_ua
 print vbn vcm vbdac vbcas vstart vdac_margin voff_sum_mv

@@ -140,6 +140,8 @@ def noise_deck(signoff, root, split):
         'echo "x1_offset_mv = $&x1_offset_mv"',
         'echo "x1_cm = $&x1_cm"',
         'echo "idda_ua = $&idda_ua"',
+        "let iref_ua = -i(v.xref.vbg) * 1e6",
+        'echo "iref_ua = $&iref_ua"',
         f"noise v(x1p,x1n) vin {SWEEP}",
         "setplot noise1",
         "wrdata noise.txt inoise_spectrum",
@@ -249,6 +251,7 @@ def analyse(signoff):
     print(f"hd3_dbc = {hd3:.2f}")
     print(f"hd2_dbc = {frontend.harmonic_dbc(current, HD3_CYCLES, 2):.2f}")
     print(f"x1_swing_peak_v = {np.max(np.abs(swing)):.3f}")
+    print(f"gm1_us = {frontend.tone_amplitude(current, HD3_CYCLES) / (AMPLITUDE * bench.FULL_SCALE) * 1e6:.1f}")
 
     # sndr_expected_db: an estimate, the ideal loop's SNDR with noise_uv and hd3_dbc added as powers
     ideal_db = ideal_sndr(signoff)

@@ -5,11 +5,14 @@ import pathlib
 
 import numpy as np
 
-from pipsa import bench, ideal, loop, ngspice, sndr
+from benches import frontend
+from pipsa import bench, ideal, loop, ngspice, noise, sndr
 
 RECORD = 2048
 SETTLE = 64
-CYCLES = 11
+# nine cycles a record put HD2 and HD3 in bins 18 and 27, inside the 32-bin band
+CYCLES = 9
+SEEDS = (101, 102, 103, 104)
 PHASES = (0.0, 0.7, 1.9, 4.1)
 AMPLITUDE = 10 ** (-4 / 20)
 SAVES = ["v(dout)", "v(rdy)", "i(vdda)", "v(xdut.x1p)", "v(xdut.x1n)", "v(xdut.x2p)", "v(xdut.x2n)"]
@@ -21,11 +24,48 @@ def timing(signoff):
     return CYCLES / (RECORD * period), READY_LIMIT + (SETTLE + RECORD + 1) * period
 
 
+def noise_densities(signoff):
+    """The front end's .noise at this corner: Gm1 stage at the input, DAC bias share at IREF.
+
+    The stage's share is the input-referred density with DAC1 split (the units' own noise
+    included). The DAC bias share is what DAC1 all one way adds; it is moved to the IREF pin as
+    a current of the same relative size, so the circuit modulates it with the bit stream.
+    """
+    root = pathlib.Path.cwd()
+    decks = {"noise16": frontend.noise_deck(signoff, root, 16), "noise8": frontend.noise_deck(signoff, root, 8)}
+    logs = bench.run_all(decks, signoff.folder, workers=2)
+    frequencies, all_one_way = frontend.read_noise(signoff.folder / "noise16" / "noise.txt")
+    split_frequencies, split = frontend.read_noise(signoff.folder / "noise8" / "noise.txt")
+    if not np.array_equal(frequencies, split_frequencies):
+        raise sndr.MeasurementError("the two .noise runs differ in frequency")
+    iref = float(ngspice.echoed(logs[0], "iref_ua")) * 1e-6
+    shared = np.sqrt(np.maximum(all_one_way ** 2 - split ** 2, 0.0))
+    return frequencies, split, shared * iref / bench.FULL_SCALE
+
+
+def noise_sources(signoff, densities, seed, stop):
+    """Seeded PWL noise: one source in series with each 1 kOhm input resistor, one current at IREF."""
+    frequencies, stage, iref = densities
+    step = bench.period_of(signoff.range)
+    count = int(math.ceil(stop / step)) + 2
+    lines = []
+    for stream, (name, density) in enumerate((("noisep", stage / math.sqrt(2)), ("noisen", stage / math.sqrt(2)))):
+        values = noise.shaped(frequencies, density, step, count, np.random.default_rng([seed, stream]))
+        node = "inp" if name == "noisep" else "inn"
+        lines.append(noise.pwl(name, f"n{node}", node, "v", 0.0, step, values))
+    values = noise.shaped(frequencies, iref, step, count, np.random.default_rng([seed, 2]))
+    lines.append(noise.pwl("noiseref", "0", "iref", "i", 0.0, step, values))
+    return lines
+
+
 def simulate(signoff):
     frequency, stop = timing(signoff)
+    densities = noise_densities(signoff)
     decks = {}
     for index, phase in enumerate(PHASES):
         sources = bench.input_sources(amplitude=AMPLITUDE, frequency=frequency, phase=phase)
+        sources = [line.replace("sinp inp 1k", "sinp ninp 1k").replace("sinn inn 1k", "sinn ninn 1k") for line in sources]
+        sources += noise_sources(signoff, densities, SEEDS[index], stop)
         decks[f"record{index}"] = bench.modulator_deck(signoff, pathlib.Path.cwd(), signoff.range, stop,
                                                        sources, SAVES, title=f"tran record {index}")
     bench.run_all(decks, signoff.folder, workers=len(decks), stop=stop)
@@ -48,7 +88,11 @@ def analyse(signoff):
         record_phase = phase + 2 * math.pi * frequency * start
         ideal_records.append(ideal.run(RECORD, ideal.sine(AMPLITUDE, CYCLES, RECORD, record_phase), coefficients))
 
+    # sndr_db counts noise and distortion, with the front end's noise injected from its .noise
     print(f"sndr_db = {sndr.sndr(records, 32):.2f}")
+    hd3, floor = sndr.harmonic_dbc(records, CYCLES, 3, 32)
+    print(f"hd3_dbc = {hd3:.2f}")
+    print(f"hd3_floor_dbc = {floor:.2f}")
     print(f"sndr_ideal_db = {sndr.sndr(ideal_records, 32):.2f}")
     for index, record in enumerate(records):
         print(f"record{index}_sndr_db = {sndr.sndr([record], 32):.2f}")

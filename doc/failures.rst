@@ -16,8 +16,53 @@ Gm1 HD3 was -57.6 dBc at -4 dBFS.
 
 Gm1 input noise is 68 to 73 nV/rtHz against a 41 nV/rtHz budget.
    The kit's nfet_01v8 has a thermal noise factor near 2.2, so each
-   150 uA tail alone contributes about 55 nV/rtHz at the input. Not fixed;
-   it stays open with the HD3 miss.
+   150 uA tail alone contributes about 55 nV/rtHz at the input. Fixed later
+   by degenerating the tails and loads (the in-band noise notes below).
+
+The first integrator's in-band noise was 316 uV rms against 100 uV.
+   Front-end bench at tt, 200 MHz, DAC1 all one way, from the first bin of a
+   2^16-sample record to f_B. Noiseless stand-ins put 212 uV on Gm1's tails,
+   209 uV on DAC1's shared bias line, 71 uV on the DAC units' own sources,
+   57 uV on the loads and 55 uV on the degeneration resistor's flicker
+   noise. Degenerating the tails (1.33 kOhm, biased from a like-degenerated
+   reference inside Gm1) and the DAC sources and their replicas (70 kOhm)
+   brings it to 107 uV at tt and 109 uV at ff_hot. Not fixed; the row stays
+   pending (the next two notes and runs/frontend-attempts.md).
+
+Degenerated loads met the noise row but broke start-up.
+   Low-threshold loads over 2 kOhm gave 94 uV at tt and 97 uV at ff_hot. At
+   enable x1 starts at VDDA, and with the load gates still low the loads sit
+   in triode, where the resistor alone sets x1 near 1.4 V, above the CMFB
+   sense pairs' input range. The CM loop then recovered over about 1 us and
+   the startup bench read a mean of 0.14 against the 0.3 input. A stronger
+   plain replica in the preset lifted the gates in time but x1 still took
+   over 300 ns to reach VCM. The loads are back to the first cut's; a CMFB
+   amplifier with an input range up to about 1.5 V would allow them.
+
+Degenerated tails took Gm1's HD3 to -49 dBc at tt and -38 dBc at ff_hot.
+   The pair's sources follow the input down by 0.13 V at -4 dBFS, and the
+   tails, already 0.2 V lower because of their resistors, left saturation
+   at the negative peaks. A low-threshold input pair lifts the sources by
+   0.11 V, which gives -82, -74 and -71 dBc at tt, ss_cold and ff_hot.
+
+The IREF pin rose to the supply once the DAC replicas were degenerated.
+   The replicas hold the pin near 1.25 V, where the series nfet switch had
+   no overdrive, so the bench's reference ran out of compliance and the DAC
+   units carried 4 uA at tt and 2 uA at ss_cold. A PMOS switch, on when
+   ``en`` is high, passes the pin with a few mV of drop.
+
+Gm1's tails stayed off for 200 ns after enable in the first degenerated cut.
+   A 10 uA reference charged 960 um2 of tail gates, so x1 sat at the supply,
+   the CMFB output railed, and x1 then settled at 1.41 V with the loads in
+   triode; the startup bench read a mean of 0.14 against the 0.3 input. Tail
+   devices of w=80 l=1 and a 40 uA reference current charge the gates in
+   about 40 ns.
+
+The DAC current settled within 1% 230 ns after enable instead of 75 ns.
+   The degenerated replicas hold vbdac 0.45 V higher, which 10 uA from the
+   pin charges more slowly, and wider cascodes loaded vbcas. Cascodes of
+   w=2 and a 10 uA cascode bias branch give 205 ns at tt. The window of the
+   startup row begins only after RDY, at about 133 ns.
 
 Both CM loops were unstable without compensation (-34 and -7 deg).
    Two high-impedance poles, the load gates and the output common mode.

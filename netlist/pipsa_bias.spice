@@ -50,20 +50,23 @@ xrb10 b9 b10 vss sky130_fd_pr__res_high_po w=1 l=60.3
 xrb11 b10 vss vss sky130_fd_pr__res_high_po w=1 l=60.3
 
 * IREF input switch
-xsw iref en vbdac vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ 20 mV drop at ss_cold, where body effect leaves 0.15 V of overdrive
+xsw iref enb vbdac vdda sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ a pfet, because the degenerated replicas hold the pin near 1.2 V, where an nfet switch has no overdrive
 
 * IREF replica units
 xc1 vbdac vbcas mid1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ DAC unit cascode
-xs1 mid1 vbdac vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ DAC unit source, 5 uA
+xs1 mid1 vbdac sr1 vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ DAC unit source, 5 uA
+xrs1 sr1 vss vss sky130_fd_pr__res_high_po w=1 l=215.38   $ DAC unit degeneration
 xc2 vbdac vbcas mid2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xs2 mid2 vbdac vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs2 mid2 vbdac sr2 vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrs2 sr2 vss vss sky130_fd_pr__res_high_po w=1 l=215.38
 
 * cascode bias
-xs3 dpc vbdac vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 5 uA copy of IREF/2
-xpc1 dpc dpc vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ 0.63 uA/um, VSG 1.23 V at ss_cold leaves xs3 0.48 V
-xpc2 vbcas dpc vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xc3 vbcas vbcas cs vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ replica of the DAC cascode
-xrc cs vss vss sky130_fd_pr__res_high_po w=1 l=306.2   $ 100 kOhm, 0.5 V at IREF/2 whatever the corner
+xs3 dpc vbdac sr3 vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 5 uA copy of IREF/2
+xrs3 sr3 vss vss sky130_fd_pr__res_high_po w=1 l=215.38
+xpc1 dpc dpc vdda vdda sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58   $ 0.16 uA/um, weak inversion keeps dpc high enough for xs3 over its resistor at ss_cold
+xpc2 vbcas dpc vdda vdda sky130_fd_pr__pfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58   $ 10 uA, twice the branch, to charge the cascode gates within the hold
+xc3 vbcas vbcas cs vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ replica of the DAC cascode at twice its current
+xrc cs vss vss sky130_fd_pr__res_high_po w=1 l=207.69   $ 67.5 kOhm, 0.68 V at IREF whatever the corner; leaves the DAC source about 0.3 V of VDS over its resistor
 
 * power-down of the DAC bias
 xpd4 vbdac enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

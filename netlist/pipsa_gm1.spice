@@ -2,17 +2,29 @@
 .subckt pipsa_gm1 inp inn outp outn vcmfb vbn preset vdda vss
 
 * input pair
-* Each pair device sits in its own isolated p-well (deep n-well) with its body on its source, which
-* lifts the sources by about 80 mV and keeps the tails out of their curved region.
-xm1 outn inp sp sp sky130_fd_pr__nfet_01v8 w=300 l=1 ad=87 as=87 pd=600.58 ps=600.58   $ gm/ID 20 at 150 uA, 0.5 uA/um (tt, l=1), lowest vgs for tail headroom
-xm2 outp inn sn sn sky130_fd_pr__nfet_01v8 w=300 l=1 ad=87 as=87 pd=600.58 ps=600.58
+* Each pair device sits in its own isolated p-well (deep n-well) with its body on its source, and
+* the low-threshold device lifts the sources a further 0.1 V, so the degenerated tails below keep
+* their headroom at the input's lowest swing.
+xm1 outn inp sp sp sky130_fd_pr__nfet_01v8_lvt w=300 l=1 ad=87 as=87 pd=600.58 ps=600.58   $ gm/ID 20 at 150 uA (tt, l=1); sources near 0.6 V at tt, 0.55 V at ss_cold
+xm2 outp inn sn sn sky130_fd_pr__nfet_01v8_lvt w=300 l=1 ad=87 as=87 pd=600.58 ps=600.58
 
 * degeneration
-xr1 sp sn vss sky130_fd_pr__res_high_po w=1.41 l=42.5   $ about 9.8 kOhm, sets Gm1 200 uS with the pair's 3 mS
+xr1 sp sn vss sky130_fd_pr__res_high_po w=2.82 l=80.6   $ about 9.3 kOhm, sets Gm1 200 uS with the low-threshold pair; four times the area of the first cut against its flicker noise
 
 * tail sources
-xt1 sp vbn vss vss sky130_fd_pr__nfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58   $ 15 vbn units, 150 uA
-xt2 sn vbn vss vss sky130_fd_pr__nfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xt1 sp vbt tsp vss sky130_fd_pr__nfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58   $ 150 uA; gate kept small so that vbt settles within the hold
+xt2 sn vbt tsn vss sky130_fd_pr__nfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xrt1 tsp vss vss sky130_fd_pr__res_high_po w=4 l=16.41   $ 1.33 kOhm, 0.2 V at tt; cuts the tail's current noise about threefold and leaves 0.2 V of VDS at the lowest input at ss_cold
+xrt2 tsn vss vss sky130_fd_pr__res_high_po w=4 l=16.41
+
+* tail reference
+* A degenerated copy of one tail at 1/3.75 of its current. Its own noise reaches both tails alike,
+* so it leaves the differential output.
+xbs bm vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ one vbn unit, 10 uA
+xbp bm bm vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xbq vbt bm vdda vdda sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58   $ 40 uA, which charges the tail gates in about 40 ns after enable
+xbd vbt vbt bsr vss sky130_fd_pr__nfet_01v8 w=21.33 l=1 ad=6.19 as=6.19 pd=43.24 ps=43.24   $ 1/3.75 of a tail
+xbr bsr vss vss sky130_fd_pr__res_high_po w=1 l=15.38   $ 3.75 times a tail's resistor, 5 kOhm
 
 * loads
 xl1 outp vcmfb vdda vdda sky130_fd_pr__pfet_01v8 w=107 l=2 ad=31.03 as=31.03 pd=214.58 ps=214.58   $ gm/ID 6 at 192 uA, 1.8 uA/um (tt, l=2), vdsat 0.27 V for low noise

@@ -45,6 +45,14 @@ def harmonic_dbc(samples, cycles, harmonic=3):
     return float(20 * math.log10(max(spectrum[harmonic * cycles], 1e-300) / fundamental))
 
 
+def tone_amplitude(samples, cycles):
+    """Peak amplitude of the tone of whole cycles in a record."""
+    samples = np.asarray(samples, dtype=float)
+    if samples.ndim != 1 or not np.all(np.isfinite(samples)) or not 0 < cycles < len(samples) // 2:
+        raise MeasurementError("record is misshapen, or the tone lies beyond it")
+    return float(2 * np.abs(np.fft.rfft(samples)[cycles]) / len(samples))
+
+
 def expected_sndr(ideal_db, noise_rms, hd3_dbc, signal_rms):
     """SNDR of the ideal loop with the front end's in-band noise and HD3 added as powers."""
     if signal_rms <= 0 or noise_rms < 0:

@@ -143,3 +143,18 @@ def read_wrdata(path, columns):
     for index, column in enumerate(columns):
         table[column] = data[:, index + 1]
     return table
+
+
+def echoed(log, name):
+    """The number that a deck echoed as 'name = value'; a missing or garbled one raises."""
+    values = []
+    for line in log.splitlines():
+        left, _, right = line.partition("=")
+        if right and left.strip() == name:
+            values.append(right.strip())
+    if len(values) != 1:
+        raise SimulationError(f"{name} echoed {len(values)} times, expected once")
+    try:
+        return float(values[0])
+    except ValueError:
+        raise SimulationError(f"{name} = {values[0]!r} is not a number") from None

@@ -76,3 +76,40 @@ def bits_to_levels(bits):
     if values <= {-1.0, 1.0}:
         return bits
     raise MeasurementError(f"decisions hold values other than 0/1 or -1/+1: {sorted(values)[:5]}")
+
+
+def harmonic_dbc(records, cycles, harmonic, osr):
+    """A harmonic's lobe against the tone's, powers summed over records, in-band floor removed.
+
+    The floor is the median in-band bin outside the DC and tone lobes and the central five bins
+    of every harmonic, taken off each bin of the harmonic's lobe; a harmonic below the floor
+    reads as a hundredth of the floor's power in the lobe. Returns the level and the floor's
+    own level in the lobe, in dBc.
+    """
+    if len(records) == 0:
+        raise MeasurementError("no records")
+    records = [check_record(record, 16 * osr) for record in records]
+    length = len(records[0])
+    if any(len(record) != length for record in records):
+        raise MeasurementError("records differ in length")
+    band = length // (2 * osr)
+    target = harmonic * cycles
+    if cycles <= 2 * LOBE or target + LOBE > band:
+        raise MeasurementError(f"harmonic {harmonic} of {cycles} cycles falls outside bins {2 * LOBE + 1} to {band - LOBE}")
+    spectrum = sum(power_spectrum(record) for record in records)
+    lobes = np.zeros(len(spectrum), dtype=bool)
+    lobes[:LOBE + 1] = True
+    lobes[cycles - LOBE:cycles + LOBE + 1] = True
+    for centre in range(2 * cycles, band + 3, cycles):
+        lobes[centre - 2:centre + 3] = True
+    free = ~lobes[:band + 1]
+    if free.sum() < 4:
+        raise MeasurementError("too few in-band bins outside the lobes to find the floor")
+    floor = float(np.median(spectrum[:band + 1][free]))
+    lobe = slice(target - LOBE, target + LOBE + 1)
+    width = 2 * LOBE + 1
+    signal = spectrum[cycles - LOBE:cycles + LOBE + 1].sum()
+    if signal <= 0:
+        raise MeasurementError("no tone in the records")
+    level = max(spectrum[lobe].sum() - width * floor, 0.01 * width * floor, 1e-300)
+    return 10 * math.log10(level / signal), 10 * math.log10(max(width * floor, 1e-300) / signal)

@@ -84,3 +84,14 @@ def test_expected_sndr_adds_powers():
     assert frontend.expected_sndr(59.0, 0.0, -200.0, signal) == pytest.approx(59.0, abs=1e-6)
     with pytest.raises(MeasurementError):
         frontend.expected_sndr(59.0, noise, -66.0, 0.0)
+
+
+def test_tone_amplitude():
+    n = np.arange(4096)
+    record = 5e-5 * np.sin(2 * np.pi * 5 * n / 4096 + 1.0) + 2e-5 * np.sin(2 * np.pi * 10 * n / 4096) + 1e-4
+    assert frontend.tone_amplitude(record, 5) == pytest.approx(5e-5, rel=1e-6)
+    assert frontend.tone_amplitude(record, 10) == pytest.approx(2e-5, rel=1e-6)
+    with pytest.raises(MeasurementError):
+        frontend.tone_amplitude(record, 3000)
+    with pytest.raises(MeasurementError):
+        frontend.tone_amplitude([], 5)

@@ -1,6 +1,8 @@
 import threading
 import time
 
+import pytest
+
 from pipsa import ngspice
 
 
@@ -67,3 +69,18 @@ def test_ticket_of_a_dead_run_is_ignored_and_removed(tmp_path):
     with ngspice.machine_slot(rank=0, count=1, folder=tmp_path, poll=0.01) as index:
         assert index == 0
     assert not stale.exists()
+
+
+def test_echoed_value():
+    log = "Circuit: x\nidda_ua = 559.9\niref_ua = 10.002\nNote: done\n"
+    assert ngspice.echoed(log, "iref_ua") == 10.002
+    assert ngspice.echoed(log, "idda_ua") == 559.9
+
+
+def test_echoed_missing_twice_or_garbled_fails():
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.echoed("idda_ua = 1\n", "iref_ua")
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.echoed("iref_ua = 1\niref_ua = 2\n", "iref_ua")
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.echoed("iref_ua = nan-ish\n", "iref_ua")

@@ -83,3 +83,39 @@ def test_decisions_other_than_bits_are_refused():
     with pytest.raises(sndr.MeasurementError):
         sndr.bits_to_levels([0, 1, 2])
     assert list(sndr.bits_to_levels([0, 1, 1])) == [-1, 1, 1]
+
+
+def short_tone(amplitude, cycles, noise, seed, harmonic_level=0.0, harmonic=3):
+    generator = np.random.default_rng(seed)
+    n = np.arange(2048)
+    record = amplitude * np.sin(2 * np.pi * cycles * n / 2048 + 0.5 * seed)
+    record += harmonic_level * amplitude * np.sin(2 * np.pi * harmonic * cycles * n / 2048 + 0.2)
+    return record + generator.normal(0, noise, 2048)
+
+
+def test_third_harmonic_in_short_records():
+    records = [short_tone(0.6, 9, 0.002, seed, 10 ** (-50 / 20)) for seed in range(4)]
+    level, floor = sndr.harmonic_dbc(records, 9, 3, OSR)
+    assert level == pytest.approx(-50, abs=1.0)
+    assert floor < -60
+
+
+def test_third_and_second_harmonic_told_apart():
+    records = [short_tone(0.6, 9, 0.0005, seed, 10 ** (-45 / 20), harmonic=2) for seed in range(4)]
+    second, _ = sndr.harmonic_dbc(records, 9, 2, OSR)
+    third, floor = sndr.harmonic_dbc(records, 9, 3, OSR)
+    assert second == pytest.approx(-45, abs=1.0)
+    assert third < -60
+    assert floor < -60
+
+
+def test_harmonic_out_of_band_or_garbled_fails():
+    records = [short_tone(0.6, 11, 0.002, seed) for seed in range(2)]
+    with pytest.raises(sndr.MeasurementError):
+        sndr.harmonic_dbc(records, 11, 3, OSR)
+    with pytest.raises(sndr.MeasurementError):
+        sndr.harmonic_dbc([], 9, 3, OSR)
+    with pytest.raises(sndr.MeasurementError):
+        sndr.harmonic_dbc([np.full(2048, np.nan)], 9, 3, OSR)
+    with pytest.raises(sndr.MeasurementError):
+        sndr.harmonic_dbc([np.zeros(2048), np.zeros(1024)], 9, 3, OSR)

@@ -1,0 +1,19 @@
+# Front-end noise and HD3 attempts
+
+Every figure is schematic. noise_uv is the frontend bench's input-referred
+in-band noise with DAC1 all one way, at 200 MHz (3.05 kHz to 3.125 MHz); split
+is the same with the units 8 each way. HD3 is Gm1's at -4 dBFS with x1
+swinging 0.3 V peak differential, at 200 MHz. Figures are given as tt /
+ss_cold / ff_hot. "Bench" means `signoff sim signoff/pipsa.toml frontend`;
+"bench copy" means the same decks written by benches/frontend.py and run
+directly on edited copies of the netlists, which is how the intermediate
+steps were tried.
+
+| # | What was changed | Run | noise_uv, uV | split, uV | HD3, dBc | Other figures |
+|---|---|---|---|---|---|---|
+| 0 | first cut | bench, both ranges | 315.7 / 328.6 / 303.2 (50 MHz: 248.4 / 264.4 / 236.1) | 237.4 / 238.3 / 236.0 | -69.8 / -71.0 / -66.7 | VDDA 560 uA at tt in the bench |
+| 1 | Gm1's tails w=120 l=2 over 1.33 kOhm, biased from a like-degenerated reference in Gm1; DAC sources and their replicas over 50 kOhm, cascode bias 115 kOhm; PMOS IREF switch | bench copy | 115.3 / 109.9 / 113.6 | 87.7 / 82.6 / 87.3 | -49.5 / -60.6 / -38.3 | HD3 lost: tails leave saturation at the input's negative peaks |
+| 2 | as 1 with a low-threshold input pair (sources 0.11 V higher), tails w=240 l=2, degeneration resistor of twice the width and length | bench copy | 114.7 / 108.9 / 116.1 | 86.6 / 81.1 / 88.7 | -82.4 / -75.8 / -69.9 | |
+| 3 | as 2 with DAC sources over 70 kOhm, cascode bias 135 kOhm, low-threshold loads w=250 over 2 kOhm, degeneration 9.3 kOhm for Gm1 = 200 uS | bench, both ranges | 89.2 / 83.1 / 91.3 (50 MHz: 53.9 / 50.7 / 55.0) | 64.4 / 58.8 / 67.1 | -81.5 / -74.0 / -71.0 | cmfb_pm 66.5 to 77.1 deg; startup missed at tt (1177.5 ns, tails off for 200 ns, x1 held at 1.41 V); DAC current within 1% 230 ns after enable |
+| 4 | as 3 with tails w=80 l=1 and a 40 uA tail reference, cascodes w=2, a 10 uA cascode bias branch, loads w=125 | bench copy | 94.3 / 88.4 / 96.5 | 71.5 / 66.1 / 74.2 | -84.4 / -72.6 / -71.3 | startup missed at tt and ss_cold (1177.5 ns): the degenerated loads hold x1 above the CMFB's input range after enable; a stronger preset replica did not fix it in time |
+| 5 | as 4 with the first cut's loads and preset replica | bench copy | 106.6 / 100.7 / 108.6 | 87.1 / 81.8 / 89.4 | -86.5 / -73.0 / -70.5 | kept; final figures below |
