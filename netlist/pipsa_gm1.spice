@@ -9,12 +9,12 @@ xm1 outn inp sp sp sky130_fd_pr__nfet_01v8_lvt w=300 l=1 ad=87 as=87 pd=600.58 p
 xm2 outp inn sn sn sky130_fd_pr__nfet_01v8_lvt w=300 l=1 ad=87 as=87 pd=600.58 ps=600.58
 
 * degeneration
-xr1 sp sn vss sky130_fd_pr__res_high_po w=2.82 l=80.6   $ about 9.3 kOhm, sets Gm1 200 uS with the low-threshold pair; four times the area of the first cut against its flicker noise
+xr1 sp sn vss sky130_fd_pr__res_high_po w=2.82 l=80.6   $ about 9.3 kOhm, sets Gm1 200 uS with the low-threshold pair; about four times the area of the first cut against its flicker noise
 
 * tail sources
-xt1 sp vbt tsp vss sky130_fd_pr__nfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58   $ 150 uA; gate kept small so that vbt settles within the hold
+xt1 sp vbt tsp vss sky130_fd_pr__nfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58   $ 140 uA at tt, 100 uA at ss_cold; gate kept small so that vbt settles within the hold
 xt2 sn vbt tsn vss sky130_fd_pr__nfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
-xrt1 tsp vss vss sky130_fd_pr__res_high_po w=4 l=16.41   $ 1.33 kOhm, 0.2 V at tt; cuts the tail's current noise about threefold and leaves 0.2 V of VDS at the lowest input at ss_cold
+xrt1 tsp vss vss sky130_fd_pr__res_high_po w=4 l=16.41   $ 1.33 kOhm, 0.18 V at tt; cuts the tail's current noise about threefold and leaves 0.27 V of VDS at the lowest input at ss_cold
 xrt2 tsn vss vss sky130_fd_pr__res_high_po w=4 l=16.41
 
 * tail reference

@@ -42,8 +42,10 @@ drawn or extracted yet, and the model does not exist yet.
 | bias_start | at most 500 ns | 48.0 to 62.0 ns after enable, 0 after a 10 us ramp | bias bench, three corners |
 | cmfb_pm | at least 55 deg | 66.6 to 80.0 deg, both loops and ranges | cmfb bench, three corners |
 | powerdown | at most 2 uA | 1.15 uA at ff_hot (VDDA 0.50, VDDD 0.65, IREF pin under 0.001) | powerdown bench |
-| power | at most 1.3 mW | 1.040 mW at tt, -4 dBFS, 200 MHz | tran bench, tt |
-| tran_sndr | at least 56 dB | 58.19 dB (records 57.35, 56.32, 62.80, 58.62) | tran bench, tt, four 2048-cycle records |
+| power | at most 1.3 mW | 1.040 mW at tt, -4 dBFS, 200 MHz, first cut; the front-end changes add about 13 uA at tt in the frontend bench (about 1.063 mW), not yet rerun in the tran bench | tran bench, tt |
+| tran_sndr | at least 56 dB | 58.19 dB (records 57.35, 56.32, 62.80, 58.62), first cut with 11 cycles a record and no injected noise; not yet rerun with the 9-cycle tone and the noise sources | tran bench, tt, four 2048-cycle records |
+| frontend_noise (own row) | at most 100 uV | 106.6, 100.6 and 108.6 uV at 200 MHz (missed), 68.7, 65.4 and 70.0 uV at 50 MHz, at tt, ss_cold and ff_hot; DAC1 all one way, first bin of a 2^16-sample record to f_B | frontend bench, .noise |
+| frontend_hd3 (own row) | at most -66 dBc | -86.5, -73.0 and -70.5 dBc at 200 MHz, -92.8, -73.4 and -70.5 dBc at 50 MHz, at tt, ss_cold and ff_hot | frontend bench |
 | tran_dc | at most 6 %FS | 1.41 at tt, ss_cold and ff_hot in both ranges | agree bench, whole CI run of 2026-12-23 |
 | delay_spread | at most 25 ps | 2.1, 1.6 and 6.7 ps at tt, ss_cold and ff_hot | delay bench; not yet on an extracted layout |
 | delay_spread_mismatch | at most 25 ps | 22.6 ps worst of 8 seeded samples | delay bench, tt |
