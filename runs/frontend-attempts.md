@@ -40,3 +40,10 @@ each corner, both ranges where the bench has them).
 The first cut's DAC current settled 74.9 ns after enable in the same bias
 bench. The frontend bench's VDDA current at tt rose from 560.0 to 572.7 uA
 (0.023 mW); the tran bench, which gives the power row, was not rerun.
+
+The tran bench's new noise sources were checked once at tt outside signoff on
+a shortened record (one start phase, 256 decisions after RDY and 64 settling
+periods, the bench's own .noise runs and seed 101): the deck ran, the
+modulator decided normally, VDDA averaged 1.064 mW over the record and the
+peak differential swings were 0.245 V on x1 and 0.136 V on x2. No full tran
+record was run; sndr_db and hd3_dbc of the tran bench are not measured yet.
