@@ -2,10 +2,10 @@
 .param code=0
 .param period={range > 0.5 ? 5n : 20n}
 .param early=190p
-.csparam window={3 * period - early}
+.csparam window={3 * period}
 
 * replica time constant in windows at code 6.5, tt, by range
-.csparam tau_nominal={range > 0.5 ? 1.07517 : 1.07154}
+.csparam tau_nominal={range > 0.5 ? 1.08197 : 1.08448}
 .csparam supply={vdd}
 .csparam logic={vddd}
 
@@ -29,9 +29,9 @@ rt3 t3drive t3 100
 
 xdut encal charge clk range t0 t1 t2 t3 vrep vref above below vdda 0 pipsa_rccal
 
-* comparator clock, every period as in the modulator, the fourth edge ends the charge
-* In the modulator the sequencer's register starts the charge 190 ps after the edge that
-* clocks the comparator copy at tt, so the window is that much short of three periods.
+* sequencer clock, every period as in the modulator, for the discharge
+* In the modulator the sequencer's register ends the charge 190 ps after the clock's edge at tt.
+* The comparator is clocked inside the block when the charge ends.
 vclk clockdrive 0 pulse(0 {vddd} {40n - early} 100p 100p {period / 2 - 100p} {period})
 rclk clockdrive clk 100
 cwrep vrep 0 5f   $ wiring
@@ -51,7 +51,13 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   meas tran start when v(charge)=$&half rise=1
   meas tran supply_off avg i(vdd) from=0.2n to=0.9n
   meas tran supply_cal avg i(vdd) from=35n to=39n
-  let decision = start + window
+  let midsupply = supply / 2
+  let charged = start + window - 1n
+  meas tran decision when v(xdut.ckcal)=$&midsupply rise=1 td=$&charged
+  if decision < start + window or decision > start + window + 0.3n
+    echo "rccal.sp: the comparator's clock did not rise as the charge ended"
+    quit 1
+  end
   meas tran rep find v(vrep) at=decision
   meas tran ref find v(vref) at=decision
   let settled = decision + 1.5n

@@ -76,13 +76,13 @@ xinvrp rangeb range vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 
 * The switch sits on the supply side, so its junction never loads vrep. Its 290 ohm at tt
 * is 2% of the replica resistance and is part of the target, as is the fixed load on vrep.
 xpch top chargeb vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=0.25 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ l=0.25 leaks 2 pA/um at ff_hot against 47 nA/um at l=0.15
-xrrep top vrep vss sky130_fd_pr__res_high_po w=1 l=44.2   $ 14.7 kOhm; in the modulator at tt the decision flips near code 6.6, so the latched code is 6, where C1 and C2 are nominal
+xrrep top vrep vss sky130_fd_pr__res_high_po w=1 l=45.77   $ 15.2 kOhm; at tt the decision flips near code 6.56 in both ranges, so the latched code is 6, where C1 and C2 are nominal
 xndis vrep dump vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 200 ohm, 0.8 ns on the 4 pF bank against a period of low charge
 
-* discharge while the comparator copy's clock is low
-* The copy decides on the edge that ends the charge, so vrep is held through the high phase
-* that follows and discharged in the low phase. A discharge that followed the charge at once
-* pulled vrep down before a difference of a few mV was resolved. After RDY clk stays low.
+* discharge while the sequencer's clock is low
+* The charge ends in the clock's high phase, so vrep is held through that phase while the
+* comparator decides and is discharged in the low phase. A discharge that followed the charge at
+* once pulled vrep down before a difference of a few mV was resolved. After RDY clk stays low.
 xnorp1 stack charge vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ NOR of charge and clk
 xnorp2 dump clk stack vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnorn1 dump charge vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -100,8 +100,8 @@ xnr3 ground3 rangeb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 p
 * range balance
 * With range high the fixed load on vrep (comparator, discharge switch, floating copies) is about
 * 2.5% of the bank. This plate, switched in with range low, puts the 50 MHz decision at the
-* same code as the 200 MHz one, where the copy's timing moves the replica less.
-xcx vrep ground1 sky130_fd_pr__cap_mim_m3_1 w=8.88 l=8.88   $ 163 fF, sets the 50 MHz decision at code 6.6 too
+* same code as the 200 MHz one.
+xcx vrep ground1 sky130_fd_pr__cap_mim_m3_1 w=7.13 l=7.13   $ 105 fF, sets the 50 MHz decision at code 6.56 too
 
 * reference divider
 xrd1 vdda d1 vss sky130_fd_pr__res_high_po w=1 l=14.2   $ 5 kOhm units, 11 of 18 under vref gives 1.1 V at 1.8 V
@@ -126,8 +126,17 @@ xcref vref vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85   $ 200 fF holds vref ag
 xnen enable encal vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ 240 ohm under 55 kOhm
 
 
-* comparator, clocked on the edge that ends the charge
-xcompare clk vrep vref out outb vdda vss pipsa_rccal_comparator
+* comparator clock, the charge switch's own gate drive delayed by two inverters
+* The comparator evaluates once the switch is off, so it compares a held replica and the window
+* is the charge register's three periods at every corner. With the sequencer's clock it decided
+* while the replica still rose, and how late it sampled moved with corner and offset.
+xckan1 ckcalb chargeb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xckap1 ckcalb chargeb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xckan2 ckcal ckcalb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ drives the tail and four reset gates, about 8 fF
+xckap2 ckcal ckcalb vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* comparator, deciding when the charge ends
+xcompare ckcal vrep vref out outb vdda vss pipsa_rccal_comparator
 
 .ends pipsa_rccal
 

@@ -22,6 +22,7 @@ Each cell gives the latched code, then the C1 and C2 errors in percent.
 | 5 | replica resistor l = 44.2, balance plate 163 fF | 6: +0.11, +0.01 / 6: 0.00, -0.11 | 0: +1.39, +0.94 / 1: +3.77, +3.58 | 14: -3.18, -3.74 / 14: -1.49, -1.99 | no |
 | 6 | C1 sized to 31 codes (32 at 50 MHz) and C2 to 30 (30.5), from the modulator's own code spread in attempt 5 | 6: -0.05, -0.04 / 6: +0.16, +0.16 | 0: -0.79, -0.79 / 1: +1.68, +2.20 | 14: -1.62, -2.42 / 14: +1.00, -0.05 | yes |
 | 7 | own calibration comparator in pipsa_rccal (2 um2 input pair); C1 at 200 MHz back to 35 codes' worth and C2 to 32.7, 50 MHz kept at 32 and 30.5 | 6: -0.04, -0.02 / 6: +0.25, +0.12 | 0: -0.82, -0.80 / 0: +0.40, -0.32 | 15: +0.79, -0.06 / 15: +1.06, +0.50 | yes |
+| 8 | calibration comparator clocked inside pipsa_rccal when the charge switch opens, so it compares a held replica over a window of exactly three periods; replica resistor l = 45.77, balance plate 105 fF; loop banks as in attempt 7 | 6: -0.04, -0.03 / 6: +0.22, +0.12 | 0: -0.83, -0.80 / 0: +0.34, -0.32 | 15: +0.71, -0.07 / 15: +0.73, +0.48 | yes |
 
 One code is about 3.2% of R*C, so the row holds only while the decision lands
 in its bin. In attempt 7 the neighbouring codes from the sweeps of that
@@ -59,6 +60,8 @@ the 200 MHz banks went back to the sizes of attempt 2.
 | rccal_error_mismatch | 6 | rccal bench, tt, 8 seeded samples, both ranges | codes 4 to 7; -5.07 to +5.17%, 6 of 16 runs outside | no |
 | rccal_error | 7 | rccal bench, three corners, both ranges | codes 6, 0, 15 (50 MHz) and 6, 0, 14 (200 MHz); 0.00 and 0.00% at tt, +0.39 and -0.19% at ss_cold, -0.03 and -2.08% at ff_hot | yes |
 | rccal_error_mismatch | 7 | rccal bench, tt, 8 seeded samples, both ranges | codes 6 at 50 MHz, 5 or 6 at 200 MHz; -3.23 to +0.58%, 3 of 16 runs outside (all at 200 MHz, code 5) | no |
+| rccal_error | 8 | rccal bench, three corners, both ranges | codes 6, 0, 15 in both ranges; 0.00 and 0.00% at tt, -0.03 and -0.63% at ss_cold, +0.31 and +0.67% at ff_hot | yes |
+| rccal_error_mismatch | 8 | rccal bench, tt, 8 seeded samples, both ranges | code 6 in all 16 runs; -0.24 to +0.57% | yes |
 
 In attempt 7 the rccal bench clocks the comparator every period, as the
 sequencer does, and its error is the replica at the latched code plus half a
