@@ -104,6 +104,12 @@ follows the same rule, half a code lower, so that its truncating search
 rounds, and the codes' worth was set from the codes that the modulator's
 own start-up latches at ss_cold (0) and ff_hot (15).
 
+The calibration's comparator inside pipsa_rccal is clocked by the charge
+switch's own gate drive, two inverters later, so it decides once a pass on
+a held replica, and the window is the charge register's three periods at
+every corner. The ``clk`` port, the sequencer's gated clock, only times the
+discharge of the replica, which waits for the clock's low phase.
+
 ===== ======== ============== =============
 Node  Range    Nominal (tt)   Codes' worth
 ===== ======== ============== =============

@@ -124,9 +124,8 @@ At 200 MHz the modulator's code spread over the corners was a code narrower than
    The charge ends 0.2 to 0.35 ns after the copy's clock edge, and the
    replica still rises by about 57 mV/ns while the copy evaluates, which
    takes longer at ss_cold. The loop's banks are sized to the spread that
-   the modulator's own calibration shows, not the rccal bench's. Ending the
-   charge at the copy's edge would remove the effect; it needs a change of
-   the sequencer's ports.
+   the modulator's own calibration shows, not the rccal bench's. The
+   comparator is now clocked when the charge ends (below).
 
 With mismatch the calibration comparator's offset moved the code by one step.
    The copy was the main comparator, whose 1 um input pair (about 9 mV
@@ -139,6 +138,27 @@ With mismatch the calibration comparator's offset moved the code by one step.
    rccal bench now clocks it every period as the sequencer does, and the
    loop's 200 MHz banks were sized again (C1 35 codes' worth, C2 32.7).
    Three of the sixteen samples still land one code low at 200 MHz.
+
+Three of sixteen mismatch samples still landed one code low at 200 MHz.
+   The comparator decided on the sequencer's clock edge while the replica
+   still rose, so how late it sampled added to its offset, and at 200 MHz
+   a fraction of a code of offset took the decision below code 6. The
+   comparator is now clocked inside pipsa_rccal by the charge switch's own
+   gate drive, two inverters later, so it compares a held replica over a
+   window of exactly three periods. The replica resistor and the range
+   balance plate put the decision at code 6.5 to 6.625 at tt in both
+   ranges, and the eight samples fall between 6.125 and 6.75, all at code
+   6 (-0.24 to +0.57%).
+
+The power-down bench read 14.5 uA at ff_hot on the merged calibration.
+   VDDD's current grew over the first 420 ns after power-up to 71 uA and
+   then fell back to 0.77 uA, inside the bench's averaging window. The
+   calibration comparator sat in reset in power-down, and its SR latch
+   ended high in one rerun and low in another. Which devices drew the
+   current was not found. Since the comparator now sits deciding a
+   discharged replica against vref pulled to VDDA, its output stays low in
+   power-down, VDDD draws a steady 0.77 uA from 50 ns on, and the bench
+   reads 1.29 uA.
 
 The loop was solved for a 150 ps flip-flop delay while the circuit has 258 ps.
    rho at 200 MHz was 0.53 against 0.552. The loop is now solved at the tt

@@ -59,18 +59,18 @@ drawn or extracted yet, and the model does not exist yet.
 
 | Row | Limit | Figure | Run (schematic) |
 |---|---|---|---|
-| startup | at most 500 ns | 452.5 ns at tt, ss_cold and ff_hot; 452.5 ns at tt and ss_cold again after the calibration change (codes 6 and 0) | startup bench, 200 MHz, +0.3 FS |
+| startup | at most 500 ns | 452.5 ns at tt, ss_cold and ff_hot; 452.5 ns at tt and ss_cold again after each calibration change (codes 6 and 0) | startup bench, 200 MHz, +0.3 FS |
 | bias_start | at most 500 ns | 48.0 to 62.0 ns after enable, 0 after a 10 us ramp | bias bench, three corners |
 | cmfb_pm | at least 55 deg | 66.6 to 80.0 deg, both loops and ranges | cmfb bench, three corners |
-| powerdown | at most 2 uA | 1.15 uA at ff_hot (VDDA 0.50, VDDD 0.65, IREF pin under 0.001) | powerdown bench |
+| powerdown | at most 2 uA | 1.29 uA at ff_hot (VDDA 0.51, VDDD 0.78, IREF pin under 0.001) | powerdown bench, after the comparator was clocked at the end of the charge, 2026-12-23 |
 | power | at most 1.3 mW | 1.040 mW at tt, -4 dBFS, 200 MHz | tran bench, tt |
 | tran_sndr | at least 56 dB | 58.19 dB (records 57.35, 56.32, 62.80, 58.62) | tran bench, tt, four 2048-cycle records |
 | tran_dc | at most 6 %FS | 1.41 at tt, ss_cold and ff_hot in both ranges | agree bench, whole CI run of 2026-12-23 |
 | delay_spread | at most 25 ps | 2.1, 1.6 and 6.7 ps at tt, ss_cold and ff_hot | delay bench; not yet on an extracted layout |
 | delay_spread_mismatch | at most 25 ps | 22.6 ps worst of 8 seeded samples | delay bench, tt |
-| rccal_error (own row) | within 3% | 0.00 and 0.00% at tt, +0.39 and -0.19% at ss_cold, -0.03 and -2.08% at ff_hot (50 and 200 MHz) | rccal bench, three corners, 2026-12-23 |
-| rccal_error_mismatch (own row) | within 3% | -3.23 to +0.58% over 8 seeded samples at tt (missed in 3 of 16 runs) | rccal bench, tt, 8 samples, 2026-12-23 |
-| loop_rc (own row) | within 3% | -0.82 to +1.06% over tt, ss_cold and ff_hot in both ranges; latched codes 6, 0 and 15 | loop_rc bench, three corners, both ranges, `runs/loop-rc-attempts.md` |
+| rccal_error (own row) | within 3% | 0.00 and 0.00% at tt, -0.03 and -0.63% at ss_cold, +0.31 and +0.67% at ff_hot (50 and 200 MHz) | rccal bench, three corners, 2026-12-23 |
+| rccal_error_mismatch (own row) | within 3% | -0.24 to +0.57% over 8 seeded samples at tt, code 6 in all 16 runs | rccal bench, tt, 8 samples, both ranges, 2026-12-23 |
+| loop_rc (own row) | within 3% | -0.83 to +0.73% over tt, ss_cold and ff_hot in both ranges; latched codes 6, 0 and 15 | loop_rc bench, three corners, both ranges, `runs/loop-rc-attempts.md` |
 | sndr, sndr_mismatch, model_agreement, stretch rows | see the specification | not measured | the model is not built yet |
 | decim_bench, decim_reset, decim_setup, decim_hold, decim_route | see the specification | not measured | the decimator is not built yet |
 
@@ -79,9 +79,10 @@ clean clone (`runs/ci-benches.md`, 2026-12-23) gave the same figures for every
 other row; for tran_dc the table gives that run's, which differ from the
 earlier record by one output bit (0.78 %FS) at two corners. The calibration
 rows and loop_rc come from the runs in `runs/loop-rc-attempts.md`, made after
-the trim was resized and the loop solved at the measured flip-flop delay; the
-tran, agree, cmfb, bias, delay and powerdown figures predate that change and
-were not rerun. Beside its own figure,
+the trim was resized and the loop solved at the measured flip-flop delay, and
+after the calibration comparator was clocked at the end of the charge, as
+were the startup and powerdown figures; the tran, agree, cmfb, bias and delay
+figures predate those changes and were not rerun. Beside its own figure,
 the tran bench prints the ideal loop's SNDR on the same four inputs
 (58.82 dB) and the peak differential swings between samples (x1 0.302 V,
 x2 0.198 V). `doc/spectrum_tran.png` is the mean spectrum of the four

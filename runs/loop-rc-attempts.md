@@ -52,6 +52,47 @@ calibration its own comparator for the mismatch row (below); its copy decides
 sooner and kicks vref harder, which widened the 200 MHz code spread again, so
 the 200 MHz banks went back to the sizes of attempt 2.
 
+## Attempt 8: the comparator decides when the charge ends
+
+In attempt 8 the calibration comparator is no longer clocked by the
+sequencer's clock. Inside pipsa_rccal the charge switch's own gate drive,
+delayed by two inverters, clocks it, so it starts to evaluate about 190 ps
+after the charge register's output falls, once the switch is off (rccal
+bench, tt). It therefore compares a held replica, and the window is the
+charge register's three periods at every corner, since the same register
+starts and ends the charge. The sequencer's clock now only times the
+discharge, which still waits for its low phase. No port changed. The
+comparator is clocked once a pass instead of every period, so vref carries
+less kickback, and the replica resistor (l = 45.77) and the range balance
+plate (105 fF) were set again so that the decision flips near code 6.56 at
+tt in both ranges. The rccal bench takes vrep when the comparator's clock
+rises, and its target is again the replica's own time constant at code 6.5
+at tt, now 1.08448 and 1.08197 windows of three periods (50 and 200 MHz).
+
+We placed the switch points with a copy of the rccal deck that adds a
+capacitor of 0 to one code's worth (33 fF at 200 MHz, 132 fF at 50 MHz) on
+vrep in eighths at a fixed code and reads the comparator's decision; the
+run folders are not kept. An eighth of a code is about 2.6 mV of replica
+voltage. Without mismatch the comparator still decides for the replica
+about 17 to 18 mV before the held difference between vrep and vref reaches
+zero (interpolated from the bench's differences at the two codes around
+the switch point). Its kickback into vref, whose 200 fF is far smaller than
+the replica bank, is the likely cause. That offset is systematic, and the
+replica's sizing centres it.
+
+| Run (schematic, tt) | Switch point, 50 MHz | Switch point, 200 MHz |
+|---|---|---|
+| attempt 8 circuit, replica l = 44.2 and 163 fF plate as in attempt 7 | 7.125 to 7.25 | 7.625 to 7.75 |
+| attempt 8, nominal | 6.5 to 6.625 | 6.5 to 6.625 |
+| attempt 8, seeded samples 1 to 8 | 6.375 to 6.5, 6.625 to 6.75, 6.375 to 6.5, 6.625 to 6.75, 6.125 to 6.25, 6.25 to 6.375, 6.125 to 6.25, 6.625 to 6.75 | the same as at 50 MHz, sample for sample |
+
+So with mismatch the switch point stays between 6.125 and 6.75, at least
+an eighth of a code inside code 6's bin at the low side and a quarter at
+the high side. Two variants gave no gain and were not kept: an 8 um2 input
+pair, whose kickback moved the switch point about two codes from the held
+crossing, and latch devices of w=4 l=0.5, which left the spread over the
+eight samples at about half a code.
+
 ## Calibration rows
 
 | Row | Attempt | Run | Figures | Met |
@@ -77,6 +118,20 @@ eight samples side by side; we ran them under `taskset` on two cores.
 |---|---|---|---|
 | 6 | startup bench, tt and ss_cold, 200 MHz | 452.5 ns at both (bias 91.6 and 111.5 ns, RDY 133.2 and 133.5 ns), codes 6 and 1; 233 and 243 s of ngspice analysis time | yes |
 | 7 | startup bench, tt and ss_cold, 200 MHz | 452.5 ns at both (bias 91.6 and 80.9 ns, RDY 133.2 and 133.5 ns), codes 6 and 0; 230 and 245 s of ngspice analysis time, one core each | yes |
+| 8 | startup bench, tt and ss_cold, 200 MHz | 452.5 ns at both (bias 91.5 and 79.6 ns, RDY 133.2 and 133.6 ns), codes 6 and 0; 264 and 271 s of ngspice analysis time, one core each | yes |
 
 The power-down bench at ff_hot after attempt 7 gave 1.15 uA (VDDA 0.50,
-VDDD 0.65, IREF pin under 0.001), as before.
+VDDD 0.65, IREF pin under 0.001), as before. Run again with `signoff sim` on
+the merged circuit of attempt 7 just before attempt 8, it gave 14.51 uA
+(VDDA 0.50, VDDD 14.01 uA), the same in two runs, against 2 uA. Its deck,
+rerun with VDDD's current and some nodes saved, shows VDDD's current
+growing from 1.2 uA at 60 ns after power-up to 22 uA at 350 ns and 71 uA
+at 420 ns, then back at 0.77 uA from 450 ns on. The calibration
+comparator, held in reset there, ended power-down with its output low in
+that rerun and high in another rerun that saved other nodes, so its SR
+latch keeps whatever the start happened to leave. We have not found which
+devices drew the growing current. After attempt 8 the comparator sits
+deciding while the charge is low, with vrep discharged and vref pulled to
+VDDA in power-down, so its output stays low, and in the same kind of rerun
+VDDD drew a steady 0.77 uA from 50 ns on. The bench gave 1.29 uA (VDDA
+0.51, VDDD 0.78, IREF pin under 0.001), the same in two runs.
