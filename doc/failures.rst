@@ -148,7 +148,9 @@ Three of sixteen mismatch samples still landed one code low at 200 MHz.
    window of exactly three periods. The replica resistor and the range
    balance plate put the decision at code 6.5 to 6.625 at tt in both
    ranges, and the eight samples fall between 6.125 and 6.75, all at code
-   6 (-0.24 to +0.57%).
+   6 (-0.24 to +0.57%). Two further draws of eight reached 6.0 and 7.0
+   while still latching code 6, so the margin is thin; neither a larger
+   input pair nor larger latch devices narrowed the spread.
 
 The power-down bench read 14.5 uA at ff_hot on the merged calibration.
    VDDD's current grew over the first 420 ns after power-up to 71 uA and

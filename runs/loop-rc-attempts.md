@@ -86,12 +86,24 @@ replica's sizing centres it.
 | attempt 8, nominal | 6.5 to 6.625 | 6.5 to 6.625 |
 | attempt 8, seeded samples 1 to 8 | 6.375 to 6.5, 6.625 to 6.75, 6.375 to 6.5, 6.625 to 6.75, 6.125 to 6.25, 6.25 to 6.375, 6.125 to 6.25, 6.625 to 6.75 | the same as at 50 MHz, sample for sample |
 
-So with mismatch the switch point stays between 6.125 and 6.75, at least
-an eighth of a code inside code 6's bin at the low side and a quarter at
-the high side. Two variants gave no gain and were not kept: an 8 um2 input
-pair, whose kickback moved the switch point about two codes from the held
-crossing, and latch devices of w=4 l=0.5, which left the spread over the
-eight samples at about half a code.
+So with the row's eight samples the switch point stays between 6.125 and
+6.75, at least an eighth of a code inside code 6's bin at the low side and
+a quarter at the high side. Two further draws of eight (`--seed 2` and
+`--seed 3`, tt, both ranges) also latched code 6 in all 32 runs, -0.33 to
++0.55%, but their switch points at 200 MHz spread wider, from 6.0 to 6.125
+(one sample) up to 6.875 to 7.0 (one sample). The margin over the row's
+eight samples is therefore thin. The 24 samples put the switch point's
+spread near 0.2 code for one sigma, which would leave one or two runs in a
+hundred outside code 6 at tt; that is an estimate, not a run.
+
+Two variants did not narrow the spread and were not kept (200 MHz, row's
+samples): latch devices of w=4 l=0.5 (switch points 6.25 to 6.875, nominal
+6.625 to 6.75), and an 8 um2 input pair of w=8 l=1 (7.0 to 7.625, nominal
+7.25 to 7.375, with the pair's kickback moving the switch point about two
+codes from the held crossing). So neither the input pair nor the latch
+devices set most of the spread; the replica and divider move the held
+crossing by about 0.07 to 0.1 code for one sigma (the bench's
+code_crossing), and the rest was not traced.
 
 ## Calibration rows
 
