@@ -96,12 +96,15 @@ eight samples is therefore thin. The 24 samples put the switch point's
 spread near 0.2 code for one sigma, which would leave one or two runs in a
 hundred outside code 6 at tt; that is an estimate, not a run.
 
-Two variants did not narrow the spread and were not kept (200 MHz, row's
-samples): latch devices of w=4 l=0.5 (switch points 6.25 to 6.875, nominal
-6.625 to 6.75), and an 8 um2 input pair of w=8 l=1 (7.0 to 7.625, nominal
+Three variants did not narrow the spread and were not kept (200 MHz, row's
+samples): sense-node buffers of w=2 and 4 at l=0.5 with reset devices of w=2
+l=0.3 (one sample latched code 7, +2.91%, not traced further), latch
+devices of w=4 l=0.5 (switch points 6.25 to 6.875, nominal 6.625 to 6.75),
+and an 8 um2 input pair of w=8 l=1 (7.0 to 7.625, nominal
 7.25 to 7.375, with the pair's kickback moving the switch point about two
 codes from the held crossing). So neither the input pair nor the latch
-devices set most of the spread; the replica and divider move the held
+devices set most of the spread, and the buffers' and reset devices' share
+is not known; the replica and divider move the held
 crossing by about 0.07 to 0.1 code for one sigma (the bench's
 code_crossing), and the rest was not traced.
 
