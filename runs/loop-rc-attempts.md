@@ -22,6 +22,7 @@ Each cell gives the latched code, then the C1 and C2 errors in percent.
 | 5 | replica resistor l = 44.2, balance plate 163 fF | 6: +0.11, +0.01 / 6: 0.00, -0.11 | 0: +1.39, +0.94 / 1: +3.77, +3.58 | 14: -3.18, -3.74 / 14: -1.49, -1.99 | no |
 | 6 | C1 sized to 31 codes (32 at 50 MHz) and C2 to 30 (30.5), from the modulator's own code spread in attempt 5 | 6: -0.05, -0.04 / 6: +0.16, +0.16 | 0: -0.79, -0.79 / 1: +1.68, +2.20 | 14: -1.62, -2.42 / 14: +1.00, -0.05 | yes |
 | 7 | own calibration comparator in pipsa_rccal (2 um2 input pair); C1 at 200 MHz back to 35 codes' worth and C2 to 32.7, 50 MHz kept at 32 and 30.5 | 6: -0.04, -0.02 / 6: +0.25, +0.12 | 0: -0.82, -0.80 / 0: +0.40, -0.32 | 15: +0.79, -0.06 / 15: +1.06, +0.50 | yes |
+| 8 | calibration comparator clocked inside pipsa_rccal when the charge switch opens, so it compares a held replica over a window of exactly three periods; replica resistor l = 45.77, balance plate 105 fF; loop banks as in attempt 7 | 6: -0.04, -0.03 / 6: +0.22, +0.12 | 0: -0.83, -0.80 / 0: +0.34, -0.32 | 15: +0.71, -0.07 / 15: +0.73, +0.48 | yes |
 
 One code is about 3.2% of R*C, so the row holds only while the decision lands
 in its bin. In attempt 7 the neighbouring codes from the sweeps of that
@@ -51,6 +52,62 @@ calibration its own comparator for the mismatch row (below); its copy decides
 sooner and kicks vref harder, which widened the 200 MHz code spread again, so
 the 200 MHz banks went back to the sizes of attempt 2.
 
+## Attempt 8: the comparator decides when the charge ends
+
+In attempt 8 the calibration comparator is no longer clocked by the
+sequencer's clock. Inside pipsa_rccal the charge switch's own gate drive,
+delayed by two inverters, clocks it, so it starts to evaluate about 190 ps
+after the charge register's output falls, once the switch is off (rccal
+bench, tt). It therefore compares a held replica, and the window is the
+charge register's three periods at every corner, since the same register
+starts and ends the charge. The sequencer's clock now only times the
+discharge, which still waits for its low phase. No port changed. The
+comparator is clocked once a pass instead of every period, so vref carries
+less kickback, and the replica resistor (l = 45.77) and the range balance
+plate (105 fF) were set again so that the decision flips near code 6.56 at
+tt in both ranges. The rccal bench takes vrep when the comparator's clock
+rises, and its target is again the replica's own time constant at code 6.5
+at tt, now 1.08448 and 1.08197 windows of three periods (50 and 200 MHz).
+
+We placed the switch points with a copy of the rccal deck that adds a
+capacitor of 0 to one code's worth (33 fF at 200 MHz, 132 fF at 50 MHz) on
+vrep in eighths at a fixed code and reads the comparator's decision; the
+run folders are not kept. An eighth of a code is about 2.6 mV of replica
+voltage. Without mismatch the comparator still decides for the replica
+about 17 to 18 mV before the held difference between vrep and vref reaches
+zero (interpolated from the bench's differences at the two codes around
+the switch point). Its kickback into vref, whose 200 fF is far smaller than
+the replica bank, is the likely cause. That offset is systematic, and the
+replica's sizing centres it.
+
+| Run (schematic, tt) | Switch point, 50 MHz | Switch point, 200 MHz |
+|---|---|---|
+| attempt 8 circuit, replica l = 44.2 and 163 fF plate as in attempt 7 | 7.125 to 7.25 | 7.625 to 7.75 |
+| attempt 8, nominal | 6.5 to 6.625 | 6.5 to 6.625 |
+| attempt 8, seeded samples 1 to 8 | 6.375 to 6.5, 6.625 to 6.75, 6.375 to 6.5, 6.625 to 6.75, 6.125 to 6.25, 6.25 to 6.375, 6.125 to 6.25, 6.625 to 6.75 | the same as at 50 MHz, sample for sample |
+
+So with the row's eight samples the switch point stays between 6.125 and
+6.75, at least an eighth of a code inside code 6's bin at the low side and
+a quarter at the high side. Two further draws of eight (`--seed 2` and
+`--seed 3`, tt, both ranges) also latched code 6 in all 32 runs, -0.33 to
++0.55%, but their switch points at 200 MHz spread wider, from 6.0 to 6.125
+(one sample) up to 6.875 to 7.0 (one sample). The margin over the row's
+eight samples is therefore thin. The 24 samples put the switch point's
+spread near 0.2 code for one sigma, which would leave one or two runs in a
+hundred outside code 6 at tt; that is an estimate, not a run.
+
+Three variants did not narrow the spread and were not kept (200 MHz, row's
+samples): sense-node buffers of w=2 and 4 at l=0.5 with reset devices of w=2
+l=0.3 (one sample latched code 7, +2.91%, not traced further), latch
+devices of w=4 l=0.5 (switch points 6.25 to 6.875, nominal 6.625 to 6.75),
+and an 8 um2 input pair of w=8 l=1 (7.0 to 7.625, nominal
+7.25 to 7.375, with the pair's kickback moving the switch point about two
+codes from the held crossing). So neither the input pair nor the latch
+devices set most of the spread, and the buffers' and reset devices' share
+is not known; the replica and divider move the held
+crossing by about 0.07 to 0.1 code for one sigma (the bench's
+code_crossing), and the rest was not traced.
+
 ## Calibration rows
 
 | Row | Attempt | Run | Figures | Met |
@@ -59,6 +116,8 @@ the 200 MHz banks went back to the sizes of attempt 2.
 | rccal_error_mismatch | 6 | rccal bench, tt, 8 seeded samples, both ranges | codes 4 to 7; -5.07 to +5.17%, 6 of 16 runs outside | no |
 | rccal_error | 7 | rccal bench, three corners, both ranges | codes 6, 0, 15 (50 MHz) and 6, 0, 14 (200 MHz); 0.00 and 0.00% at tt, +0.39 and -0.19% at ss_cold, -0.03 and -2.08% at ff_hot | yes |
 | rccal_error_mismatch | 7 | rccal bench, tt, 8 seeded samples, both ranges | codes 6 at 50 MHz, 5 or 6 at 200 MHz; -3.23 to +0.58%, 3 of 16 runs outside (all at 200 MHz, code 5) | no |
+| rccal_error | 8 | rccal bench, three corners, both ranges | codes 6, 0, 15 in both ranges; 0.00 and 0.00% at tt, -0.03 and -0.63% at ss_cold, +0.31 and +0.67% at ff_hot | yes |
+| rccal_error_mismatch | 8 | rccal bench, tt, 8 seeded samples, both ranges | code 6 in all 16 runs; -0.24 to +0.57% | yes |
 
 In attempt 7 the rccal bench clocks the comparator every period, as the
 sequencer does, and its error is the replica at the latched code plus half a
@@ -74,6 +133,20 @@ eight samples side by side; we ran them under `taskset` on two cores.
 |---|---|---|---|
 | 6 | startup bench, tt and ss_cold, 200 MHz | 452.5 ns at both (bias 91.6 and 111.5 ns, RDY 133.2 and 133.5 ns), codes 6 and 1; 233 and 243 s of ngspice analysis time | yes |
 | 7 | startup bench, tt and ss_cold, 200 MHz | 452.5 ns at both (bias 91.6 and 80.9 ns, RDY 133.2 and 133.5 ns), codes 6 and 0; 230 and 245 s of ngspice analysis time, one core each | yes |
+| 8 | startup bench, tt and ss_cold, 200 MHz | 452.5 ns at both (bias 91.5 and 79.6 ns, RDY 133.2 and 133.6 ns), codes 6 and 0; 264 and 271 s of ngspice analysis time, one core each | yes |
 
 The power-down bench at ff_hot after attempt 7 gave 1.15 uA (VDDA 0.50,
-VDDD 0.65, IREF pin under 0.001), as before.
+VDDD 0.65, IREF pin under 0.001), as before. Run again with `signoff sim` on
+the merged circuit of attempt 7 just before attempt 8, it gave 14.51 uA
+(VDDA 0.50, VDDD 14.01 uA), the same in two runs, against 2 uA. Its deck,
+rerun with VDDD's current and some nodes saved, shows VDDD's current
+growing from 1.2 uA at 60 ns after power-up to 22 uA at 350 ns and 71 uA
+at 420 ns, then back at 0.77 uA from 450 ns on. The calibration
+comparator, held in reset there, ended power-down with its output low in
+that rerun and high in another rerun that saved other nodes, so its SR
+latch keeps whatever the start happened to leave. We have not found which
+devices drew the growing current. After attempt 8 the comparator sits
+deciding while the charge is low, with vrep discharged and vref pulled to
+VDDA in power-down, so its output stays low, and in the same kind of rerun
+VDDD drew a steady 0.77 uA from 50 ns on. The bench gave 1.29 uA (VDDA
+0.51, VDDD 0.78, IREF pin under 0.001), the same in two runs.
