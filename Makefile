@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/pipsa.toml
 CORNER ?= tt
 
-.PHONY: all install tables test sim signoff lock clean
+.PHONY: all install tables test sim layout pictures signoff lock clean
 
 all: test
 
@@ -26,7 +26,18 @@ sim: install
 	signoff sim $(CONFIG) tran --corner $(CORNER)
 	$(PYTHON) -m pipsa.plots spectrum build/signoff/pipsa.sim.tran/spec/tran/$(CORNER)/bits.npy doc/spectrum_tran.png
 
-signoff: install
+# the drawn core cells, each its own top cell, and their pictures
+LAYOUT_CELLS := pipsa_comparator pipsa_retime pipsa_dac_unit
+
+layout:
+	$(PYTHON) layout/pipsa_core.py --out build/gds
+
+pictures: layout
+	for cell in $(LAYOUT_CELLS); do \
+		klayout -zz -r layout/render.py -rd gds=build/gds/$$cell.gds -rd png=doc/layout_$$cell.png || exit 1; \
+	done
+
+signoff: install layout
 	signoff run $(CONFIG)
 
 lock:
