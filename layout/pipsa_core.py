@@ -40,18 +40,18 @@ SIZES = {
 
 # Floorplans: rows from left to right, with "|" at the mirror axis or "^" before a device centred on
 # it (devices after the axis are drawn mirrored); tracks from each row towards the channel's middle, a tuple for nets that share one;
-# straps joining a net's lower and upper tracks at a device terminal's column.
+# straps joining a net's lower and upper tracks at a device terminal's column or at x in um. A "~" after a
+# device flips it, "-" is a shield track tied to the row's rail and "" an empty track.
 PLANS = {
     "pipsa_comparator": {
         "supply": "vdda",
-        "nfet": ["xm19", "xm20", "xm11", "xm3", "xm0", "dummy", "xm1", "xm2", "|",
-                 "xm2", "xm1", "dummy", "xm0", "xm4", "xm13", "xm16", "xm15"],
-        "pfet": ["xm21", "xm22", "xm12", "xm5", "xm7", "xm9", "|", "xm10", "xm8", "xm6", "xm14", "xm18", "xm17"],
-        "lower": ["outn", "outp", "snb", "spb", "xn", "xp", "sn", "sp", "tail", "inp", "inn", "clk"],
-        "upper": [("resetn", "resetp"), "outp", "outn", "spb", "snb", "sp", "sn", "xp", "xn", "clk"],
-        "straps": {"outn": ("xm22", "d"), "outp": ("xm18", "d"), "snb": ("xm12", "d"), "spb": ("xm14", "d"),
-                   "sn": ("xm5", "d"), "sp": ("xm6", "d"), "xn": ("xm9", "g"), "xp": ("xm10", "g"),
-                   "clk": ("xm7", "g")},
+        "nfet": ["xm19", "xm20", "xm0", "dummy", "xm1", "xm2", "xm11", "xm3~", "|",
+                 "xm4~", "xm13", "xm2", "xm1", "dummy", "xm0", "xm16", "xm15"],
+        "pfet": ["xm21", "xm22", "xm9", "xm7", "xm12", "xm5", "|", "xm6", "xm14", "xm8", "xm10", "xm18", "xm17"],
+        "lower": ["sn", "", "sp", "", "xn", "", "xp", "tail", "inp", "inn", "outn", ("snb", "spb"), "outp", "clk"],
+        "upper": ["sp", "", "sn", "", "xp", "", "xn", "outp", ("snb", "spb"), "outn", ("resetn", "resetp"), "clk"],
+        "straps": {"clk": 0, "sn": -0.8, "sp": 0.8, "xn": -1.6, "xp": 1.6, "snb": -2.4, "spb": 2.4,
+                   "outn": -3.2, "outp": 3.2},
     },
     "pipsa_retime": {
         "supply": "vddd",
@@ -65,8 +65,7 @@ PLANS = {
                   "xp", "xn", "clkb", "clk"],
         "straps": {"dout": ("xm29", "d"), "dummy": ("xm33", "d"), "doutn": ("xm27", "d"),
                    "dummyn": ("xm31", "d"), "d": ("xm23", "d"), "db": ("xm25", "d"),
-                   "snb": ("xm15", "d"), "spb": ("xm17", "d"), "sn": ("xm8", "d"), "sp": ("xm9", "d"),
-                   "xn": ("xm12", "g"), "xp": ("xm13", "g"), "clkb": ("xm10", "g"), "clk": ("xm2", "g")},
+                   "clk": -0.4, "clkb": 0.4, "sn": -1.2, "sp": 1.2, "xn": -2.0, "xp": 2.0, "snb": -2.8, "spb": 2.8},
     },
     "pipsa_dac_unit": {
         "supply": None,
@@ -89,15 +88,17 @@ LABEL = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5)}
 CONTACT = 170              # licon and mcon
 LINE = 320                 # first-metal column, encloses mcon and via1 by 75 nm
 PITCH = 470                # first-metal columns of one device
+COLUMN_GAP = 500           # source to drain column where the gate rises elsewhere
 CONTACT_EDGE = 145         # diffusion edge to contact centre
 SOURCE_MIN = 285           # shortest contacted source or drain
 DEVICE_GAP = 300           # diffusion to diffusion
 GATE_CONTACT = 450         # diffusion edge to gate contact centre
 ENDCAP = 130
 TRACK = 370                # second-metal track, encloses via2 by 85 nm
-TRACK_PITCH = 520
+TRACK_PITCH = 520          # unless the plan sets its own pitch
 STRAP = 400                # third-metal strap
 RAIL = 500
+EDGE = 900                 # outer diffusion to the cell's side, room for the shields' risers
 TAP_HEIGHT = 410
 ROW_GAP = 345              # tap to diffusion
 IMPLANT = 125
@@ -160,41 +161,34 @@ class Drawing:
             self.label(layer, text, (x0 + x1) // 2 - ((x0 + x1) // 2) % 5, (y0 + y1) // 2 - ((y0 + y1) // 2) % 5)
 
 
-def source_length(length):
+def source_length(length, compact):
+    if compact:
+        return max(SOURCE_MIN, CONTACT_EDGE + (COLUMN_GAP - length) // 2)
     return max(SOURCE_MIN, CONTACT_EDGE + PITCH - length // 2)
 
 
-def diffusion_width(length):
-    return 2 * source_length(length) + length
+def diffusion_width(length, compact):
+    return 2 * source_length(length, compact) + length
 
 
-def mosfet(drawing, kind, x, base, width, length, facing, mirrored):
+def mosfet(drawing, kind, x, base, width, length, facing, mirrored, railed):
     """One transistor from layers, its diffusion from x and base.
 
-    facing is +1 for a row whose gate contact lies above (nfets) and -1 below (pfets). Returns the
-    columns and ends of its terminals: {terminal: (x, y near the channel, y near the rail)}.
+    facing is +1 for a row whose gate contact lies above (nfets) and -1 below (pfets). railed names
+    the terminal that runs to the rail, if any: its side is then drawn short and the gate's riser
+    moves over it. Returns the columns and ends of the terminals: {terminal: (x, y near the channel,
+    y near the rail)}.
     """
-    source = source_length(length)
-    right = x + diffusion_width(length)
+    source = source_length(length, railed is not None)
+    right = x + diffusion_width(length, railed is not None)
     gate_x = x + source + length // 2
     y0, y1 = (base, base + width) if facing > 0 else (base - width, base)
     drawing.box(DIFF, x, y0, right, y1)
     implant = NSDM if kind == "nfet" else PSDM
     drawing.box(implant, x - DEVICE_GAP // 2, y0 - IMPLANT, right + DEVICE_GAP // 2, y1 + IMPLANT)
 
-    # gate and its contact towards the channel
-    inner, outer = (y1, y0) if facing > 0 else (y0, y1)
-    contact_y = inner + facing * GATE_CONTACT
-    drawing.box(POLY, x + source, outer - facing * ENDCAP, x + source + length, contact_y)
-    pad = max(length, 330)
-    drawing.centred(POLY, gate_x, contact_y, pad, 330)
-    drawing.centred(LICON, gate_x, contact_y, CONTACT, CONTACT)
-    drawing.centred(NPC, gate_x, contact_y, CONTACT + 200, CONTACT + 200)
-    drawing.centred(LI, gate_x, contact_y, 330, 330)
-    drawing.centred(MCON, gate_x, contact_y, CONTACT, CONTACT)
-    drawing.centred(MET1, gate_x, contact_y, LINE, LINE)
-
     # source and drain contacts with first metal over their whole width
+    inner, outer = (y1, y0) if facing > 0 else (y0, y1)
     columns = {}
     for terminal, column in (("s", x + CONTACT_EDGE), ("d", right - CONTACT_EDGE)):
         if mirrored:
@@ -204,7 +198,22 @@ def mosfet(drawing, kind, x, base, width, length, facing, mirrored):
         drawing.contacts(MCON, column, y0 + 20, y1 - 20, CONTACT + 190)
         drawing.box(MET1, column - LINE // 2, y0 - 40, column + LINE // 2, y1 + 40)
         columns[terminal] = (column, inner, outer)
-    columns["g"] = (gate_x, contact_y, contact_y)
+
+    # gate and its contact towards the channel, over the railed side where the riser needs room
+    riser = gate_x
+    if railed is not None:
+        other = columns["d" if railed == "s" else "s"][0]
+        if abs(riser - other) < PITCH:
+            riser = other + PITCH if columns[railed][0] > other else other - PITCH
+    contact_y = inner + facing * GATE_CONTACT
+    drawing.box(POLY, x + source, outer - facing * ENDCAP, x + source + length, contact_y)
+    drawing.box(POLY, min(riser, gate_x) - 165, contact_y - 165, max(riser, gate_x) + 165, contact_y + 165)
+    drawing.centred(LICON, riser, contact_y, CONTACT, CONTACT)
+    drawing.centred(NPC, riser, contact_y, CONTACT + 200, CONTACT + 200)
+    drawing.centred(LI, riser, contact_y, 330, 330)
+    drawing.centred(MCON, riser, contact_y, CONTACT, CONTACT)
+    drawing.centred(MET1, riser, contact_y, LINE, LINE)
+    columns["g"] = (riser, contact_y, contact_y)
     return columns, right
 
 
@@ -232,21 +241,27 @@ def draw(cell):
         raise ValueError(f"{cell}: the sizes table and the schematic list different devices")
 
     # rows: the tallest nfet sets the lower tracks' start, the tallest pfet the upper tracks' end
-    names = {kind: [name.lstrip("^") for name in plan[kind] if name != "|"] for kind in ("nfet", "pfet")}
+    names = {kind: [name.strip("^~") for name in plan[kind] if name != "|"] for kind in ("nfet", "pfet")}
     height = {kind: max([nm(sizes[name][0]) // sizes[name][2] for name in names[kind]], default=0)
               for kind in ("nfet", "pfet")}
     nfet_base = RAIL + ROW_GAP
     lower_start = nfet_base + height["nfet"] + GATE_CONTACT + 165 + 160 + TRACK // 2
-    lower = [entry if isinstance(entry, tuple) else (entry,) for entry in plan["lower"]]
-    upper = [entry if isinstance(entry, tuple) else (entry,) for entry in plan["upper"]]
-    lower_y = {net: lower_start + index * TRACK_PITCH for index, entry in enumerate(lower) for net in entry}
-    upper_start = lower_start + len(lower) * TRACK_PITCH + 200
-    upper_y = {net: upper_start + (len(upper) - 1 - index) * TRACK_PITCH
+    lower = [entry if isinstance(entry, tuple) else (f"{entry}{index}" if entry in ("-", "") else entry,)
+             for index, entry in enumerate(plan["lower"])]
+    upper = [entry if isinstance(entry, tuple) else (f"{entry}{index}" if entry in ("-", "") else entry,)
+             for index, entry in enumerate(plan["upper"])]
+    pitch = plan.get("pitch", TRACK_PITCH)
+    lower_y = {net: lower_start + index * pitch for index, entry in enumerate(lower) for net in entry}
+    upper_start = lower_start + len(lower) * pitch + 200
+    upper_y = {net: upper_start + (len(upper) - 1 - index) * pitch
                for index, entry in enumerate(upper) for net in entry}
-    pfet_base = upper_start + len(upper) * TRACK_PITCH - TRACK_PITCH + TRACK // 2 + 160 + 165 + GATE_CONTACT \
-        + height["pfet"]
-    top = pfet_base + ROW_GAP + RAIL if plan["pfet"] else lower_start + (len(lower) - 1) * TRACK_PITCH \
+    pfet_base = upper_start + (len(upper) - 1) * pitch + TRACK // 2 + 160 + 165 + GATE_CONTACT + height["pfet"]
+    top = pfet_base + ROW_GAP + RAIL if plan["pfet"] else lower_start + (len(lower) - 1) * pitch \
         + TRACK // 2 + 300
+
+    def railed(name):
+        nets = {"s": "vss", "d": "vss"} if name == "dummy" else devices[name][1]
+        return next((terminal for terminal in ("s", "d") if nets[terminal] in ("vss", supply)), None)
 
     # place each row with its mirror axis at x = 0
     terminals = {}
@@ -255,7 +270,8 @@ def draw(cell):
         if not plan[kind]:
             continue
         axis = next(index for index, name in enumerate(plan[kind]) if name[0] in "|^")
-        width_of = {name: diffusion_width(nm(sizes[name.lstrip("^")][1])) for name in plan[kind] if name != "|"}
+        width_of = {name: diffusion_width(nm(sizes[name.strip("^~")][1]), railed(name.strip("^~")) is not None)
+                    for name in plan[kind] if name != "|"}
         x = -sum(width_of[name] + DEVICE_GAP for name in plan[kind][:axis])
         x -= width_of[plan[kind][axis]] // 2 if plan[kind][axis][0] == "^" else -DEVICE_GAP // 2
         ends.append(x)
@@ -266,20 +282,22 @@ def draw(cell):
                 mirrored = True
                 continue
             if name[0] == "^":
-                name = name[1:]
                 mirrored = True
+            flipped = mirrored != name.endswith("~")
+            name = name.strip("^~")
             width, length, fingers = sizes[name]
             drawn[name] += 1
             if nm(width) % (5 * fingers):
                 raise ValueError(f"{cell}: {name}'s fingers are off the 5 nm grid")
-            columns, right = mosfet(drawing, kind, x, base, nm(width) // fingers, nm(length), facing, mirrored)
+            columns, right = mosfet(drawing, kind, x, base, nm(width) // fingers, nm(length), facing, flipped,
+                                    railed(name))
             placed.append((name, drawn[name] - 1, columns))
             x = right + DEVICE_GAP
         ends.append(x - DEVICE_GAP)
         terminals[kind] = placed
     if drawn != wanted:
         raise ValueError(f"{cell}: fingers drawn {drawn} against the table's {wanted}")
-    left, right = min(ends) - 600, max(ends) + 600
+    left, right = min(ends) - EDGE, max(ends) + EDGE
 
     # rails with their taps
     rails = [("vss", 0, "nfet", TAP, PSDM)]
@@ -324,13 +342,22 @@ def draw(cell):
     both = {net for kind, net in spans if ("nfet", net) in spans and ("pfet", net) in spans}
     if both != set(plan["straps"]):
         raise ValueError(f"{cell}: straps for {sorted(plan['straps'])}, nets in both rows {sorted(both)}")
-    for net, (name, terminal, *finger) in plan["straps"].items():
-        x = columns_of[(name, finger[0] if finger else 0)][terminal][0]
+    for net, place in plan["straps"].items():
+        x = nm(place) if isinstance(place, (int, float)) else columns_of[(place[0], 0)][place[1]][0]
         drawing.wire(MET3, x, lower_y[net], x, upper_y[net], STRAP)
         drawing.via2(x, lower_y[net])
         drawing.via2(x, upper_y[net])
         spans[("nfet", net)].append(x)
         spans[("pfet", net)].append(x)
+
+    # shields over the whole width, tied to the row's rail at both sides
+    for kind, tracks in (("nfet", lower_y), ("pfet", upper_y)):
+        for key, y in tracks.items():
+            if key.startswith("-"):
+                for x in (left + 350, right - 350):
+                    drawing.wire(MET1, x, rail_y[kind], x, y, LINE)
+                    drawing.via1(x, y)
+                spans[(kind, key)] = [left + 350, right - 350]
 
     # tracks, with nets that share one kept apart
     for (kind, net), xs in spans.items():
@@ -344,7 +371,7 @@ def draw(cell):
                 if start - end < TRACK + 140:
                     raise ValueError(f"{cell}: nets {entry} overlap on their shared track")
     unused = [net for kind, entries in (("nfet", lower), ("pfet", upper)) for entry in entries for net in entry
-              if (kind, net) not in spans]
+              if (kind, net) not in spans and not net[0].isdigit()]
     if unused:
         raise ValueError(f"{cell}: tracks with no terminal: {unused}")
     missing = [net for net in ports if net not in ("vss", supply) and ("nfet", net) not in spans
