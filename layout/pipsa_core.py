@@ -34,7 +34,7 @@ SIZES = {
         "xm33": (4, 0.15, 1),
     },
     "pipsa_dac_unit": {
-        "xm1": (2, 2, 2), "xm2": (2, 0.5, 2), "xm3": (1, 0.15, 1), "xm4": (1, 0.15, 1),
+        "xm1": (2, 2, 1), "xm2": (2, 0.5, 1), "xm3": (1, 0.15, 1), "xm4": (1, 0.15, 1),
     },
 }
 
@@ -69,7 +69,7 @@ PLANS = {
     },
     "pipsa_dac_unit": {
         "supply": None,
-        "nfet": ["xm3", "xm2", "xm1", "|", "xm1", "xm2", "xm4"],
+        "nfet": ["xm1", "xm3", "^xm2", "xm4"],
         "pfet": [],
         "lower": [("d", "db"), ("outp", "outn"), "common", "source", "vbcas", "vbdac"],
         "upper": [],
