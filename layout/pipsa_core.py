@@ -40,7 +40,7 @@ SIZES = {
 
 # Floorplans: rows from left to right, with "|" at the mirror axis or "^" before a device centred on
 # it (devices after the axis are drawn mirrored); tracks from each row towards the channel's middle, a tuple for nets that share one;
-# straps joining a net's lower and upper tracks at a device terminal's column or at x in um. A "~" after a
+# straps joining a net's lower and upper tracks at device terminals' columns or at x in um. A "~" after a
 # device flips it, "-" is a shield track tied to the row's rail and "" an empty track.
 PLANS = {
     "pipsa_comparator": {
@@ -55,17 +55,18 @@ PLANS = {
     },
     "pipsa_retime": {
         "supply": "vddd",
-        "nfet": ["xm28", "xm26", "xm22", "xm19", "xm14", "xm6", "xm4", "xm3", "^xm1",
-                 "xm3", "xm5", "xm7", "xm16", "xm21", "xm24", "xm30", "xm32"],
-        "pfet": ["xm29", "xm27", "xm23", "xm18", "xm18", "xm15", "xm8", "xm10", "xm12", "^xm2",
-                 "xm13", "xm11", "xm9", "xm17", "xm20", "xm20", "xm25", "xm31", "xm33"],
-        "lower": [("dout", "dummy"), ("doutn", "dummyn"), "d", "db", "snb", "spb", "sn", "sp",
-                  "xn", "xp", "tail", "inp", "inn", "clkb", "clk"],
-        "upper": [("dout", "dummy"), ("doutn", "dummyn"), "db", "d", "spb", "snb", "sp", "sn",
-                  "xp", "xn", "clkb", "clk"],
+        "nfet": ["xm28", "xm26", "xm22", "xm19", "xm14", "xm6", "xm4", "xm3", "|",
+                 "xm3", "xm5", "xm7", "xm16", "xm21", "xm24", "xm30", "xm32", "xm1"],
+        "pfet": ["xm29", "xm27", "xm23", "xm18", "xm18", "xm15", "xm8", "xm10", "xm12", "|",
+                 "xm13", "xm11", "xm9", "xm17", "xm20", "xm20", "xm25", "xm31", "xm33", "xm2"],
+        "lower": [("dout", "dummy"), ("doutn", "dummyn"), "-", "d", "db", "-", "snb", "spb", "-", "sn", "sp", "-",
+                  "xn", "xp", "-", "inp", "inn", "-", "tail", "clkb", "clk"],
+        "upper": [("dout", "dummy"), ("doutn", "dummyn"), "-", "db", "d", "-", "spb", "snb", "-", "sp", "sn", "-",
+                  "xp", "xn", "-", "clkb", "clk"],
         "straps": {"dout": ("xm29", "d"), "dummy": ("xm33", "d"), "doutn": ("xm27", "d"),
                    "dummyn": ("xm31", "d"), "d": ("xm23", "d"), "db": ("xm25", "d"),
-                   "clk": -0.4, "clkb": 0.4, "sn": -1.2, "sp": 1.2, "xn": -2.0, "xp": 2.0, "snb": -2.8, "spb": 2.8},
+                   "clk": ("xm2", "g"), "clkb": [-0.8, 0.8], "sn": -1.6, "sp": 1.6, "xn": -2.4, "xp": 2.4, "snb": -3.2,
+                   "spb": 3.2},
     },
     "pipsa_dac_unit": {
         "supply": None,
@@ -342,13 +343,14 @@ def draw(cell):
     both = {net for kind, net in spans if ("nfet", net) in spans and ("pfet", net) in spans}
     if both != set(plan["straps"]):
         raise ValueError(f"{cell}: straps for {sorted(plan['straps'])}, nets in both rows {sorted(both)}")
-    for net, place in plan["straps"].items():
-        x = nm(place) if isinstance(place, (int, float)) else columns_of[(place[0], 0)][place[1]][0]
-        drawing.wire(MET3, x, lower_y[net], x, upper_y[net], STRAP)
-        drawing.via2(x, lower_y[net])
-        drawing.via2(x, upper_y[net])
-        spans[("nfet", net)].append(x)
-        spans[("pfet", net)].append(x)
+    for net, places in plan["straps"].items():
+        for place in places if isinstance(places, list) else [places]:
+            x = nm(place) if isinstance(place, (int, float)) else columns_of[(place[0], 0)][place[1]][0]
+            drawing.wire(MET3, x, lower_y[net], x, upper_y[net], STRAP)
+            drawing.via2(x, lower_y[net])
+            drawing.via2(x, upper_y[net])
+            spans[("nfet", net)].append(x)
+            spans[("pfet", net)].append(x)
 
     # shields over the whole width, tied to the row's rail at both sides
     for kind, tracks in (("nfet", lower_y), ("pfet", upper_y)):
