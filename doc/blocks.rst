@@ -116,3 +116,61 @@ unit through mirrored drivers, so the loop delay is half a period plus the
 flip-flop and driver delay, about 150 ps, whatever the comparator input.
 The retiming stage's D and DB lines each carry 18 DAC unit switch gates,
 and ``dout`` carries the output pin.
+
+Drawn cells
+-----------
+
+The comparator, the retiming flip-flop and the DAC unit are drawn by
+``layout/pipsa_core.py`` with gdstk, straight from the kit's layers, and
+``make layout`` writes ``build/gds/CELL.gds``. Each cell is its own top cell
+with every port labelled on metal. The script reads the connections from
+the cell's netlist in ``netlist/`` and takes every size from the ``SIZES``
+table at its top, so a resize is one line there and one in the netlist.
+
+Each cell has a row of nfets over the ground rail and a row of pfets under
+the supply rail, with their taps under the rails. Every terminal rises on
+first metal to a horizontal second-metal track of its net in the channel
+between the rows, the nfets to the lower tracks and the pfets to the upper
+ones, and a third-metal strap joins a net's two tracks. The rows are
+mirrored about the cell's axis, so each half of a differential circuit is
+the other's mirror image. A device whose source runs to a rail is drawn
+narrow, and its gate rises over the source side. The ``PLANS`` table gives
+the order of the devices, the order of the tracks and where the straps
+stand. Second-metal shield tracks, tied to the row's rail at both sides of
+the cell, separate the pairs of the flip-flop (D and DB, the sense nodes,
+their inversions, the internal nodes and the inputs), and each pair
+swaps its order between the two tiers, so that D and DB see the same
+neighbours and nearly the same wire length.
+
+The comparator's input pair is split into two fingers each, drawn
+A B B A (common centroid) between two dummies whose terminals are all tied
+to ground, which LVS drops. The flip-flop's tail and output drivers are
+drawn as two equal fingers; the DAC unit's current source and cascode stay
+single devices, because two narrow fingers carried about 9% less current
+than the schematic's one.
+
+The extracted netlists stand in every bench that simulates these cells
+(``[[cell]]`` entries of the modulator's configuration), and each cell has
+a configuration of its own with one row on the cell alone. The figures
+below come from ``signoff run`` of those configurations (extracted layout,
+capacitance only, run of 2026-12-23).
+
+================= ========= ========= =================================== =========================================
+Cell              Area      Wiring    Row                                 tt / ss_cold / ff_hot
+================= ========= ========= =================================== =========================================
+pipsa_comparator  434 um2   86 fF     resolution at 0.1 mV, at most       1503 / 2159 / 1153 ps (met)
+                                      2200 ps
+pipsa_retime      697 um2   176 fF    t_ff, 200 to 400 ps                 538 / 690 / 443 ps (missed)
+pipsa_dac_unit    60 um2    8 fF      rise-fall difference, at most       0.09 / 0.10 / 0.10 ps (met)
+                                      10 ps
+================= ========= ========= =================================== =========================================
+
+The comparator must decide before the falling edge retimes its decision,
+with 300 ps left for the flip-flop. The flip-flop's range keeps the DAC
+pulse's delay between 0.54 and 0.58 of a 200 MHz period, where the ideal
+loop loses under 0.5 dB. The DAC unit's bench drives D and DB from equal
+300 ohm sources, so its figure shows only the drawn pair's imbalance.
+
+The channel costs speed. Without its wiring capacitance the extracted
+flip-flop gives 236 ps at tt against 213 ps for the schematic, and the
+extracted comparator 534 ps against 468 ps.

@@ -147,6 +147,50 @@ The planted fault "retiming stage clocked on the comparator's edge" is not caugh
    startup row, where the extra period of loop delay shows, and a second
    slip that lets the comparator drive the DACs is caught by delay_spread.
 
+The extracted comparator resolved 0.1 mV in 1.86 ns at tt, against 0.47 ns on the schematic.
+   In the first drawing the regeneration nodes sn and sp carried about
+   16 fF of wiring each, 5 fF of it between them on neighbouring tracks of
+   the channel and on parallel risers, and the SR latch's outputs 7.6 fF
+   between each other. Spare tracks between the members of each pair, the
+   sense nodes nearest the rows, the latch pair beside the axis and the
+   straps within 3.2 um of it gave 1.50 ns at tt and 2.16 ns at ss_cold,
+   which meets the 2.2 ns row with little margin. In the delay bench at
+   ss_cold, with DAC0 and C2 behind R0, the comparator still had not
+   resolved 0.1 mV when the falling edge came, so delay_spread cannot be
+   measured there and fails. The channel itself is the limit: without its
+   wiring the cell resolves in 0.53 ns. Not fixed.
+
+The extracted comparator's trip point moved by 5 to 17 mV while the layout was reworked.
+   The capacitances of sn, xn and their neighbours differ by up to 1 fF
+   from those of sp and xp, mostly because the A B B A input pair is not
+   its own mirror image. The delay bench finds the trip point by bisection,
+   and an untrimmed comparator offset is allowed, so it is left as drawn.
+
+The extracted flip-flop's rising and falling decisions differed by 13.4 ps.
+   D and DB, and the sense nodes, sat on neighbouring tracks, so each saw
+   different neighbours (DB beside snb, sn beside spb), and the clock
+   inverter stood on the axis between the two halves. Each pair now lies
+   between shields and swaps its order between the two tiers, and the clock
+   inverter moved to the row's end: 3.5 ps in the flip-flop's bench, and
+   a delay spread of 9.9 ps at tt against 22.1 ps before.
+
+The extracted DAC unit sank 4.36 uA against the schematic's 4.77 uA.
+   Its current source and cascode had been split into two 1 um fingers,
+   and the narrow devices carry less current than one of 2 um. They are now
+   drawn as single devices.
+
+The extracted flip-flop's t_ff is 538 ps at tt and 690 ps at ss_cold, against a 200 to 400 ps row.
+   The channel puts 20 to 25 fF of wiring on each of D, DB, sn, sp and the
+   inverted clock. Not fixed; a denser drawing, with the pairs routed
+   within the rows instead of in the channel, is the way to mend it.
+
+delay_spread_mismatch reached 58 ps on the extracted cells.
+   The schematic gave 22.6 ps with 2.4 ps of margin before any wiring, and
+   the extracted D and DB edges are slower, so a switch pair's mismatch moves
+   the steering point further in time. One sample's trip point lay beyond
+   the bench's bracket of plus and minus 150 mV (comparator offset plus
+   the DAC0 step). Not fixed.
+
 Benches
 -------
 
@@ -158,6 +202,12 @@ A sequencer check took 2.4 minutes for 44 clock periods.
 A 2 ps analysis step made one delay corner take 4 minutes.
    A 10 ps step, and ngspice driven through a pipe so that the kit loads
    once, brought it to about 1 minute.
+
+The comparator bench's trip-point search never ended.
+   A vector made by ``let`` belongs to the plot that is current, and each
+   ``tran`` makes a new one, so the search's bounds were lost after the
+   first run and every later run repeated the same input. The bench now
+   keeps its vectors in the ``const`` plot and returns to it after every run.
 
 The bias bench's supply current included the IREF reference.
    The reference model drew from the same VDDA. It now has its own supply

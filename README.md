@@ -32,9 +32,11 @@ delayed NRZ pulse, instead of turning into signal-dependent jitter.
 
 ## Results
 
-Every figure below names the run that made it. All of them come from the
-schematic (transistor-level netlists with estimated wire loads); nothing is
-drawn or extracted yet, and the model does not exist yet.
+Every figure below names the run that made it. Most come from the
+schematic (transistor-level netlists with estimated wire loads). The
+comparator, the retiming flip-flop and the DAC unit are drawn, and the rows
+marked extracted were run on their extracted netlists; the model does not
+exist yet.
 
 | Row | Limit | Figure | Run (schematic) |
 |---|---|---|---|
@@ -45,8 +47,11 @@ drawn or extracted yet, and the model does not exist yet.
 | power | at most 1.3 mW | 1.040 mW at tt, -4 dBFS, 200 MHz | tran bench, tt |
 | tran_sndr | at least 56 dB | 58.19 dB (records 57.35, 56.32, 62.80, 58.62) | tran bench, tt, four 2048-cycle records |
 | tran_dc | at most 6 %FS | 1.41 at tt, ss_cold and ff_hot in both ranges | agree bench, whole CI run of 2026-12-23 |
-| delay_spread | at most 25 ps | 2.1, 1.6 and 6.7 ps at tt, ss_cold and ff_hot | delay bench; not yet on an extracted layout |
-| delay_spread_mismatch | at most 25 ps | 22.6 ps worst of 8 seeded samples | delay bench, tt |
+| delay_spread | at most 25 ps | 9.9 ps at tt, 20.0 ps at ff_hot; not measured at ss_cold, where the comparator has not resolved 0.1 mV by the falling edge (missed) | delay bench, extracted cells (schematic: 2.1, 1.6 and 6.7 ps) |
+| delay_spread_mismatch | at most 25 ps | 58.0 ps worst of 7 seeded samples, the eighth unmeasured (missed) | delay bench, tt, extracted cells (schematic: 22.6 ps) |
+| resolution (comparator's own row) | at most 2200 ps | 1503, 2159 and 1153 ps at tt, ss_cold and ff_hot | comparator bench, extracted |
+| tff (flip-flop's own row) | 200 to 400 ps | 538, 690 and 443 ps (missed) | retime bench, extracted |
+| rise_fall (DAC unit's own row) | at most 10 ps | 0.09, 0.10 and 0.10 ps | dac_unit bench, extracted |
 | rccal_error (own row) | within 3% | -1.69 and -1.74% at tt, -3.36 and -3.23% at ss_cold (missed), -1.95 and -2.24% at ff_hot (50 and 200 MHz) | rccal bench, whole CI run of 2026-12-23 |
 | sndr, sndr_mismatch, model_agreement, stretch rows | see the specification | not measured | the model is not built yet |
 | decim_bench, decim_reset, decim_setup, decim_hold, decim_route | see the specification | not measured | the decimator is not built yet |
@@ -72,8 +77,9 @@ Items not met or not built are listed, with their reasons, in
 | `benches/` | ngspice decks and the command benches of the whole modulator |
 | `pipsa/` | gm/ID tables, loop solver, ideal loop, SNDR, start-up and delay measurements |
 | `tests/` | tests of the measurement code; `tests/faults/` holds planted faults |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | block ports, design review, design failures |
+| `signoff/` | the modulator's sign-off configuration, one for each drawn cell, the locked limits and the pending list |
+| `layout/` | the gdstk script of the drawn cells and the script of their pictures |
+| `doc/` | block ports, design review, design failures, pictures of the drawn cells |
 | `runs/` | records of long runs and CPU time |
 
 `doc/blocks.rst` gives the ports, levels and currents of every block.
@@ -91,7 +97,9 @@ failed stands in `signoff/pending`.
 | `make test` | installs the Python packages and runs the tests (`python3 -m pytest -q tests`) |
 | `make tables` | rebuilds the gm/ID and delay tables under `build/tables` from ngspice sweeps |
 | `make sim` | the main job: the whole modulator at -4 dBFS at the typical corner, printing its figures and writing `doc/spectrum_tran.png` |
+| `make layout` | draws the comparator, flip-flop and DAC unit into `build/gds/CELL.gds` |
+| `make pictures` | redraws `doc/layout_CELL.png` from those GDS files with KLayout |
 | `make signoff` | `signoff run signoff/pipsa.toml`, every bench at every corner |
-| `bash .ci/run` | what CI runs: `make test`, then `signoff run`, then prints `signoff/pending` |
+| `bash .ci/run` | what CI runs: `make test`, `make layout`, then `signoff run` on the modulator and on each drawn cell, then prints `signoff/pending` |
 
 The test command of the project is `make test`.
