@@ -122,7 +122,8 @@ Drawn cells
 
 The comparator, the retiming flip-flop and the DAC unit are drawn by
 ``layout/pipsa_core.py`` with gdstk, straight from the kit's layers, and
-``make layout`` writes ``build/gds/CELL.gds``. Each cell is its own top cell
+``make layout`` writes ``build/gds/CELL.gds`` (``make pictures`` redraws
+``doc/layout_CELL.png`` from them). Each cell is its own top cell
 with every port labelled on metal. The script reads the connections from
 the cell's netlist in ``netlist/`` and takes every size from the ``SIZES``
 table at its top, so a resize is one line there and one in the netlist.

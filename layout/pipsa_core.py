@@ -3,7 +3,8 @@
 Transistors stand in two rows, nfets over the ground rail and pfets under the supply rail. Each
 terminal rises on first metal to a horizontal second-metal track of its net in the channel between
 the rows, nfets to the lower tracks and pfets to the upper ones, and a third-metal strap joins a
-net's two tracks. Connections come from the schematic in netlist/; sizes come from SIZES.
+net's two tracks. Shield tracks keep the members of a differential pair from seeing different
+neighbours. Connections come from the schematic in netlist/; sizes come from SIZES.
 """
 
 import argparse
@@ -38,10 +39,11 @@ SIZES = {
     },
 }
 
-# Floorplans: rows from left to right, with "|" at the mirror axis or "^" before a device centred on
-# it (devices after the axis are drawn mirrored); tracks from each row towards the channel's middle, a tuple for nets that share one;
-# straps joining a net's lower and upper tracks at device terminals' columns or at x in um. A "~" after a
-# device flips it, "-" is a shield track tied to the row's rail and "" an empty track.
+# Floorplans: rows from left to right, with "|" at the mirror axis or "^" before a device centred
+# on it (devices after the axis are drawn mirrored) and "~" after a device that is flipped; tracks from each row towards the channel's
+# middle, a tuple for nets that share one, "-" for a shield tied to the row's rail and "" for a
+# spare track; straps joining a net's lower and upper tracks at device terminals' columns or at
+# x in um.
 PLANS = {
     "pipsa_comparator": {
         "supply": "vdda",
@@ -65,8 +67,8 @@ PLANS = {
                   "xp", "xn", "-", "clkb", "clk"],
         "straps": {"dout": ("xm29", "d"), "dummy": ("xm33", "d"), "doutn": ("xm27", "d"),
                    "dummyn": ("xm31", "d"), "d": ("xm23", "d"), "db": ("xm25", "d"),
-                   "clk": ("xm2", "g"), "clkb": [-0.8, 0.8], "sn": -1.6, "sp": 1.6, "xn": -2.4, "xp": 2.4, "snb": -3.2,
-                   "spb": 3.2},
+                   "clk": ("xm2", "g"), "clkb": [-0.8, 0.8], "sn": -1.6, "sp": 1.6, "xn": -2.4, "xp": 2.4,
+                   "snb": -3.2, "spb": 3.2},
     },
     "pipsa_dac_unit": {
         "supply": None,
@@ -96,7 +98,7 @@ DEVICE_GAP = 300           # diffusion to diffusion
 GATE_CONTACT = 450         # diffusion edge to gate contact centre
 ENDCAP = 130
 TRACK = 370                # second-metal track, encloses via2 by 85 nm
-TRACK_PITCH = 520          # unless the plan sets its own pitch
+TRACK_PITCH = 520
 STRAP = 400                # third-metal strap
 RAIL = 500
 EDGE = 900                 # outer diffusion to the cell's side, room for the shields' risers
@@ -251,7 +253,7 @@ def draw(cell):
              for index, entry in enumerate(plan["lower"])]
     upper = [entry if isinstance(entry, tuple) else (f"{entry}{index}" if entry in ("-", "") else entry,)
              for index, entry in enumerate(plan["upper"])]
-    pitch = plan.get("pitch", TRACK_PITCH)
+    pitch = TRACK_PITCH
     lower_y = {net: lower_start + index * pitch for index, entry in enumerate(lower) for net in entry}
     upper_start = lower_start + len(lower) * pitch + 200
     upper_y = {net: upper_start + (len(upper) - 1 - index) * pitch
@@ -301,13 +303,13 @@ def draw(cell):
     left, right = min(ends) - EDGE, max(ends) + EDGE
 
     # rails with their taps
-    rails = [("vss", 0, "nfet", TAP, PSDM)]
+    rails = [("vss", 0, PSDM)]
     if plan["pfet"]:
-        rails.append((supply, top - RAIL, "pfet", TAP, NSDM))
+        rails.append((supply, top - RAIL, NSDM))
         drawing.box(NWELL, left, pfet_base - height["pfet"] - WELL - 200, right, top + 200)
-    for net, y, _kind, layer, implant in rails:
+    for net, y, implant in rails:
         drawing.box(MET1, left, y, right, y + RAIL)
-        drawing.box(layer, left + 200, y + 45, right - 200, y + 45 + TAP_HEIGHT)
+        drawing.box(TAP, left + 200, y + 45, right - 200, y + 45 + TAP_HEIGHT)
         drawing.box(implant, left + 200 - IMPLANT, y + 45 - IMPLANT, right - 200 + IMPLANT,
                     y + 45 + TAP_HEIGHT + IMPLANT)
         drawing.box(LI, left + 200, y + 45, right - 200, y + 45 + TAP_HEIGHT)
@@ -368,7 +370,8 @@ def draw(cell):
         drawing.wire(MET2, min(xs), y, max(xs), y, TRACK, text)
     for kind, entries in (("nfet", lower), ("pfet", upper)):
         for entry in entries:
-            extents = sorted((min(spans[(kind, net)]), max(spans[(kind, net)])) for net in entry if (kind, net) in spans)
+            extents = sorted((min(spans[(kind, net)]), max(spans[(kind, net)]))
+                             for net in entry if (kind, net) in spans)
             for (_, end), (start, _) in zip(extents, extents[1:]):
                 if start - end < TRACK + 140:
                     raise ValueError(f"{cell}: nets {entry} overlap on their shared track")

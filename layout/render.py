@@ -4,7 +4,8 @@ import os
 import pya
 
 TECH = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp")
-SHOWN = {"64/20", "65/20", "65/44", "66/20", "66/44", "67/20", "67/44", "68/20", "68/44", "69/20", "69/44", "70/20"}
+SHOWN = {"64/20", "65/20", "65/44", "66/20", "66/44", "67/20", "67/44", "68/20", "68/44", "69/20", "69/44",
+         "70/20"}
 
 view = pya.LayoutView()
 view.set_config("background-color", "#ffffff")
@@ -15,7 +16,8 @@ view.load_layer_props(TECH)
 iterator = view.begin_layers()
 while not iterator.at_end():
     properties = iterator.current()
-    properties.visible = properties.source_layer >= 0 and f"{properties.source_layer}/{properties.source_datatype}" in SHOWN
+    layer = f"{properties.source_layer}/{properties.source_datatype}"
+    properties.visible = properties.source_layer >= 0 and layer in SHOWN
     iterator.next()
 view.max_hier()
 view.zoom_fit()
