@@ -1,10 +1,10 @@
 """Drawn core cells: the comparator, the retiming flip-flop and the DAC unit, each its own top cell.
 
-Transistors stand in two rows, nfets over the ground rail and pfets under the supply rail. Each
-terminal rises on first metal to a horizontal second-metal track of its net in the channel between
-the rows, nfets to the lower tracks and pfets to the upper ones, and a third-metal strap joins a
-net's two tracks. Shield tracks keep the members of a differential pair from seeing different
-neighbours. Connections come from the schematic in netlist/; sizes come from SIZES.
+Transistors stand in two rows, nfets over the ground rail and pfets under the supply rail, in chains
+that share a source or drain column between neighbours. Each remaining terminal rises on first metal
+to a short horizontal second-metal track of its net in the channel between the rows; tracks are
+packed so that nets in different places share one, nets nearest their row first, and a third-metal
+strap joins a net's two tiers. Connections come from the schematic in netlist/; sizes from SIZES.
 """
 
 import argparse
@@ -16,7 +16,7 @@ import gdstk
 # device sizes in um: width, length, fingers (drawn as separate equal devices)
 SIZES = {
     "pipsa_comparator": {
-        "xm0": (2, 0.15, 2), "xm1": (1, 0.15, 2), "xm2": (1, 0.15, 2), "dummy": (1, 0.15, 2),
+        "xm0": (2, 0.15, 2), "xm1": (1, 0.15, 1), "xm2": (1, 0.15, 1), "dummy": (1, 0.15, 2),
         "xm3": (1, 0.15, 1), "xm4": (1, 0.15, 1), "xm5": (1, 0.15, 1), "xm6": (1, 0.15, 1),
         "xm7": (0.5, 0.15, 1), "xm8": (0.5, 0.15, 1), "xm9": (0.5, 0.15, 1), "xm10": (0.5, 0.15, 1),
         "xm11": (0.5, 0.15, 1), "xm12": (1, 0.15, 1), "xm13": (0.5, 0.15, 1), "xm14": (1, 0.15, 1),
@@ -24,7 +24,7 @@ SIZES = {
         "xm19": (0.5, 0.15, 1), "xm20": (0.5, 0.15, 1), "xm21": (2, 0.15, 1), "xm22": (2, 0.15, 1),
     },
     "pipsa_retime": {
-        "xm1": (0.5, 0.15, 1), "xm2": (4, 0.15, 1), "xm3": (3, 0.15, 2), "xm4": (2, 0.15, 1),
+        "xm1": (0.5, 0.15, 1), "xm2": (4, 0.15, 2), "xm3": (3, 0.15, 2), "xm4": (2, 0.15, 1),
         "xm5": (2, 0.15, 1), "xm6": (1, 0.15, 1), "xm7": (1, 0.15, 1), "xm8": (1, 0.15, 1),
         "xm9": (1, 0.15, 1), "xm10": (0.5, 0.15, 1), "xm11": (0.5, 0.15, 1), "xm12": (0.5, 0.15, 1),
         "xm13": (0.5, 0.15, 1), "xm14": (1, 0.15, 1), "xm15": (3, 0.15, 1), "xm16": (1, 0.15, 1),
@@ -39,36 +39,35 @@ SIZES = {
     },
 }
 
-# Floorplans: rows from left to right, with "|" at the mirror axis or "^" before a device centred
-# on it (devices after the axis are drawn mirrored) and "~" after a device that is flipped; tracks from each row towards the channel's
-# middle, a tuple for nets that share one, "-" for a shield tied to the row's rail and "" for a
-# spare track; straps joining a net's lower and upper tracks at device terminals' columns or at
-# x in um.
+# Floorplans: rows from left to right as chains of devices, named by instance and drawn from their
+# sizes, that share a source or drain column with the next device in the same string; "|" marks
+# the mirror axis between chains or at a shared column, "^" a single device centred on it, and "~"
+# flips a single device (those after the axis are drawn mirrored). Tracks are filled in the order
+# given, each net on the track nearest its row that is free over its span; the members of a tuple
+# take one track where their spans allow. Straps join a net's two tiers at a device terminal's
+# column or at x in um.
 PLANS = {
     "pipsa_comparator": {
         "supply": "vdda",
-        "nfet": ["xm19", "xm20", "xm0", "dummy", "xm1", "xm2", "xm11", "xm3~", "|",
-                 "xm4~", "xm13", "xm2", "xm1", "dummy", "xm0", "xm16", "xm15"],
-        "pfet": ["xm21", "xm22", "xm9", "xm7", "xm12", "xm5", "|", "xm6", "xm14", "xm8", "xm10", "xm18", "xm17"],
-        "lower": ["sn", "", "sp", "", "xn", "", "xp", "tail", "inp", "inn", "outn", ("snb", "spb"), "outp", "clk"],
-        "upper": ["sp", "", "sn", "", "xp", "", "xn", "outp", ("snb", "spb"), "outn", ("resetn", "resetp"), "clk"],
-        "straps": {"clk": 0, "sn": -0.8, "sp": 0.8, "xn": -1.6, "xp": 1.6, "snb": -2.4, "spb": 2.4,
-                   "outn": -3.2, "outp": 3.2},
+        "nfet": ["xm20 xm19", "xm11 dummy xm0 xm1 xm3", "|", "xm4 xm2 xm0 dummy xm13", "xm15~ xm16"],
+        "pfet": ["xm22 xm21 xm12", "xm9 xm5 xm7", "|", "xm8~ xm6 xm10", "xm14 xm17 xm18"],
+        "links": [("xm3", "xm4", "d", 0), ("xm4", "xm3", "d", 1), ("xm5", "xm6", "d", 1), ("xm6", "xm5", "d", 2)],
+        "lower": [("xn", "xp"), ("sn", "sp"), "tail", ("snb", "spb"), ("outn", "outp"), "clk", "inp", "inn"],
+        "upper": [("xn", "xp"), ("sn", "sp"), ("snb", "spb"), ("outn", "outp"), ("resetn", "resetp"), "clk"],
+        "straps": {"clk": 0, "sn": ("xm7", "d"), "sp": ("xm8", "d"), "xn": ("xm9", "d"), "xp": ("xm10", "d"),
+                   "snb": ("xm12", "d"), "spb": ("xm14", "s"), "outn": ("xm22", "d"), "outp": ("xm18", "d")},
     },
     "pipsa_retime": {
         "supply": "vddd",
-        "nfet": ["xm28", "xm26", "xm22", "xm19", "xm19", "xm14", "xm6", "xm4", "xm3", "|",
-                 "xm3", "xm5", "xm7", "xm16", "xm21", "xm21", "xm24", "xm30", "xm32", "xm1"],
-        "pfet": ["xm29", "xm27", "xm23", "xm18", "xm18", "xm18", "xm15", "xm8", "xm10", "xm12", "|",
-                 "xm13", "xm11", "xm9", "xm17", "xm20", "xm20", "xm20", "xm25", "xm31", "xm33", "xm2"],
-        "lower": [("dout", "dummy"), ("doutn", "dummyn"), "-", "d", "db", "-", "snb", "spb", "-", "sn", "sp", "-",
-                  "xn", "xp", "-", "inp", "inn", "-", "tail", "clkb", "clk"],
-        "upper": [("dout", "dummy"), ("doutn", "dummyn"), "-", "db", "d", "-", "spb", "snb", "-", "sp", "sn", "-",
-                  "xp", "xn", "-", "clkb", "clk"],
-        "straps": {"dout": ("xm29", "d"), "dummy": ("xm33", "d"), "doutn": ("xm27", "d"),
-                   "dummyn": ("xm31", "d"), "d": ("xm23", "d"), "db": ("xm25", "d"),
-                   "clk": ("xm2", "g"), "clkb": [-0.8, 0.8], "sn": -1.6, "sp": 1.6, "xn": -2.4, "xp": 2.4,
-                   "snb": -3.2, "spb": 3.2},
+        "nfet": ["xm28 xm26", "xm22 xm19 xm19 xm14", "xm3 xm4 xm6", "^xm1", "xm7 xm5 xm3", "xm16 xm21 xm21 xm24",
+                 "xm30 xm32"],
+        "pfet": ["xm29 xm27", "xm23 xm18 xm18 xm18 xm15", "xm12", "xm10~ xm8", "^xm2~ xm2", "xm9 xm11", "xm13",
+                 "xm17 xm20 xm20 xm20 xm25", "xm31 xm33"],
+        "links": [("xm6", "xm7", "d", 1), ("xm7", "xm6", "d", 2), ("xm8", "xm9", "d", 1), ("xm9", "xm8", "d", 2)],
+        "lower": [("xn", "xp"), ("sn", "sp"), "tail", "clkb", ("snb", "spb"), ("d", "db"), ("doutn", "dummyn"),
+                  ("dout", "dummy"), "inp", "inn", "clk"],
+        "upper": [("xn", "xp"), ("sn", "sp"), "clkb", ("snb", "spb"), ("d", "db"), ("doutn", "dummyn"),
+                  ("dout", "dummy"), "clk"],
     },
     "pipsa_dac_unit": {
         "supply": None,
@@ -90,18 +89,20 @@ LABEL = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5)}
 # rules and pitches in nm, all on the 5 nm grid
 CONTACT = 170              # licon and mcon
 LINE = 320                 # first-metal column, encloses mcon and via1 by 75 nm
-PITCH = 470                # first-metal columns of one device
-COLUMN_GAP = 500           # source to drain column where the gate rises elsewhere
+PITCH = 470                # first-metal columns: source or drain, gate riser, source or drain
+CONTACT_GATE = 140         # contact centre to the gate's edge
 CONTACT_EDGE = 145         # diffusion edge to contact centre
-SOURCE_MIN = 285           # shortest contacted source or drain
 DEVICE_GAP = 300           # diffusion to diffusion
+AXIS_GAP = 900             # diffusion to diffusion across the axis, keeping the pairs' columns apart
 GATE_CONTACT = 450         # diffusion edge to gate contact centre
 ENDCAP = 130
 TRACK = 370                # second-metal track, encloses via2 by 85 nm
 TRACK_PITCH = 520
+TRACK_GAP = 200            # between the ends of two tracks that share a height
 STRAP = 400                # third-metal strap
+STRAP_PITCH = 800
 RAIL = 500
-EDGE = 900                 # outer diffusion to the cell's side, room for the shields' risers
+EDGE = 600                 # outer diffusion to the cell's side
 TAP_HEIGHT = 410
 ROW_GAP = 345              # tap to diffusion
 IMPLANT = 125
@@ -164,60 +165,62 @@ class Drawing:
             self.label(layer, text, (x0 + x1) // 2 - ((x0 + x1) // 2) % 5, (y0 + y1) // 2 - ((y0 + y1) // 2) % 5)
 
 
-def source_length(length, compact):
-    if compact:
-        return max(SOURCE_MIN, CONTACT_EDGE + (COLUMN_GAP - length) // 2)
-    return max(SOURCE_MIN, CONTACT_EDGE + PITCH - length // 2)
+def spacing(length):
+    """Source or drain column to the next one across a gate whose riser stands between them."""
+    return max(2 * PITCH, length + 2 * CONTACT_GATE)
 
 
-def diffusion_width(length, compact):
-    return 2 * source_length(length, compact) + length
+def chain(drawing, kind, x, base, devices, facing):
+    """Transistors in one diffusion from x and base, each sharing its right column with the next.
 
-
-def mosfet(drawing, kind, x, base, width, length, facing, mirrored, railed):
-    """One transistor from layers, its diffusion from x and base.
-
-    facing is +1 for a row whose gate contact lies above (nfets) and -1 below (pfets). railed names
-    the terminal that runs to the rail, if any: its side is then drawn short and the gate's riser
-    moves over it. Returns the columns and ends of the terminals: {terminal: (x, y near the channel,
-    y near the rail)}.
+    devices is a list of (width, length) in nm; facing is +1 for a row whose gate contacts lie
+    above (nfets) and -1 below (pfets). Returns the columns' x with their ends, (x, y near the
+    channel, y near the rail), and the gates' as well, and the chain's right end.
     """
-    source = source_length(length, railed is not None)
-    right = x + diffusion_width(length, railed is not None)
-    gate_x = x + source + length // 2
-    y0, y1 = (base, base + width) if facing > 0 else (base - width, base)
-    drawing.box(DIFF, x, y0, right, y1)
+    columns = [x + CONTACT_EDGE]
+    for _, length in devices:
+        columns.append(columns[-1] + spacing(length))
+    right = columns[-1] + CONTACT_EDGE
+
+    def span(width):
+        return (base, base + width) if facing > 0 else (base - width, base)
+
+    tallest = max(width for width, _ in devices)
+    y0, y1 = span(tallest)
     implant = NSDM if kind == "nfet" else PSDM
     drawing.box(implant, x - DEVICE_GAP // 2, y0 - IMPLANT, right + DEVICE_GAP // 2, y1 + IMPLANT)
 
-    # source and drain contacts with first metal over their whole width
-    inner, outer = (y1, y0) if facing > 0 else (y0, y1)
-    columns = {}
-    for terminal, column in (("s", x + CONTACT_EDGE), ("d", right - CONTACT_EDGE)):
-        if mirrored:
-            terminal = "d" if terminal == "s" else "s"
+    # diffusion of each device from column to column, a wider one stopping at a narrower
+    # neighbour's column, clear of that neighbour's gate
+    gates = []
+    for index, (width, length) in enumerate(devices):
+        y0, y1 = span(width)
+        before = CONTACT_EDGE if index == 0 or devices[index - 1][0] >= width else 0
+        after = CONTACT_EDGE if index == len(devices) - 1 or devices[index + 1][0] >= width else 0
+        drawing.box(DIFF, columns[index] - before, y0, columns[index + 1] + after, y1)
+        inner, outer = (y1, y0) if facing > 0 else (y0, y1)
+        gate_x = (columns[index] + columns[index + 1]) // 2
+        contact_y = inner + facing * GATE_CONTACT
+        drawing.box(POLY, gate_x - length // 2, outer - facing * ENDCAP, gate_x + length - length // 2, contact_y)
+        drawing.centred(POLY, gate_x, contact_y, 330, 330)
+        drawing.centred(LICON, gate_x, contact_y, CONTACT, CONTACT)
+        drawing.centred(NPC, gate_x, contact_y, CONTACT + 200, CONTACT + 200)
+        drawing.centred(LI, gate_x, contact_y, 330, 330)
+        drawing.centred(MCON, gate_x, contact_y, CONTACT, CONTACT)
+        drawing.centred(MET1, gate_x, contact_y, LINE, LINE)
+        gates.append((gate_x, contact_y, contact_y))
+
+    # contacts of a shared column only over the narrower neighbour
+    ends = []
+    for index, column in enumerate(columns):
+        width = min(devices[neighbour][0] for neighbour in (index - 1, index) if 0 <= neighbour < len(devices))
+        y0, y1 = span(width)
         drawing.contacts(LICON, column, y0 + 60, y1 - 60, 2 * CONTACT)
         drawing.box(LI, column - 165, y0 - 20, column + 165, y1 + 20)
         drawing.contacts(MCON, column, y0 + 20, y1 - 20, CONTACT + 190)
         drawing.box(MET1, column - LINE // 2, y0 - 40, column + LINE // 2, y1 + 40)
-        columns[terminal] = (column, inner, outer)
-
-    # gate and its contact towards the channel, over the railed side where the riser needs room
-    riser = gate_x
-    if railed is not None:
-        other = columns["d" if railed == "s" else "s"][0]
-        if abs(riser - other) < PITCH:
-            riser = other + PITCH if columns[railed][0] > other else other - PITCH
-    contact_y = inner + facing * GATE_CONTACT
-    drawing.box(POLY, x + source, outer - facing * ENDCAP, x + source + length, contact_y)
-    drawing.box(POLY, min(riser, gate_x) - 165, contact_y - 165, max(riser, gate_x) + 165, contact_y + 165)
-    drawing.centred(LICON, riser, contact_y, CONTACT, CONTACT)
-    drawing.centred(NPC, riser, contact_y, CONTACT + 200, CONTACT + 200)
-    drawing.centred(LI, riser, contact_y, 330, 330)
-    drawing.centred(MCON, riser, contact_y, CONTACT, CONTACT)
-    drawing.centred(MET1, riser, contact_y, LINE, LINE)
-    columns["g"] = (riser, contact_y, contact_y)
-    return columns, right
+        ends.append((column, y1, y0) if facing > 0 else (column, y0, y1))
+    return ends, gates, right
 
 
 def read_schematic(cell):
@@ -230,7 +233,108 @@ def read_schematic(cell):
             name, drain, gate, source, body, model = line.split()[:6]
             kind = "nfet" if "nfet" in model else "pfet"
             devices[name] = (kind, {"d": drain, "g": gate, "s": source, "b": body})
+    devices["dummy"] = ("nfet", {"d": "vss", "g": "vss", "s": "vss", "b": "vss"})
     return devices, ports
+
+
+def orient(cell, names, devices, flipped):
+    """The terminal on each device's left, s or d, so that neighbours share a net."""
+    nets = [devices[name][1] for name in names]
+    first = ["d", "s"] if flipped else ["s", "d"]
+
+    def search(index, left_net):
+        if index == len(names):
+            return []
+        for side in first:
+            other = "d" if side == "s" else "s"
+            if left_net is not None and nets[index][side] != left_net:
+                continue
+            rest = search(index + 1, nets[index][other])
+            if rest is not None:
+                return [side] + rest
+        return None
+
+    sides = search(0, None)
+    if sides is None:
+        raise ValueError(f"{cell}: {' '.join(names)} cannot share their sources and drains in a chain")
+    return sides
+
+
+def pack(cell, kind, order, spans):
+    """{net: track index} for one tier, nearest the row first, tuples on one track where they fit.
+
+    Where a tuple's spans overlap, its members take neighbouring tracks, the first nearer the nfets
+    in the lower tier and the second in the upper, so that each meets the same neighbours in all.
+    """
+    tracks = []
+    placed = {}
+
+    def free(index, low, high):
+        return all(high + TRACK_GAP <= start or end + TRACK_GAP <= low for start, end in tracks[index])
+
+    for entry in order:
+        entry = entry if isinstance(entry, tuple) else (entry,)
+        if kind == "pfet":
+            entry = entry[::-1]
+        first = None
+        for net in entry:
+            if (kind, net) not in spans:
+                raise ValueError(f"{cell}: {net} has a {kind} track but no terminal there")
+            xs = spans[(kind, net)]
+            low, high = min(xs) - TRACK // 2, max(xs) + TRACK // 2
+            index = 0 if first is None else first
+            while index < len(tracks) and not free(index, low, high):
+                index += 1
+            if index == len(tracks):
+                tracks.append([])
+            tracks[index].append((low, high))
+            placed[net] = index
+            first = index
+    unplaced = sorted(net for tier, net in spans if tier == kind and net not in placed)
+    if unplaced:
+        raise ValueError(f"{cell}: {kind} nets with no track: {unplaced}")
+    return placed, len(tracks)
+
+
+def choose_straps(cell, order, spans):
+    """{net: x} of a third-metal strap for each net in both rows, at a column or between them.
+
+    Nets come in the lower tier's order; each takes the place nearest the axis of those that lengthen
+    its two tracks least and keep clear of the straps before it, and a tuple's second member takes
+    the mirror image of the first's place. The chosen places join the spans.
+    """
+    straps = {}
+
+    def cost(net, x):
+        return sum(max(0, min(spans[(kind, net)]) - x, x - max(spans[(kind, net)])) for kind in ("nfet", "pfet"))
+
+    def clear(x):
+        return all(abs(x - other) >= STRAP_PITCH for other in straps.values())
+
+    for entry in order:
+        entry = entry if isinstance(entry, tuple) else (entry,)
+        if ("pfet", entry[0]) not in spans or ("nfet", entry[0]) not in spans:
+            continue
+        own = set().union(*(spans[(kind, net)] for kind in ("nfet", "pfet") for net in entry))
+        reach = 25 * STRAP_PITCH
+        step = PITCH // 2 - PITCH // 2 % 5
+        between = {step * index for index in range((min(own) - reach) // step, (max(own) + reach) // step + 1)}
+        candidates = sorted(own | between, key=lambda x: (cost(entry[0], x), abs(x)))
+        if len(entry) == 2:
+            candidates = [x for x in candidates if clear(-x) and abs(2 * x) >= STRAP_PITCH]
+        x = next((x for x in candidates if clear(x)), None)
+        if x is None:
+            raise ValueError(f"{cell}: no free place for {entry[0]}'s strap")
+        straps[entry[0]] = x
+        if len(entry) == 2:
+            straps[entry[1]] = -x
+    both = {net for kind, net in spans if ("nfet", net) in spans and ("pfet", net) in spans}
+    if set(straps) != both:
+        raise ValueError(f"{cell}: straps for {sorted(straps)}, nets in both rows {sorted(both)}")
+    for net, x in straps.items():
+        spans[("nfet", net)].add(x)
+        spans[("pfet", net)].add(x)
+    return straps
 
 
 def draw(cell):
@@ -240,67 +344,130 @@ def draw(cell):
     drawing = Drawing(cell)
     drawn = {name: 0 for name in sizes}
     wanted = {name: size[2] for name, size in sizes.items()}
-    if set(sizes) - {"dummy"} != set(devices):
+    if set(sizes) - {"dummy"} != set(devices) - {"dummy"}:
         raise ValueError(f"{cell}: the sizes table and the schematic list different devices")
 
-    # rows: the tallest nfet sets the lower tracks' start, the tallest pfet the upper tracks' end
-    names = {kind: [name.strip("^~") for name in plan[kind] if name != "|"] for kind in ("nfet", "pfet")}
-    height = {kind: max([nm(sizes[name][0]) // sizes[name][2] for name in names[kind]], default=0)
-              for kind in ("nfet", "pfet")}
-    nfet_base = RAIL + ROW_GAP
-    lower_start = nfet_base + height["nfet"] + GATE_CONTACT + 165 + 160 + TRACK // 2
-    lower = [entry if isinstance(entry, tuple) else (f"{entry}{index}" if entry in ("-", "") else entry,)
-             for index, entry in enumerate(plan["lower"])]
-    upper = [entry if isinstance(entry, tuple) else (f"{entry}{index}" if entry in ("-", "") else entry,)
-             for index, entry in enumerate(plan["upper"])]
-    pitch = TRACK_PITCH
-    lower_y = {net: lower_start + index * pitch for index, entry in enumerate(lower) for net in entry}
-    upper_start = lower_start + len(lower) * pitch + 200
-    upper_y = {net: upper_start + (len(upper) - 1 - index) * pitch
-               for index, entry in enumerate(upper) for net in entry}
-    pfet_base = upper_start + (len(upper) - 1) * pitch + TRACK // 2 + 160 + 165 + GATE_CONTACT + height["pfet"]
-    top = pfet_base + ROW_GAP + RAIL if plan["pfet"] else lower_start + (len(lower) - 1) * pitch \
-        + TRACK // 2 + 300
+    def finger(name):
+        width, length, fingers = sizes[name]
+        if nm(width) % (5 * fingers):
+            raise ValueError(f"{cell}: {name}'s fingers are off the 5 nm grid")
+        return nm(width) // fingers, nm(length)
 
-    def railed(name):
-        nets = {"s": "vss", "d": "vss"} if name == "dummy" else devices[name][1]
-        return next((terminal for terminal in ("s", "d") if nets[terminal] in ("vss", supply)), None)
-
-    # place each row with its mirror axis at x = 0
-    terminals = {}
-    ends = []
-    for kind, base, facing in (("nfet", nfet_base, 1), ("pfet", pfet_base, -1)):
-        if not plan[kind]:
-            continue
-        axis = next(index for index, name in enumerate(plan[kind]) if name[0] in "|^")
-        width_of = {name: diffusion_width(nm(sizes[name.strip("^~")][1]), railed(name.strip("^~")) is not None)
-                    for name in plan[kind] if name != "|"}
-        x = -sum(width_of[name] + DEVICE_GAP for name in plan[kind][:axis])
-        x -= width_of[plan[kind][axis]] // 2 if plan[kind][axis][0] == "^" else -DEVICE_GAP // 2
-        ends.append(x)
-        placed = []
-        mirrored = False
-        for name in plan[kind]:
-            if name == "|":
+    # chains of each row, their widths and the axis
+    rows = {}
+    for kind in ("nfet", "pfet"):
+        items, mirrored = [], False
+        for entry in plan[kind]:
+            if entry == "|":
+                items.append("|")
                 mirrored = True
                 continue
-            if name[0] == "^":
+            centred = entry.startswith("^")
+            mirrored = mirrored or centred
+            names = entry.strip("^").split()
+            axis_at = names.index("|") if "|" in names else None
+            names = [name for name in names if name != "|"]
+            flipped = mirrored != names[0].endswith("~")
+            names = [name.strip("~") for name in names]
+            if axis_at is not None:
                 mirrored = True
-            flipped = mirrored != name.endswith("~")
-            name = name.strip("^~")
-            width, length, fingers = sizes[name]
-            drawn[name] += 1
-            if nm(width) % (5 * fingers):
-                raise ValueError(f"{cell}: {name}'s fingers are off the 5 nm grid")
-            columns, right = mosfet(drawing, kind, x, base, nm(width) // fingers, nm(length), facing, flipped,
-                                    railed(name))
-            placed.append((name, drawn[name] - 1, columns))
+            sides = orient(cell, names, devices, flipped)
+            sized = [finger(name) for name in names]
+            width = 2 * CONTACT_EDGE + sum(spacing(length) for _, length in sized)
+            items.append({"names": names, "sides": sides, "sizes": sized, "width": width,
+                          "axis": axis_at, "centred": centred})
+        rows[kind] = items
+
+    # rows: the tallest nfet sets the lower tracks' start, the tallest pfet the upper tracks' end
+    height = {kind: max([size[0] for item in rows[kind] if item != "|" for size in item["sizes"]], default=0)
+              for kind in rows}
+
+    def railed(net):
+        return net in ("vss", supply)
+
+    # place each row with its mirror axis at x = 0, first to learn the columns
+    def place(kind, base, facing, target, x):
+        axis = None
+        placed = []
+        for item in rows[kind]:
+            if item == "|":
+                x += AXIS_GAP - DEVICE_GAP
+                axis = x - AXIS_GAP // 2
+                continue
+            ends, gates, right = chain(target, kind, x, base, item["sizes"], facing)
+            if item["axis"] is not None:
+                axis = ends[item["axis"]][0]
+            if item["centred"]:
+                axis = (x + right) // 2
+            placed.append((item, ends, gates))
             x = right + DEVICE_GAP
-        ends.append(x - DEVICE_GAP)
-        terminals[kind] = placed
+        return placed, axis, x - DEVICE_GAP
+
+    nfet_base = RAIL + ROW_GAP
+    shift = {}
+    for kind in rows:
+        if rows[kind]:
+            _, axis, _ = place(kind, 0, 1, Drawing("sketch"), 0)
+            shift[kind] = -axis
+
+    # terminals of each row, before the heights are known
+    def terminals(placed):
+        found = []
+        for item, ends, gates in placed:
+            for index, name in enumerate(item["names"]):
+                nets = devices[name][1]
+                left, right = item["sides"][index], "d" if item["sides"][index] == "s" else "s"
+                drawn[name] += 1
+                found.append((name, drawn[name] - 1, {left: ends[index], right: ends[index + 1],
+                                                      "g": gates[index]}, nets))
+        return found
+
+    # gates joined in first-level interconnect to a column of their own row, rising to no track
+    linked = {("g", gate): (column, terminal, level) for gate, column, terminal, level in plan.get("links", [])}
+    for (_, gate), (column, terminal, _) in linked.items():
+        if devices[gate][1]["g"] != devices[column][1][terminal] or devices[gate][0] != devices[column][0]:
+            raise ValueError(f"{cell}: {gate}'s gate and {column}'s {terminal} are not one net in one row")
+
+    columns = {}
+    spans = {}
+    for kind in rows:
+        if not rows[kind]:
+            continue
+        placed, _, _ = place(kind, 0, 1, Drawing("sketch"), shift[kind])
+        for name, index, ends, nets in terminals(placed):
+            columns[(name, index)] = {terminal: end[0] for terminal, end in ends.items()}
+            for terminal, end in ends.items():
+                if not railed(nets[terminal]) and (terminal, name) not in linked:
+                    spans.setdefault((kind, nets[terminal]), set()).add(end[0])
     if drawn != wanted:
         raise ValueError(f"{cell}: fingers drawn {drawn} against the table's {wanted}")
-    left, right = min(ends) - EDGE, max(ends) + EDGE
+
+    # straps between the two tiers join the spans before packing
+    straps = choose_straps(cell, plan["lower"], spans)
+
+    lower, lower_count = pack(cell, "nfet", plan["lower"], spans)
+    upper, upper_count = pack(cell, "pfet", plan["upper"], spans) if plan["pfet"] else ({}, 0)
+    pitch = TRACK_PITCH
+    lower_start = nfet_base + height["nfet"] + GATE_CONTACT + 165 + 160 + TRACK // 2
+    lower_y = {net: lower_start + index * pitch for net, index in lower.items()}
+    upper_start = lower_start + lower_count * pitch + 200
+    upper_y = {net: upper_start + (upper_count - 1 - index) * pitch for net, index in upper.items()}
+    pfet_base = upper_start + (upper_count - 1) * pitch + TRACK // 2 + 160 + 165 + GATE_CONTACT + height["pfet"]
+    top = pfet_base + ROW_GAP + RAIL if plan["pfet"] else lower_start + (lower_count - 1) * pitch \
+        + TRACK // 2 + 300
+
+    # the rows drawn at their heights
+    for name in drawn:
+        drawn[name] = 0
+    found = {}
+    ends_x = []
+    for kind, base, facing in (("nfet", nfet_base, 1), ("pfet", pfet_base, -1)):
+        if not rows[kind]:
+            continue
+        placed, _, right = place(kind, base, facing, drawing, shift[kind])
+        found[kind] = terminals(placed)
+        ends_x += [shift[kind], right]
+    left, right = min(ends_x) - EDGE, max(ends_x) + EDGE
 
     # rails with their taps
     rails = [("vss", 0, PSDM)]
@@ -320,67 +487,54 @@ def draw(cell):
         if net in ports:
             drawing.label(MET1, net, (left + right) // 2, y + RAIL // 2)
 
-    # every terminal to its rail or its track
+    # every terminal to its rail or its track, once for a shared column
     rail_y = {"nfet": RAIL // 2, "pfet": top - RAIL // 2}
     track_y = {"nfet": lower_y, "pfet": upper_y}
-    spans = {}
-    for kind in terminals:
-        for name, finger, columns in terminals[kind]:
-            for terminal, (column, inner, outer) in columns.items():
-                net = "vss" if name == "dummy" else devices[name][1][terminal]
-                if net in ("vss", supply):
+    done = set()
+    for kind in found:
+        for name, _, ends, nets in found[kind]:
+            for terminal, (column, inner, outer) in ends.items():
+                if (kind, column) in done or (terminal, name) in linked:
+                    continue
+                done.add((kind, column))
+                net = nets[terminal]
+                if railed(net):
                     if (net == "vss") != (kind == "nfet"):
                         raise ValueError(f"{cell}: {name}'s {terminal} reaches the other row's rail")
                     drawing.wire(MET1, column, outer, column, rail_y[kind], LINE)
                     continue
-                if net not in track_y[kind]:
-                    raise ValueError(f"{cell}: {net} has no {kind} track")
                 y = track_y[kind][net]
                 drawing.wire(MET1, column, inner, column, y, LINE)
                 drawing.via1(column, y)
-                spans.setdefault((kind, net), []).append(column)
 
-    # straps between the two tiers
-    columns_of = {(name, finger): columns for kind in terminals for name, finger, columns in terminals[kind]}
-    both = {net for kind, net in spans if ("nfet", net) in spans and ("pfet", net) in spans}
-    if both != set(plan["straps"]):
-        raise ValueError(f"{cell}: straps for {sorted(plan['straps'])}, nets in both rows {sorted(both)}")
-    for net, places in plan["straps"].items():
-        for place in places if isinstance(places, list) else [places]:
-            x = nm(place) if isinstance(place, (int, float)) else columns_of[(place[0], 0)][place[1]][0]
-            drawing.wire(MET3, x, lower_y[net], x, upper_y[net], STRAP)
-            drawing.via2(x, lower_y[net])
-            drawing.via2(x, upper_y[net])
-            spans[("nfet", net)].append(x)
-            spans[("pfet", net)].append(x)
+    # links under the risers, level 0 at the gate contacts that the link passes and each further
+    # level one gate contact pitch beyond
+    gate_of = {name: (kind, ends["g"]) for kind in found for name, index, ends, _ in found[kind] if index == 0}
+    for (_, gate), (column, terminal, level) in linked.items():
+        kind, (gate_x, contact_y, _) = gate_of[gate]
+        facing = 1 if kind == "nfet" else -1
+        x = columns[(column, 0)][terminal]
+        low, high = min(gate_x, x) - PITCH, max(gate_x, x) + PITCH
+        passed = [ends["g"][1] for _, _, ends, _ in found[kind] if low <= ends["g"][0] <= high]
+        if level == 0 and any(min(gate_x, x) < ends["g"][0] < max(gate_x, x) for _, _, ends, _ in found[kind]):
+            raise ValueError(f"{cell}: {gate}'s link at level 0 runs into another gate contact")
+        y = facing * max(facing * y for y in passed) + facing * level * GATE_CONTACT
+        drawing.wire(LI, gate_x, contact_y, gate_x, y, CONTACT)
+        drawing.wire(LI, gate_x, y, x, y, CONTACT)
+        drawing.centred(MCON, x, y, CONTACT, CONTACT)
+        drawing.centred(MET1, x, y, LINE, LINE)
 
-    # shields over the whole width, tied to the row's rail at both sides
-    for kind, tracks in (("nfet", lower_y), ("pfet", upper_y)):
-        for key, y in tracks.items():
-            if key.startswith("-"):
-                for x in (left + 350, right - 350):
-                    drawing.wire(MET1, x, rail_y[kind], x, y, LINE)
-                    drawing.via1(x, y)
-                spans[(kind, key)] = [left + 350, right - 350]
+    for net, x in straps.items():
+        drawing.wire(MET3, x, lower_y[net], x, upper_y[net], STRAP)
+        drawing.via2(x, lower_y[net])
+        drawing.via2(x, upper_y[net])
 
-    # tracks, with nets that share one kept apart
+    # tracks, labelled where a port has its first
     for (kind, net), xs in spans.items():
         y = track_y[kind][net]
         text = net if net in ports and (kind == "nfet" or ("nfet", net) not in spans) else None
         drawing.wire(MET2, min(xs), y, max(xs), y, TRACK, text)
-    for kind, entries in (("nfet", lower), ("pfet", upper)):
-        for entry in entries:
-            extents = sorted((min(spans[(kind, net)]), max(spans[(kind, net)]))
-                             for net in entry if (kind, net) in spans)
-            for (_, end), (start, _) in zip(extents, extents[1:]):
-                if start - end < TRACK + 140:
-                    raise ValueError(f"{cell}: nets {entry} overlap on their shared track")
-    unused = [net for kind, entries in (("nfet", lower), ("pfet", upper)) for entry in entries for net in entry
-              if (kind, net) not in spans and not net[0].isdigit()]
-    if unused:
-        raise ValueError(f"{cell}: tracks with no terminal: {unused}")
-    missing = [net for net in ports if net not in ("vss", supply) and ("nfet", net) not in spans
-               and ("pfet", net) not in spans]
+    missing = [net for net in ports if not railed(net) and ("nfet", net) not in spans and ("pfet", net) not in spans]
     if missing:
         raise ValueError(f"{cell}: ports with no track: {missing}")
     return drawing.cell

@@ -43,12 +43,46 @@ def test_resize_is_one_table_entry(monkeypatch):
     assert wide_high - wide_low == pytest.approx(high - low + 1.0)
 
 
-def test_missing_strap_fails(monkeypatch):
+def test_link_between_different_nets_fails(monkeypatch):
     plans = copy.deepcopy(core.PLANS)
-    del plans["pipsa_comparator"]["straps"]["sn"]
+    plans["pipsa_comparator"]["links"][0] = ("xm3", "xm3", "d", 0)
     monkeypatch.setattr(core, "PLANS", plans)
-    with pytest.raises(ValueError, match="straps"):
+    with pytest.raises(ValueError, match="not one net"):
         core.draw("pipsa_comparator")
+
+
+def test_chain_without_a_shared_net_fails(monkeypatch):
+    plans = copy.deepcopy(core.PLANS)
+    plans["pipsa_retime"]["nfet"][0] = "xm28 xm1 xm26"
+    plans["pipsa_retime"]["nfet"][plans["pipsa_retime"]["nfet"].index("^xm1")] = "|"
+    monkeypatch.setattr(core, "PLANS", plans)
+    with pytest.raises(ValueError, match="cannot share"):
+        core.draw("pipsa_retime")
+
+
+def test_comparator_is_its_own_mirror_image():
+    drawn = core.draw("pipsa_comparator")
+    (_, _), (_, top) = drawn.bounding_box()
+    boxes = set()
+    for polygon in drawn.polygons:
+        (left, bottom), (right, high) = polygon.bounding_box()
+        if bottom > 0.6 and high < top - 0.9:
+            boxes.add((polygon.layer, polygon.datatype, round(left, 3), bottom, round(right, 3), high))
+    unmatched = [box for box in boxes if (box[0], box[1], -box[4], box[3], -box[2], box[5]) not in boxes]
+    # devices all mirrored; only wiring differs, where the cross links stand at two heights and
+    # the SR latch's outputs on two tracks that swap between tiers
+    assert 0 < len(unmatched) < 0.15 * len(boxes)
+    assert {(layer, datatype) for layer, datatype, *_ in unmatched} <= {core.LI, core.MCON, core.MET1, core.VIA1,
+                                                                        core.MET2, core.VIA2, core.MET3}
+
+
+def test_pairs_share_a_track_or_swap_between_tiers():
+    tracks = core.pack("cell", "pfet", [("a", "b")], {("pfet", "a"): {-1000, 500}, ("pfet", "b"): {-500, 1000}})
+    assert tracks == ({"b": 0, "a": 1}, 2)
+    tracks = core.pack("cell", "nfet", [("a", "b")], {("nfet", "a"): {-1000, 500}, ("nfet", "b"): {-500, 1000}})
+    assert tracks == ({"a": 0, "b": 1}, 2)
+    tracks = core.pack("cell", "nfet", [("a", "b")], {("nfet", "a"): {-3000, -500}, ("nfet", "b"): {500, 3000}})
+    assert tracks == ({"a": 0, "b": 0}, 1)
 
 
 def test_device_missing_from_the_table_fails(monkeypatch):
