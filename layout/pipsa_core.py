@@ -44,7 +44,7 @@ SIZES = {
 # the mirror axis between chains or at a shared column, "^" a single device centred on it, and "~"
 # flips a single device (those after the axis are drawn mirrored). Tracks are filled in the order
 # given, each net on the track nearest its row that is free over its span; the members of a tuple
-# take one track where their spans allow. Straps join a net's two tiers at a device terminal's
+# take one track where their spans allow, and nest where they overlap. Straps join a net's two tiers at a device terminal's
 # column or at x in um.
 PLANS = {
     "pipsa_comparator": {
@@ -64,9 +64,9 @@ PLANS = {
         "pfet": ["xm29 xm27", "xm23 xm18 xm18 xm18 xm15", "xm12", "xm10~ xm8", "^xm2~ xm2", "xm9 xm11", "xm13",
                  "xm17 xm20 xm20 xm20 xm25", "xm31 xm33"],
         "links": [("xm6", "xm7", "d", 1), ("xm7", "xm6", "d", 2), ("xm8", "xm9", "d", 1), ("xm9", "xm8", "d", 2)],
-        "lower": [("xn", "xp"), ("sn", "sp"), "tail", "clkb", ("snb", "spb"), ("d", "db"), ("doutn", "dummyn"),
+        "lower": [("xn", "xp"), ("sn", "sp"), "tail", "clkb", ("snb", "d", "db", "spb"), ("doutn", "dummyn"),
                   ("dout", "dummy"), "inp", "inn", "clk"],
-        "upper": [("xn", "xp"), ("sn", "sp"), "clkb", ("snb", "spb"), ("d", "db"), ("doutn", "dummyn"),
+        "upper": [("xn", "xp"), ("sn", "sp"), "clkb", ("snb", "d", "db", "spb"), ("doutn", "dummyn"),
                   ("dout", "dummy"), "clk"],
     },
     "pipsa_dac_unit": {
@@ -289,7 +289,7 @@ def pack(cell, kind, order, spans):
                 tracks.append([])
             tracks[index].append((low, high))
             placed[net] = index
-            first = index
+            first = index if first is None else first
     unplaced = sorted(net for tier, net in spans if tier == kind and net not in placed)
     if unplaced:
         raise ValueError(f"{cell}: {kind} nets with no track: {unplaced}")
@@ -299,9 +299,10 @@ def pack(cell, kind, order, spans):
 def choose_straps(cell, order, spans):
     """{net: x} of a third-metal strap for each net in both rows, at a column or between them.
 
-    Nets come in the lower tier's order; each takes the place nearest the axis of those that lengthen
-    its two tracks least and keep clear of the straps before it, and a tuple's second member takes
-    the mirror image of the first's place. The chosen places join the spans.
+    Nets come from the shortest span up; each takes the place nearest the axis of those that lengthen
+    its two tracks least and keep clear of the straps before it, and its mirror partner in a tuple
+    (the last member for the first, and so on inwards) takes the mirror image of that place. The
+    chosen places join the spans.
     """
     straps = {}
 
@@ -311,10 +312,18 @@ def choose_straps(cell, order, spans):
     def clear(x):
         return all(abs(x - other) >= STRAP_PITCH for other in straps.values())
 
+    groups = []
     for entry in order:
         entry = entry if isinstance(entry, tuple) else (entry,)
-        if ("pfet", entry[0]) not in spans or ("nfet", entry[0]) not in spans:
-            continue
+        groups += [(entry[index], entry[-1 - index]) for index in range(len(entry) // 2)]
+        groups += [(entry[len(entry) // 2],)] if len(entry) % 2 else []
+    groups = [entry for entry in groups if ("pfet", entry[0]) in spans and ("nfet", entry[0]) in spans]
+
+    def extent(net):
+        own = spans[("nfet", net)] | spans[("pfet", net)]
+        return max(own) - min(own)
+
+    for entry in sorted(groups, key=lambda entry: extent(entry[0])):
         own = set().union(*(spans[(kind, net)] for kind in ("nfet", "pfet") for net in entry))
         reach = 25 * STRAP_PITCH
         step = PITCH // 2 - PITCH // 2 % 5
@@ -522,7 +531,8 @@ def draw(cell):
         drawing.wire(LI, gate_x, contact_y, gate_x, y, CONTACT)
         drawing.wire(LI, gate_x, y, x, y, CONTACT)
         drawing.centred(MCON, x, y, CONTACT, CONTACT)
-        drawing.centred(MET1, x, y, LINE, LINE)
+        inner = next(ends[terminal][1] for name, index, ends, _ in found[kind] if (name, index) == (column, 0))
+        drawing.wire(MET1, x, inner, x, y, LINE)
 
     for net, x in straps.items():
         drawing.wire(MET3, x, lower_y[net], x, upper_y[net], STRAP)
