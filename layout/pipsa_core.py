@@ -64,9 +64,9 @@ PLANS = {
         "pfet": ["xm29 xm27", "xm23 xm18 xm18 xm18 xm15", "xm12", "xm10~ xm8", "^xm2~ xm2", "xm9 xm11", "xm13",
                  "xm17 xm20 xm20 xm20 xm25", "xm31 xm33"],
         "links": [("xm6", "xm7", "d", 1), ("xm7", "xm6", "d", 2), ("xm8", "xm9", "d", 1), ("xm9", "xm8", "d", 2)],
-        "lower": [("xn", "xp"), ("sn", "sp"), "tail", "clkb", ("snb", "d", "db", "spb"), ("doutn", "dummyn"),
+        "lower": [("xn", "xp"), ("sn", "sp"), "tail", "clkb", ("snb", "spb"), ("d", "db"), ("doutn", "dummyn"),
                   ("dout", "dummy"), "inp", "inn", "clk"],
-        "upper": [("xn", "xp"), ("sn", "sp"), "clkb", ("snb", "d", "db", "spb"), ("doutn", "dummyn"),
+        "upper": [("xn", "xp"), ("sn", "sp"), "clkb", ("snb", "spb"), ("d", "db"), ("doutn", "dummyn"),
                   ("dout", "dummy"), "clk"],
     },
     "pipsa_dac_unit": {
