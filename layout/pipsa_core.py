@@ -59,7 +59,7 @@ PLANS = {
     },
     "pipsa_retime": {
         "supply": "vddd",
-        "nfet": ["xm28 xm26", "xm22 xm19 xm19 xm14", "xm3 xm4 xm6", "^xm1", "xm7 xm5 xm3", "xm16 xm21 xm21 xm24",
+        "nfet": ["xm28 xm26", "xm22 xm19 xm19 xm14", "xm3 xm4 xm6", "^xm1~", "xm7 xm5 xm3", "xm16 xm21 xm21 xm24",
                  "xm30 xm32"],
         "pfet": ["xm29 xm27", "xm23 xm18 xm18 xm18 xm15", "xm12", "xm10~ xm8", "^xm2~ xm2", "xm9 xm11", "xm13",
                  "xm17 xm20 xm20 xm20 xm25", "xm31 xm33"],
