@@ -130,26 +130,36 @@ the cell's netlist in ``netlist/`` and takes every size from the ``SIZES``
 table at its top, so a resize is one line there and one in the netlist.
 
 Each cell has a row of nfets over the ground rail and a row of pfets under
-the supply rail, with their taps under the rails. Every terminal rises on
-first metal to a horizontal second-metal track of its net in the channel
-between the rows, the nfets to the lower tracks and the pfets to the upper
-ones, and a third-metal strap joins a net's two tracks. The rows are
-mirrored about the cell's axis, so each half of a differential circuit is
-the other's mirror image. A device whose source runs to a rail is drawn
-narrow, and its gate rises over the source side. The ``PLANS`` table gives
-the order of the devices, the order of the tracks and where the straps
-stand. Second-metal shield tracks, tied to the row's rail at both sides of
-the cell, separate the pairs of the flip-flop (D and DB, the sense nodes,
-their inversions, the internal nodes and the inputs), and each pair
-swaps its order between the two tiers, so that D and DB see the same
-neighbours and nearly the same wire length.
+the supply rail, with their taps under the rails. Devices stand in chains
+that share a source or drain column with their neighbour, so a node
+between two series or parallel devices is one contact column and no wire.
+The remaining terminals rise on first metal to horizontal second-metal
+tracks in the channel between the rows, the nfets to the lower tracks and
+the pfets to the upper ones, and a third-metal strap joins a net's two
+tracks. A track runs only over its own net's columns, and nets that do not
+overlap share one, each on the lowest free track in the order that
+``PLANS`` gives, so the sense nodes lie nearest the rows. The cross-coupled
+gates of each latch are joined to the other side's drain by short links in
+first-level interconnect under the risers, so sn stays in the left half and
+sp in the right, and the two share a track as mirror images. The rows are
+mirrored about the cell's axis, and the straps of a pair stand at mirrored
+places. Where the two members of a pair must both cross the axis (D and DB,
+the flip-flop's inversions snb and spb, the SR latch's outputs), they take
+neighbouring tracks, and the member nearer the row in the lower tier is the
+farther one in the upper, so that each sees nearly the same wiring.
 
-The comparator's input pair is split into two fingers each, drawn
-A B B A (common centroid) between two dummies whose terminals are all tied
-to ground, which LVS drops. The flip-flop's tail and output drivers are
-drawn as two equal fingers; the DAC unit's current source and cascode stay
-single devices, because two narrow fingers carried about 9% less current
-than the schematic's one.
+The comparator's input pair stands one device on each side of the axis, in
+one chain with the tail finger and the latch nfet of its side, and a dummy
+whose terminals are all tied to ground, which LVS drops, ends each chain.
+The pair is no longer interdigitated: in the first drawing of this layout,
+with a finger of each device on both sides, xn and xp both crossed the axis
+on stacked tracks, and with the other imbalances of that drawing the trip
+point moved beyond the comparator bench's 20 mV bracket. The flip-flop's
+tail, clock inverter pfet and output drivers are drawn as equal fingers,
+one tail finger on each side of the axis and the clock inverter in the
+middle of both rows; the DAC unit's current source and cascode stay single
+devices, because two narrow fingers carried about 9% less current than the
+schematic's one.
 
 The extracted netlists stand in every bench that simulates these cells
 (``[[cell]]`` entries of the modulator's configuration), and each cell has
@@ -160,10 +170,10 @@ capacitance only, run of 2026-12-23).
 ================= ========= ========= =================================== =========================================
 Cell              Area      Wiring    Row                                 tt / ss_cold / ff_hot
 ================= ========= ========= =================================== =========================================
-pipsa_comparator  434 um2   86 fF     resolution at 0.1 mV, at most       1503 / 2159 / 1153 ps (met)
+pipsa_comparator  218 um2   48 fF     resolution at 0.1 mV, at most       1088 / 1960 / 853 ps (met)
                                       2200 ps
-pipsa_retime      697 um2   176 fF    t_ff, 200 to 400 ps                 538 / 690 / 443 ps (missed)
-pipsa_dac_unit    60 um2    8 fF      rise-fall difference, at most       0.09 / 0.10 / 0.10 ps (met)
+pipsa_retime      479 um2   99 fF     t_ff, 200 to 400 ps                 340 / 423 / 285 ps (missed)
+pipsa_dac_unit    47 um2    7 fF      rise-fall difference, at most       0.10 / 0.11 / 0.11 ps (met)
                                       10 ps
 ================= ========= ========= =================================== =========================================
 
@@ -173,6 +183,8 @@ pulse's delay between 0.54 and 0.58 of a 200 MHz period, where the ideal
 loop loses under 0.5 dB. The DAC unit's bench drives D and DB from equal
 300 ohm sources, so its figure shows only the drawn pair's imbalance.
 
-The channel costs speed. Without its wiring capacitance the extracted
-flip-flop gives 236 ps at tt against 213 ps for the schematic, and the
-extracted comparator 534 ps against 468 ps.
+The wiring still costs speed. On a drawing close to the kept one
+(1120 ps at tt), ngspice on the comparator bench's deck with the wiring
+capacitors taken out gave 515 ps against 468 ps for the schematic, and
+with only those of sn and sp taken out 692 ps. The schematic flip-flop gives a t_ff of 200, 245 and 164 ps
+at tt, ss_cold and ff_hot.

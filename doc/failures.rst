@@ -191,6 +191,52 @@ delay_spread_mismatch reached 58 ps on the extracted cells.
    the bench's bracket of plus and minus 150 mV (comparator offset plus
    the DAC0 step). Not fixed.
 
+In the first chained drawing the extracted comparator's trip point lay beyond its bench's 20 mV bracket.
+   The input pair was split into a finger of each device on both sides of
+   the axis, so xn and xp both crossed it on stacked tracks, and so did sn
+   and sp through the latch's cross-coupled gates. Each net then met
+   different neighbours from its partner. Now one pair device stands on
+   each side, the cross-coupled gates reach the other side's drain through
+   short links in first-level interconnect, so sn and sp share one track as
+   mirror images, and a pair that must cross takes neighbouring tracks in
+   swapped order in the two tiers.
+
+Two cross links shorted sn to sp.
+   Each link rises from its gate to its own height and then runs across.
+   Where a drain column lay beyond the other side's gate, that gate's rise
+   crossed the first link. The latch is now ordered with both gates outside
+   both drains, and the script refuses a link at the gates' own height that
+   would pass another gate contact. A link that ran at the gate contacts'
+   height of the flip-flop's latch pfets also crossed the wider clock
+   inverter's diffusion; links now stand beyond the lowest gate contact
+   that they pass.
+
+LVS found the flip-flop's keepers 0.645 um wide instead of 0.42 um.
+   In a chain, the wider neighbour's diffusion ran 145 nm past the shared
+   column and reached the long keeper gate, whose edge is only 140 nm from
+   the column. A wider device's diffusion now stops at a narrower
+   neighbour's column.
+
+The extracted flip-flop's rising and falling decisions differed by 7.4 ps at tt.
+   Its clock inverter nfet is one 0.5 um device in the middle of the row,
+   and its drain, on the D side, coupled the inverted clock to sn and xn
+   more than to sp and xp. Flipped, with its drain on the DB side, the
+   difference is 4.0 ps the other way (5.2 ps at ss_cold).
+
+The second drawing still leaves the comparator too slow at ss_cold.
+   Shared columns, packed tracks and the cross links cut the comparator's
+   wiring from 86.5 to 48.0 fF and the flip-flop's from 176 to 98.5 fF. The
+   comparator now resolves 0.1 mV in 1.09 ns at tt and 1.96 ns at ss_cold
+   (schematic 0.47 and about 0.92 ns); in the delay bench at ss_cold it has
+   still not resolved when the falling edge comes, so delay_spread is not
+   measured there. Taking only the wiring of sn and sp out of the
+   extracted netlist of a close drawing took 1.12 ns at tt to 0.69 ns:
+   their 7 fF each is spread over
+   risers, links, a strap, their tracks and the couplings to snb, xn and
+   the rails, and the sense-node buffers cannot stand beside both the
+   latch and the SR latch. The flip-flop's t_ff is 423 ps at ss_cold
+   against 400 ps. Not fixed.
+
 Benches
 -------
 

@@ -70,9 +70,9 @@ exist yet.
 | tran_dc | at most 6 %FS | 1.41 at tt, ss_cold and ff_hot in both ranges | agree bench, whole CI run of 2026-12-23 |
 | delay_spread | at most 25 ps | 9.9 ps at tt, 20.0 ps at ff_hot; not measured at ss_cold, where the comparator has not resolved 0.1 mV by the falling edge (missed) | delay bench, extracted cells (schematic: 2.1, 1.6 and 6.7 ps) |
 | delay_spread_mismatch | at most 25 ps | 58.0 ps worst of 7 seeded samples, the eighth unmeasured (missed) | delay bench, tt, extracted cells (schematic: 22.6 ps) |
-| resolution (comparator's own row) | at most 2200 ps | 1503, 2159 and 1153 ps at tt, ss_cold and ff_hot | comparator bench, extracted |
-| tff (flip-flop's own row) | 200 to 400 ps | 538, 690 and 443 ps (missed) | retime bench, extracted |
-| rise_fall (DAC unit's own row) | at most 10 ps | 0.09, 0.10 and 0.10 ps | dac_unit bench, extracted |
+| resolution (comparator's own row) | at most 2200 ps | 1088, 1960 and 853 ps at tt, ss_cold and ff_hot | comparator bench, extracted |
+| tff (flip-flop's own row) | 200 to 400 ps | 340, 423 (missed) and 285 ps | retime bench, extracted (schematic: 200, 245 and 164 ps) |
+| rise_fall (DAC unit's own row) | at most 10 ps | 0.10, 0.11 and 0.11 ps | dac_unit bench, extracted |
 | rccal_error (own row) | within 3% | -1.69 and -1.74% at tt, -3.36 and -3.23% at ss_cold (missed), -1.95 and -2.24% at ff_hot (50 and 200 MHz) | rccal bench, whole CI run of 2026-12-23 |
 | sndr, sndr_mismatch, model_agreement, stretch rows | see the specification | not measured | the model is not built yet |
 | decim_bench, decim_reset, decim_setup, decim_hold, decim_route | see the specification | not measured | the decimator is not built yet |

@@ -50,3 +50,88 @@ The delay_spread row was first met on the schematic; the layout makes it
 miss at ss_cold. The CPU time of a delay run at one corner without
 mismatch was 71 to 78 s (cpu_s); each cell configuration's whole run took
 under 2 minutes of wall time.
+
+# Second pass: chains with shared columns, packed tracks, cross links
+
+The second drawing puts devices in chains that share source and drain
+columns, runs each track only over its own net's columns and packs nets
+that do not overlap onto one track, and joins each latch's cross-coupled
+gates to the other side's drain with links in first-level interconnect.
+The flip-flop's drivers follow the schematic's resize (xm18 and xm20
+w=12, xm19 and xm21 w=4). All figures are on extracted cells unless
+named. `signoff run` lines ran the cell's own configuration at tt,
+ss_cold and ff_hot with `-j 2`; wiring is the cell's `wiring_fF` figure.
+
+## Wiring and area
+
+| Cell | First pass | Second pass (kept) |
+|---|---|---|
+| pipsa_comparator | 86.5 fF, 434 um2; sn 8.5 fF, outp 15.8 fF, clk 14.2 fF | 48.0 fF, 218 um2; sn 7.1 fF, outp 10.5 fF, clk 8.3 fF |
+| pipsa_retime | 175.6 fF, 697 um2 (189.8 fF once the drivers were resized); sn 26.6 fF, d 30.1 fF, clkb 28.5 fF | 98.5 fF, 479 um2; sn 11.2 fF, d 19.4 fF, clkb 14.0 fF |
+| pipsa_dac_unit | 8.0 fF, 60 um2 | 7.4 fF, 47 um2 |
+
+## Comparator resolution at 0.1 mV (row at most 2200 ps)
+
+| Layout | Run | Figures, tt / ss_cold / ff_hot |
+|---|---|---|
+| chains, packed tracks, pair split A B A B across the axis, no links | `signoff run` pipsa_comparator | wiring 62.8 fF; no figure: the trip point lay beyond the bench's 20 mV bracket |
+| one pair device each side, cross links, SR latch outputs stacked | `signoff run` pipsa_comparator | 1136 / 2009 / 892 ps, wiring 48.0 fF (DRC failed on a link's spacing, mended next) |
+| pfet latch in the order that keeps links apart, mirrored straps | `signoff run` pipsa_comparator | 1120 / 1995 / 876 ps, wiring 48.2 fF |
+| as above, 0.9 um diffusion gap at the axis, buffer beside the pair chain (kept) | `signoff run` pipsa_comparator | 1088 / 1960 / 853 ps (met), wiring 48.0 fF, 218 um2 |
+| sense-node buffers in the middle of both rows (not kept) | `signoff run` pipsa_comparator | 1149 / 2015 / 899 ps, wiring 52.0 fF (sn 6.7 fF, but snb 6.5 fF) |
+| track pitch 0.70 um instead of 0.52 um (not kept) | `signoff run` pipsa_comparator | 1092 / 1955 / 856 ps, wiring 48.9 fF |
+
+Which wiring costs the time: ngspice on the comparator bench's own deck at
+tt, with the wiring capacitors that touch the named nets taken out of the
+extracted netlist.
+
+| Nets whose wiring was taken out | resolution_ps, layout of row 3 above | resolution_ps, kept layout |
+|---|---|---|
+| none | 1120.0 | 1088.3 |
+| all | 515.3 | |
+| sn and sp | 691.6 | |
+| outp and outn | 940.9 | |
+| snb and spb | 929.1 | |
+| clk | 1057.2 | |
+| xn, xp and tail | 1035.2 | |
+| vss and vdda | 998.3 | |
+| sn to sp only | | 1018.5 |
+| sn and sp to the rails | | 1004.1 |
+| sn and sp to snb and spb | | 1016.0 |
+| sn and sp to xn, xp and tail | | 1038.3 |
+| sn and sp to clk, outp and outn | | 991.3 |
+
+## Flip-flop t_ff (row 200 to 400 ps) and its rise-fall difference
+
+Schematic (`signoff sim signoff/pipsa_retime.toml retime --schematic`):
+t_ff 199.9, 245.0 and 163.8 ps at tt, ss_cold and ff_hot, rise-fall 0.
+
+| Layout | Run | tff_ps for decisions 1 and 0, rise_fall_ps; tt / ss_cold / ff_hot |
+|---|---|---|
+| chains, clock inverter at the row's end, pairs stacked | `signoff run` pipsa_retime | 347.1 and 357.5, 10.37 / 439.8 and 455.2, 15.42 / 283.8 and 291.0, 7.19; wiring 88.5 fF |
+| clock inverter in the middle of both rows, cross links, one tail finger each side | `signoff run` pipsa_retime | 340.8 and 337.5, 3.36 / 424.0 and 419.8, 4.20 / 285.0 and 282.4, 2.54; wiring 97.3 fF |
+| mirrored straps, pairs side by side | `signoff run` pipsa_retime | 343.0 and 337.5, 5.49 / 427.1 and 420.2, 6.97 / 286.6 and 282.4, 4.22; wiring 101.1 fF |
+| as above, snb d db spb nested on four tracks | `signoff run` pipsa_retime | 339.1 and 330.0, 9.16 / 421.8 and 410.1, 11.75 / 283.4 and 276.3, 7.14; wiring 98.7 fF |
+| pairs side by side again, straps placed from the shortest span up | `signoff run` pipsa_retime | 342.1 and 334.7, 7.42 / 425.6 and 416.0, 9.57 / 285.9 and 280.3, 5.62 |
+| D and DB between two empty tracks (not kept) | `signoff run` pipsa_retime | 344.6 and 335.6, 9.07 / 428.8 and 417.1, 11.65 / 288.0 and 281.1, 6.92; wiring 101.0 fF |
+| pairs side by side, clock inverter's drain on the DB side (kept) | `signoff run` pipsa_retime | 336.3 and 340.3, 4.01 / 418.2 and 423.3, 5.16 (missed) / 281.5 and 284.7, 3.18; wiring 98.5 fF, 479 um2 |
+
+The clock inverter's nfet is one 0.5 um device in the middle of the row,
+so its drain sits on one side of the axis; flipping it moved the
+rise-fall difference from 7.4 ps one way to 4.0 ps the other at tt.
+
+## DAC unit (row at most 10 ps)
+
+| Layout | Run | Figures, tt / ss_cold / ff_hot |
+|---|---|---|
+| switch pair as before, every device a chain of one (kept) | `signoff run` pipsa_dac_unit | rise_fall_ps 0.095 / 0.111 / 0.111 (met), unit 4.774 / 4.736 / 4.775 uA; wiring 7.4 fF, 47 um2 |
+
+## Decision path (delay bench of the modulator's configuration)
+
+| Layout | Run | Figures |
+|---|---|---|
+| chains, first kept comparator (row 4 above), retime of its time | `signoff sim` delay, ss_cold, no mismatch | stopped: no crossing of the comparator's outputs within the half period at 0.1 mV; trip points -42.3 and 37.2 mV |
+| kept comparator, flip-flop before its clock inverter was flipped | `signoff sim` delay, tt, no mismatch | spread_ps 7.25 to 10.34, dac1_rise_fall_ps 7.07, tff_ps 725.1 (from the CLK pin), rho 0.5887, resolution_ps 1130.5, cpu_s 131.7 |
+| kept cells | `signoff sim` delay, ss_cold, no mismatch | stopped as above; trip points -39.2 and 40.5 mV |
+| kept cells | `signoff sim` delay, tt, no mismatch | spread_ps 4.48 to 6.90 (met), dac1_rise_fall_ps 4.31 (met), tff_ps 725.0, rho 0.5887, resolution_ps 1127.9, cpu_s 124.0 |
+| kept cells | `signoff sim` delay, ff_hot, no mismatch | spread_ps 3.67 to 11.19 (met), dac1_rise_fall_ps 3.58 (met), tff_ps 589.9, rho 0.5702, resolution_ps 885.1, cpu_s 118.7 |
