@@ -80,6 +80,7 @@ ss_cold and ff_hot with `-j 2`; wiring is the cell's `wiring_fF` figure.
 | as above, 0.9 um diffusion gap at the axis, buffer beside the pair chain (kept) | `signoff run` pipsa_comparator | 1088 / 1960 / 853 ps (met), wiring 48.0 fF, 218 um2 |
 | sense-node buffers in the middle of both rows (not kept) | `signoff run` pipsa_comparator | 1149 / 2015 / 899 ps, wiring 52.0 fF (sn 6.7 fF, but snb 6.5 fF) |
 | track pitch 0.70 um instead of 0.52 um (not kept) | `signoff run` pipsa_comparator | 1092 / 1955 / 856 ps, wiring 48.9 fF |
+| SR latch outputs on two tracks with the clock's between them (not kept) | `signoff sim` comparator, ss_cold | ss_cold 1945 ps against 1960 ps kept; wiring 47.3 fF, outp to outn 2.75 fF against 4.62 fF |
 
 Which wiring costs the time: ngspice on the comparator bench's own deck at
 tt, with the wiring capacitors that touch the named nets taken out of the
@@ -135,3 +136,6 @@ rise-fall difference from 7.4 ps one way to 4.0 ps the other at tt.
 | kept cells | `signoff sim` delay, ss_cold, no mismatch | stopped as above; trip points -39.2 and 40.5 mV |
 | kept cells | `signoff sim` delay, tt, no mismatch | spread_ps 4.48 to 6.90 (met), dac1_rise_fall_ps 4.31 (met), tff_ps 725.0, rho 0.5887, resolution_ps 1127.9, cpu_s 124.0 |
 | kept cells | `signoff sim` delay, ff_hot, no mismatch | spread_ps 3.67 to 11.19 (met), dac1_rise_fall_ps 3.58 (met), tff_ps 589.9, rho 0.5702, resolution_ps 885.1, cpu_s 118.7 |
+| kept cells | `signoff sim` delay, tt, 8 seeded mismatch samples | spread_ps worst of the three DACs per sample 12.51, 7.63, 19.30, 14.10, 13.78, 13.48, 4.53, 18.34: 19.30 worst (met); dac1_rise_fall_ps 6.64, 7.39, 12.21, 2.54, 6.98, 1.90, 3.44, 5.82: 12.21 worst (dac1_rise_fall_mismatch missed); resolution_ps 1092 to 1228; every trip point found within the bracket |
+| schematic | `signoff sim` delay, ss_cold, no mismatch, `--schematic` | spread_ps 0.17 to 1.06, dac1_rise_fall_ps 0.10, tff_ps 672.7, rho 0.5633, resolution_ps 922.7, cpu_s 123.8 |
+| kept cells with the first redraw of tests/faults/d_beside_sense_node.patch (D's tracks packed next to the shared track of sn and sp in both tiers) | `signoff sim` delay, tt, no mismatch | spread_ps 4.65 to 6.34, rise_fall_ps 4.66 (fault not caught: D sat beside sn and sp alike) |
