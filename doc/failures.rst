@@ -237,6 +237,13 @@ The second drawing still leaves the comparator too slow at ss_cold.
    latch and the SR latch. The flip-flop's t_ff is 423 ps at ss_cold
    against 400 ps. Not fixed.
 
+The layout fault stopped being caught once the flip-flop's sense nodes shared a track.
+   Packed next to that shared track, D sat beside sn and sp alike over a
+   few micrometres, and the delay spread stayed at 6.3 ps. Beside sn alone
+   it reached 13.3 ps. The fault now also drops the latch's cross links,
+   so sn and sp each cross the axis on a track of their own, and packs D
+   between them in both tiers: 27.5 ps at tt, caught.
+
 Benches
 -------
 
