@@ -54,7 +54,8 @@ def test_link_between_different_nets_fails(monkeypatch):
 def test_chain_without_a_shared_net_fails(monkeypatch):
     plans = copy.deepcopy(core.PLANS)
     plans["pipsa_retime"]["nfet"][0] = "xm28 xm1 xm26"
-    plans["pipsa_retime"]["nfet"][plans["pipsa_retime"]["nfet"].index("^xm1")] = "|"
+    row = plans["pipsa_retime"]["nfet"]
+    row[next(index for index, entry in enumerate(row) if entry.startswith("^xm1"))] = "|"
     monkeypatch.setattr(core, "PLANS", plans)
     with pytest.raises(ValueError, match="cannot share"):
         core.draw("pipsa_retime")
