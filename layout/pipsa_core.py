@@ -381,9 +381,7 @@ def draw(cell):
             if axis_at is not None:
                 mirrored = True
             sides = orient(cell, names, devices, flipped)
-            sized = [finger(name) for name in names]
-            width = 2 * CONTACT_EDGE + sum(spacing(length) for _, length in sized)
-            items.append({"names": names, "sides": sides, "sizes": sized, "width": width,
+            items.append({"names": names, "sides": sides, "sizes": [finger(name) for name in names],
                           "axis": axis_at, "centred": centred})
         rows[kind] = items
 
@@ -417,6 +415,8 @@ def draw(cell):
     for kind in rows:
         if rows[kind]:
             _, axis, _ = place(kind, 0, 1, Drawing("sketch"), 0)
+            if axis is None:
+                raise ValueError(f"{cell}: the {kind} row has no mirror axis")
             shift[kind] = -axis
 
     # terminals of each row, before the heights are known
