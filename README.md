@@ -68,7 +68,7 @@ exist yet.
 | power | at most 1.3 mW | 1.040 mW at tt, -4 dBFS, 200 MHz | tran bench, tt |
 | tran_sndr | at least 56 dB | 58.19 dB (records 57.35, 56.32, 62.80, 58.62) | tran bench, tt, four 2048-cycle records |
 | tran_dc | at most 6 %FS | 1.41 at tt, ss_cold and ff_hot in both ranges | agree bench, whole CI run of 2026-12-23 |
-| delay_spread | at most 25 ps | 6.9 ps at tt, 11.2 ps at ff_hot; not measured at ss_cold, where the comparator has not resolved 0.1 mV by the falling edge (missed) | delay bench, extracted cells, `runs/layout-2026-12-23.md` |
+| delay_spread | at most 25 ps | 6.9 ps at tt, 11.2 ps at ff_hot; not measured at ss_cold, where the comparator has not resolved 0.1 mV by the falling edge (missed) | delay bench, extracted cells, `runs/layout-2026-12-23.md` (schematic: 1.21, 1.06 and 4.08 ps) |
 | delay_spread_mismatch | at most 25 ps | 19.3 ps worst of 8 seeded samples | delay bench, tt, extracted cells |
 | dac1_rise_fall (project row) | at most 10 ps | 4.3 ps at tt, 3.6 ps at ff_hot; not measured at ss_cold | delay bench, extracted cells |
 | dac1_rise_fall_mismatch (project row) | at most 10 ps | 12.2 ps in one of 8 seeded samples, the others 1.9 to 7.4 ps (missed) | delay bench, tt, extracted cells |

@@ -137,6 +137,8 @@ rise-fall difference from 7.4 ps one way to 4.0 ps the other at tt.
 | kept cells | `signoff sim` delay, tt, no mismatch | spread_ps 4.48 to 6.90 (met), dac1_rise_fall_ps 4.31 (met), tff_ps 725.0, rho 0.5887, resolution_ps 1127.9, cpu_s 124.0 |
 | kept cells | `signoff sim` delay, ff_hot, no mismatch | spread_ps 3.67 to 11.19 (met), dac1_rise_fall_ps 3.58 (met), tff_ps 589.9, rho 0.5702, resolution_ps 885.1, cpu_s 118.7 |
 | kept cells | `signoff sim` delay, tt, 8 seeded mismatch samples | spread_ps worst of the three DACs per sample 12.51, 7.63, 19.30, 14.10, 13.78, 13.48, 4.53, 18.34: 19.30 worst (met); dac1_rise_fall_ps 6.64, 7.39, 12.21, 2.54, 6.98, 1.90, 3.44, 5.82: 12.21 worst (dac1_rise_fall_mismatch missed); resolution_ps 1092 to 1228; every trip point found within the bracket |
+| schematic | `signoff sim` delay, tt, no mismatch, `--schematic` | spread_ps 0.22 to 1.21, dac1_rise_fall_ps 0.17, tff_ps 516.1, rho 0.5513, resolution_ps 485.3 |
+| schematic | `signoff sim` delay, ff_hot, no mismatch, `--schematic` | spread_ps 0.40 to 4.08, dac1_rise_fall_ps 0.37, tff_ps 420.0, rho 0.5402, resolution_ps 379.4 |
 | schematic | `signoff sim` delay, ss_cold, no mismatch, `--schematic` | spread_ps 0.17 to 1.06, dac1_rise_fall_ps 0.10, tff_ps 672.7, rho 0.5633, resolution_ps 922.7, cpu_s 123.8 |
 | kept cells with the first redraw of tests/faults/d_beside_sense_node.patch (D's tracks packed next to the shared track of sn and sp in both tiers) | `signoff sim` delay, tt, no mismatch | spread_ps 4.65 to 6.34, rise_fall_ps 4.66 (fault not caught: D sat beside sn and sp alike) |
 | kept cells with D's nfet tracks beside sn only, the nfet cross links dropped (trial of the fault) | `signoff sim` delay, tt, no mismatch | spread_ps 10.90 to 13.28, dac1_rise_fall_ps 10.90 (delay_spread not caught) |
