@@ -80,6 +80,8 @@ ss_cold and ff_hot with `-j 2`; wiring is the cell's `wiring_fF` figure.
 | as above, 0.9 um diffusion gap at the axis, buffer beside the pair chain (kept) | `signoff run` pipsa_comparator | 1088 / 1960 / 853 ps (met), wiring 48.0 fF, 218 um2 |
 | sense-node buffers in the middle of both rows (not kept) | `signoff run` pipsa_comparator | 1149 / 2015 / 899 ps, wiring 52.0 fF (sn 6.7 fF, but snb 6.5 fF) |
 | track pitch 0.70 um instead of 0.52 um (not kept) | `signoff run` pipsa_comparator | 1092 / 1955 / 856 ps, wiring 48.9 fF |
+| sense nodes on the tracks nearest the rows, xn and xp next (not kept) | `signoff sim` comparator, ss_cold | ss_cold 1924 ps against 1960 ps kept |
+| 1.5 um diffusion gap at the axis instead of 0.9 um (not kept) | `signoff sim` comparator, ss_cold | ss_cold 1957 ps |
 | SR latch outputs on two tracks with the clock's between them (not kept) | `signoff sim` comparator, ss_cold | ss_cold 1945 ps against 1960 ps kept; wiring 47.3 fF, outp to outn 2.75 fF against 4.62 fF |
 
 Which wiring costs the time: ngspice on the comparator bench's own deck at
