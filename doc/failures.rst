@@ -258,6 +258,103 @@ The planted fault "retiming stage clocked on the comparator's edge" is not caugh
    startup row, where the extra period of loop delay shows, and a second
    slip that lets the comparator drive the DACs is caught by delay_spread.
 
+The extracted comparator resolved 0.1 mV in 1.86 ns at tt, against 0.47 ns on the schematic.
+   In the first drawing the regeneration nodes sn and sp carried about
+   16 fF of wiring each, 5 fF of it between them on neighbouring tracks of
+   the channel and on parallel risers, and the SR latch's outputs 7.6 fF
+   between each other. Spare tracks between the members of each pair, the
+   sense nodes nearest the rows, the latch pair beside the axis and the
+   straps within 3.2 um of it gave 1.50 ns at tt and 2.16 ns at ss_cold,
+   which meets the 2.2 ns row with little margin. In the delay bench at
+   ss_cold, with DAC0 and C2 behind R0, the comparator still had not
+   resolved 0.1 mV when the falling edge came, so delay_spread cannot be
+   measured there and fails. The channel itself is the limit: without its
+   wiring the cell resolves in 0.53 ns. Not fixed.
+
+The extracted comparator's trip point moved by 5 to 17 mV while the layout was reworked.
+   The capacitances of sn, xn and their neighbours differ by up to 1 fF
+   from those of sp and xp, mostly because the A B B A input pair is not
+   its own mirror image. The delay bench finds the trip point by bisection,
+   and an untrimmed comparator offset is allowed, so it is left as drawn.
+
+The extracted flip-flop's rising and falling decisions differed by 13.4 ps.
+   D and DB, and the sense nodes, sat on neighbouring tracks, so each saw
+   different neighbours (DB beside snb, sn beside spb), and the clock
+   inverter stood on the axis between the two halves. Each pair now lies
+   between shields and swaps its order between the two tiers, and the clock
+   inverter moved to the row's end: 3.5 ps in the flip-flop's bench, and
+   a delay spread of 9.9 ps at tt against 22.1 ps before.
+
+The extracted DAC unit sank 4.36 uA against the schematic's 4.77 uA.
+   Its current source and cascode had been split into two 1 um fingers,
+   and the narrow devices carry less current than one of 2 um. They are now
+   drawn as single devices.
+
+The extracted flip-flop's t_ff is 538 ps at tt and 690 ps at ss_cold, against a 200 to 400 ps row.
+   The channel puts 20 to 25 fF of wiring on each of D, DB, sn, sp and the
+   inverted clock. Not fixed; a denser drawing, with the pairs routed
+   within the rows instead of in the channel, is the way to mend it.
+
+delay_spread_mismatch reached 58 ps on the extracted cells.
+   The schematic gave 22.6 ps with 2.4 ps of margin before any wiring, and
+   the extracted D and DB edges are slower, so a switch pair's mismatch moves
+   the steering point further in time. One sample's trip point lay beyond
+   the bench's bracket of plus and minus 150 mV (comparator offset plus
+   the DAC0 step). Not fixed.
+
+In the first chained drawing the extracted comparator's trip point lay beyond its bench's 20 mV bracket.
+   The input pair was split into a finger of each device on both sides of
+   the axis, so xn and xp both crossed it on stacked tracks, and so did sn
+   and sp through the latch's cross-coupled gates. Each net then met
+   different neighbours from its partner. Now one pair device stands on
+   each side, the cross-coupled gates reach the other side's drain through
+   short links in first-level interconnect, so sn and sp share one track as
+   mirror images, and a pair that must cross takes neighbouring tracks in
+   swapped order in the two tiers.
+
+Two cross links shorted sn to sp.
+   Each link rises from its gate to its own height and then runs across.
+   Where a drain column lay beyond the other side's gate, that gate's rise
+   crossed the first link. The latch is now ordered with both gates outside
+   both drains, and the script refuses a link at the gates' own height that
+   would pass another gate contact. A link that ran at the gate contacts'
+   height of the flip-flop's latch pfets also crossed the wider clock
+   inverter's diffusion; links now stand beyond the lowest gate contact
+   that they pass.
+
+LVS found the flip-flop's keepers 0.645 um wide instead of 0.42 um.
+   In a chain, the wider neighbour's diffusion ran 145 nm past the shared
+   column and reached the long keeper gate, whose edge is only 140 nm from
+   the column. A wider device's diffusion now stops at a narrower
+   neighbour's column.
+
+The extracted flip-flop's rising and falling decisions differed by 7.4 ps at tt.
+   Its clock inverter nfet is one 0.5 um device in the middle of the row,
+   and its drain, on the D side, coupled the inverted clock to sn and xn
+   more than to sp and xp. Flipped, with its drain on the DB side, the
+   difference is 4.0 ps the other way (5.2 ps at ss_cold).
+
+The second drawing still leaves the comparator too slow at ss_cold.
+   Shared columns, packed tracks and the cross links cut the comparator's
+   wiring from 86.5 to 48.0 fF and the flip-flop's from 176 to 98.5 fF. The
+   comparator now resolves 0.1 mV in 1.09 ns at tt and 1.96 ns at ss_cold
+   (schematic 0.47 and about 0.92 ns); in the delay bench at ss_cold it has
+   still not resolved when the falling edge comes, so delay_spread is not
+   measured there. Taking only the wiring of sn and sp out of the
+   extracted netlist of a close drawing took 1.12 ns at tt to 0.69 ns:
+   their 7 fF each is spread over
+   risers, links, a strap, their tracks and the couplings to snb, xn and
+   the rails, and the sense-node buffers cannot stand beside both the
+   latch and the SR latch. The flip-flop's t_ff is 423 ps at ss_cold
+   against 400 ps. Not fixed.
+
+The layout fault stopped being caught once the flip-flop's sense nodes shared a track.
+   Packed next to that shared track, D sat beside sn and sp alike over a
+   few micrometres, and the delay spread stayed at 6.3 ps. Beside sn alone
+   it reached 13.3 ps. The fault now also drops the latch's cross links,
+   so sn and sp each cross the axis on a track of their own, and packs D
+   between them in both tiers: 27.5 ps at tt, caught.
+
 Benches
 -------
 
@@ -269,6 +366,12 @@ A sequencer check took 2.4 minutes for 44 clock periods.
 A 2 ps analysis step made one delay corner take 4 minutes.
    A 10 ps step, and ngspice driven through a pipe so that the kit loads
    once, brought it to about 1 minute.
+
+The comparator bench's trip-point search never ended.
+   A vector made by ``let`` belongs to the plot that is current, and each
+   ``tran`` makes a new one, so the search's bounds were lost after the
+   first run and every later run repeated the same input. The bench now
+   keeps its vectors in the ``const`` plot and returns to it after every run.
 
 The bias bench's supply current included the IREF reference.
    The reference model drew from the same VDDA. It now has its own supply

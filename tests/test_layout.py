@@ -1,0 +1,102 @@
+import copy
+import importlib.util
+import pathlib
+
+import pytest
+
+SCRIPT = pathlib.Path(__file__).resolve().parent.parent / "layout" / "pipsa_core.py"
+spec = importlib.util.spec_from_file_location("pipsa_core", SCRIPT)
+core = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(core)
+
+PORTS = {
+    "pipsa_comparator": {"clk", "inp", "inn", "outp", "outn", "vdda", "vss"},
+    "pipsa_retime": {"clk", "inp", "inn", "d", "db", "dout", "vddd", "vss"},
+    "pipsa_dac_unit": {"d", "db", "outp", "outn", "vbdac", "vbcas", "vss"},
+}
+
+
+@pytest.mark.parametrize("cell", sorted(PORTS))
+def test_every_port_is_labelled_once_on_metal(cell):
+    drawn = core.draw(cell)
+    texts = [label.text for label in drawn.labels]
+    assert sorted(texts) == sorted(PORTS[cell])
+    assert {(label.layer, label.texttype) for label in drawn.labels} <= set(core.LABEL.values())
+
+
+def test_dac_switch_pair_is_mirrored():
+    drawn = core.draw("pipsa_dac_unit")
+    positions = {label.text: label.origin for label in drawn.labels}
+    # d and db share one track, at mirrored places about the axis
+    assert positions["d"][1] == pytest.approx(positions["db"][1])
+    assert positions["d"][0] == pytest.approx(-positions["db"][0])
+    assert positions["d"][0] < 0
+
+
+def test_resize_is_one_table_entry(monkeypatch):
+    (_, low), (_, high) = core.draw("pipsa_dac_unit").bounding_box()
+    sizes = copy.deepcopy(core.SIZES)
+    sizes["pipsa_dac_unit"]["xm3"] = (3, 0.15, 1)
+    monkeypatch.setattr(core, "SIZES", sizes)
+    (_, wide_low), (_, wide_high) = core.draw("pipsa_dac_unit").bounding_box()
+    # the switch, now the tallest device, lifts the tracks by its extra micron
+    assert wide_high - wide_low == pytest.approx(high - low + 1.0)
+
+
+def test_link_between_different_nets_fails(monkeypatch):
+    plans = copy.deepcopy(core.PLANS)
+    plans["pipsa_comparator"]["links"][0] = ("xm3", "xm3", "d", 0)
+    monkeypatch.setattr(core, "PLANS", plans)
+    with pytest.raises(ValueError, match="not one net"):
+        core.draw("pipsa_comparator")
+
+
+def test_chain_without_a_shared_net_fails(monkeypatch):
+    plans = copy.deepcopy(core.PLANS)
+    plans["pipsa_retime"]["nfet"][0] = "xm28 xm1 xm26"
+    row = plans["pipsa_retime"]["nfet"]
+    row[next(index for index, entry in enumerate(row) if entry.startswith("^xm1"))] = "|"
+    monkeypatch.setattr(core, "PLANS", plans)
+    with pytest.raises(ValueError, match="cannot share"):
+        core.draw("pipsa_retime")
+
+
+def test_comparator_is_its_own_mirror_image():
+    drawn = core.draw("pipsa_comparator")
+    (_, _), (_, top) = drawn.bounding_box()
+    boxes = set()
+    for polygon in drawn.polygons:
+        (left, bottom), (right, high) = polygon.bounding_box()
+        if bottom > 0.6 and high < top - 0.9:
+            boxes.add((polygon.layer, polygon.datatype, round(left, 3), bottom, round(right, 3), high))
+    unmatched = [box for box in boxes if (box[0], box[1], -box[4], box[3], -box[2], box[5]) not in boxes]
+    # devices all mirrored; only wiring differs, where the cross links stand at two heights and
+    # the SR latch's outputs on two tracks that swap between tiers
+    assert 0 < len(unmatched) < 0.15 * len(boxes)
+    assert {(layer, datatype) for layer, datatype, *_ in unmatched} <= {core.LI, core.MCON, core.MET1, core.VIA1,
+                                                                        core.MET2, core.VIA2, core.MET3}
+
+
+def test_pairs_share_a_track_or_swap_between_tiers():
+    tracks = core.pack("cell", "pfet", [("a", "b")], {("pfet", "a"): {-1000, 500}, ("pfet", "b"): {-500, 1000}})
+    assert tracks == ({"b": 0, "a": 1}, 2)
+    tracks = core.pack("cell", "nfet", [("a", "b")], {("nfet", "a"): {-1000, 500}, ("nfet", "b"): {-500, 1000}})
+    assert tracks == ({"a": 0, "b": 1}, 2)
+    tracks = core.pack("cell", "nfet", [("a", "b")], {("nfet", "a"): {-3000, -500}, ("nfet", "b"): {500, 3000}})
+    assert tracks == ({"a": 0, "b": 0}, 1)
+
+
+def test_device_missing_from_the_table_fails(monkeypatch):
+    sizes = copy.deepcopy(core.SIZES)
+    del sizes["pipsa_retime"]["xm25"]
+    monkeypatch.setattr(core, "SIZES", sizes)
+    with pytest.raises(ValueError, match="different devices"):
+        core.draw("pipsa_retime")
+
+
+def test_off_grid_finger_fails(monkeypatch):
+    sizes = copy.deepcopy(core.SIZES)
+    sizes["pipsa_retime"]["xm3"] = (3.005, 0.15, 2)
+    monkeypatch.setattr(core, "SIZES", sizes)
+    with pytest.raises(ValueError, match="grid"):
+        core.draw("pipsa_retime")

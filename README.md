@@ -53,9 +53,11 @@ at -4 dBFS, `runs/clock-duty.md`) 55% costs 3.3 dB on one tone, while 47 to
 
 ## Results
 
-Every figure below names the run that made it. All of them come from the
-schematic (transistor-level netlists with estimated wire loads); nothing is
-drawn or extracted yet, and the model does not exist yet.
+Every figure below names the run that made it. Most come from the
+schematic (transistor-level netlists with estimated wire loads). The
+comparator, the retiming flip-flop and the DAC unit are drawn, and the rows
+marked extracted were run on their extracted netlists; the model does not
+exist yet.
 
 | Row | Limit | Figure | Run (schematic) |
 |---|---|---|---|
@@ -73,6 +75,13 @@ drawn or extracted yet, and the model does not exist yet.
 | rccal_error (own row) | within 3% | 0.00 and 0.00% at tt, -0.03 and -0.63% at ss_cold, +0.31 and +0.67% at ff_hot (50 and 200 MHz) | rccal bench, three corners, 2026-12-23 |
 | rccal_error_mismatch (own row) | within 3% | -0.24 to +0.57% over 8 seeded samples at tt, code 6 in all 16 runs | rccal bench, tt, 8 samples, both ranges, 2026-12-23 |
 | loop_rc (own row) | within 3% | -0.83 to +0.73% over tt, ss_cold and ff_hot in both ranges; latched codes 6, 0 and 15 | loop_rc bench, three corners, both ranges, `runs/loop-rc-attempts.md` |
+| delay_spread | at most 25 ps | 6.9 ps at tt, 11.2 ps at ff_hot; not measured at ss_cold, where the comparator has not resolved 0.1 mV by the falling edge (missed) | delay bench, extracted cells, `runs/layout-2026-12-23.md` (schematic: 1.21, 1.06 and 4.08 ps) |
+| delay_spread_mismatch | at most 25 ps | 19.3 ps worst of 8 seeded samples | delay bench, tt, extracted cells |
+| dac1_rise_fall (project row) | at most 10 ps | 4.3 ps at tt, 3.6 ps at ff_hot; not measured at ss_cold | delay bench, extracted cells |
+| dac1_rise_fall_mismatch (project row) | at most 10 ps | 12.2 ps in one of 8 seeded samples, the others 1.9 to 7.4 ps (missed) | delay bench, tt, extracted cells |
+| resolution (comparator's own row) | at most 2200 ps | 1088, 1960 and 853 ps at tt, ss_cold and ff_hot | comparator bench, extracted |
+| tff (flip-flop's own row) | 200 to 400 ps | 340, 423 (missed) and 285 ps | retime bench, extracted (schematic: 200, 245 and 164 ps) |
+| rise_fall (DAC unit's own row) | at most 10 ps | 0.10, 0.11 and 0.11 ps | dac_unit bench, extracted |
 | sndr, sndr_mismatch, model_agreement, stretch rows | see the specification | not measured | the model is not built yet |
 | decim_bench, decim_reset, decim_setup, decim_hold, decim_route | see the specification | not measured | the decimator is not built yet |
 
@@ -101,8 +110,9 @@ Items not met or not built are listed, with their reasons, in
 | `benches/` | ngspice decks and the command benches of the whole modulator |
 | `pipsa/` | gm/ID tables, loop solver, ideal loop, SNDR, start-up and delay measurements |
 | `tests/` | tests of the measurement code; `tests/faults/` holds planted faults |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | block ports, design review, design failures |
+| `signoff/` | the modulator's sign-off configuration, one for each drawn cell, the locked limits and the pending list |
+| `layout/` | the gdstk script of the drawn cells and the script of their pictures |
+| `doc/` | block ports, design review, design failures, pictures of the drawn cells |
 | `runs/` | records of long runs and CPU time |
 
 `doc/blocks.rst` gives the ports, levels and currents of every block.
@@ -120,7 +130,9 @@ failed stands in `signoff/pending`.
 | `make test` | installs the Python packages and runs the tests (`python3 -m pytest -q tests`) |
 | `make tables` | rebuilds the gm/ID and delay tables under `build/tables` from ngspice sweeps |
 | `make sim` | the main job: the whole modulator at -4 dBFS at the typical corner, printing its figures and writing `doc/spectrum_tran.png` |
+| `make layout` | draws the comparator, flip-flop and DAC unit into `build/gds/CELL.gds` |
+| `make pictures` | redraws `doc/layout_CELL.png` from those GDS files with KLayout |
 | `make signoff` | `signoff run signoff/pipsa.toml`, every bench at every corner |
-| `bash .ci/run` | what CI runs: `make test`, then `signoff run`, then prints `signoff/pending` |
+| `bash .ci/run` | what CI runs: `make test`, `make layout`, then `signoff run` on the modulator and on each drawn cell, then prints `signoff/pending` |
 
 The test command of the project is `make test`.
