@@ -34,9 +34,6 @@ SIZES = {
         "xm29": (4, 0.15, 1), "xm30": (0.5, 0.15, 1), "xm31": (1, 0.15, 1), "xm32": (2, 0.15, 1),
         "xm33": (4, 0.15, 1),
     },
-    "pipsa_dac_unit": {
-        "xm1": (2, 2, 1), "xm2": (2, 0.5, 1), "xm3": (1, 0.15, 1), "xm4": (1, 0.15, 1),
-    },
 }
 
 # Floorplans: rows from left to right as chains of devices, named by instance and drawn from their
@@ -68,14 +65,6 @@ PLANS = {
                   ("dout", "dummy"), "inp", "inn", "clk"],
         "upper": [("xn", "xp"), ("sn", "sp"), "clkb", ("snb", "spb"), ("d", "db"), ("doutn", "dummyn"),
                   ("dout", "dummy"), "clk"],
-    },
-    "pipsa_dac_unit": {
-        "supply": None,
-        "nfet": ["xm1", "xm3", "^xm2", "xm4"],
-        "pfet": [],
-        "lower": [("d", "db"), ("outp", "outn"), "common", "source", "vbcas", "vbdac"],
-        "upper": [],
-        "straps": {},
     },
 }
 

@@ -12,7 +12,6 @@ spec.loader.exec_module(core)
 PORTS = {
     "pipsa_comparator": {"clk", "inp", "inn", "outp", "outn", "vdda", "vss"},
     "pipsa_retime": {"clk", "inp", "inn", "d", "db", "dout", "vddd", "vss"},
-    "pipsa_dac_unit": {"d", "db", "outp", "outn", "vbdac", "vbcas", "vss"},
 }
 
 
@@ -24,23 +23,21 @@ def test_every_port_is_labelled_once_on_metal(cell):
     assert {(label.layer, label.texttype) for label in drawn.labels} <= set(core.LABEL.values())
 
 
-def test_dac_switch_pair_is_mirrored():
-    drawn = core.draw("pipsa_dac_unit")
+def test_flip_flop_pairs_are_mirrored():
+    drawn = core.draw("pipsa_retime")
     positions = {label.text: label.origin for label in drawn.labels}
-    # d and db share one track, at mirrored places about the axis
-    assert positions["d"][1] == pytest.approx(positions["db"][1])
+    assert positions["inp"][1] == pytest.approx(positions["inn"][1])
+    assert positions["inp"][0] == pytest.approx(-positions["inn"][0])
     assert positions["d"][0] == pytest.approx(-positions["db"][0])
     assert positions["d"][0] < 0
 
 
-def test_resize_is_one_table_entry(monkeypatch):
-    (_, low), (_, high) = core.draw("pipsa_dac_unit").bounding_box()
+def test_table_entry_that_disagrees_with_the_schematic_fails(monkeypatch):
     sizes = copy.deepcopy(core.SIZES)
-    sizes["pipsa_dac_unit"]["xm3"] = (3, 0.15, 1)
+    sizes["pipsa_retime"]["xm18"] = (16, 0.15, 3)
     monkeypatch.setattr(core, "SIZES", sizes)
-    (_, wide_low), (_, wide_high) = core.draw("pipsa_dac_unit").bounding_box()
-    # the switch, now the tallest device, lifts the tracks by its extra micron
-    assert wide_high - wide_low == pytest.approx(high - low + 1.0)
+    with pytest.raises(ValueError):
+        core.draw("pipsa_retime")
 
 
 def test_link_between_different_nets_fails(monkeypatch):
