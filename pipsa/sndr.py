@@ -35,18 +35,24 @@ def check_record(record, minimum):
     return record
 
 
-def sndr(records, osr, signal_bin=None):
-    """SNDR in dB over the band [0, fs/(2 osr)], signal and noise powers summed over records.
-
-    The signal is the tone's main lobe (the largest in-band bin unless signal_bin
-    is given); DC's lobe is left out; everything else in band is noise and distortion.
-    """
+def check_records(records, osr):
+    """Checked records of one length, and that length."""
     if len(records) == 0:
         raise MeasurementError("no records")
     records = [check_record(record, 16 * osr) for record in records]
     length = len(records[0])
     if any(len(record) != length for record in records):
         raise MeasurementError("records differ in length")
+    return records, length
+
+
+def sndr(records, osr, signal_bin=None):
+    """SNDR in dB over the band [0, fs/(2 osr)], signal and noise powers summed over records.
+
+    The signal is the tone's main lobe (the largest in-band bin unless signal_bin
+    is given); DC's lobe is left out; everything else in band is noise and distortion.
+    """
+    records, length = check_records(records, osr)
     band = length // (2 * osr)
     signal_power = 0.0
     noise_power = 0.0
@@ -86,12 +92,7 @@ def harmonic_dbc(records, cycles, harmonic, osr):
     reads as a hundredth of the floor's power in the lobe. Returns the level and the floor's
     own level in the lobe, in dBc.
     """
-    if len(records) == 0:
-        raise MeasurementError("no records")
-    records = [check_record(record, 16 * osr) for record in records]
-    length = len(records[0])
-    if any(len(record) != length for record in records):
-        raise MeasurementError("records differ in length")
+    records, length = check_records(records, osr)
     band = length // (2 * osr)
     target = harmonic * cycles
     if cycles <= 2 * LOBE or target + LOBE > band:
