@@ -44,6 +44,11 @@ def machine_slot(rank=0, count=None, folder=None, poll=1.0):
     try:
         while True:
             slot = None if _higher_waiting(folder, rank) else _free_slot(folder, count)
+            if slot and _higher_waiting(folder, rank):
+                # A higher rank registered between the check and the take: hand the slot back.
+                fcntl.flock(slot[1], fcntl.LOCK_UN)
+                slot[1].close()
+                slot = None
             if slot:
                 break
             time.sleep(poll)
