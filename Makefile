@@ -27,7 +27,7 @@ sim: install
 	$(PYTHON) -m pipsa.plots spectrum build/signoff/pipsa.sim.tran/spec/tran/$(CORNER)/bits.npy doc/spectrum_tran.png
 
 # the drawn core cells, each its own top cell, and their pictures
-LAYOUT_CELLS := pipsa_comparator pipsa_retime
+LAYOUT_CELLS := pipsa_comparator pipsa_retime pipsa_dac_unit
 
 layout:
 	$(PYTHON) layout/pipsa_core.py --out build/gds

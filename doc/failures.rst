@@ -355,6 +355,18 @@ The layout fault stopped being caught once the flip-flop's sense nodes shared a 
    so sn and sp each cross the axis on a track of their own, and packs D
    between them in both tiers: 27.5 ps at tt, caught.
 
+The first drawing of the DAC unit's source resistor extracted 5 um short.
+   The six strips of the serpentine were solved so that the body's centre
+   line was 215.38 um long, but Magic counts each bend as its gap less one
+   width, so LVS read l=210.38 against the schematic's 215.38. The strips
+   are now solved for Magic's count, and the extracted l is 215.38.
+
+The DAC unit's row failed as not judged on a layout.
+   Its bench took vbdac and vbcas from the bias block, which is not drawn,
+   so signoff held the row to the schematic. The bench now biases the unit
+   from a replica of the bias block's two branches in kit devices, the
+   degenerated unit copy at 5 uA and the cascode's diode at 10 uA.
+
 Benches
 -------
 

@@ -34,6 +34,9 @@ SIZES = {
         "xm29": (4, 0.15, 1), "xm30": (0.5, 0.15, 1), "xm31": (1, 0.15, 1), "xm32": (2, 0.15, 1),
         "xm33": (4, 0.15, 1),
     },
+    "pipsa_dac_unit": {
+        "xm1": (2, 2, 1), "xm2": (2, 0.5, 1), "xm3": (1, 0.15, 1), "xm4": (1, 0.15, 1),
+    },
 }
 
 # Floorplans: rows from left to right as chains of devices, named by instance and drawn from their
@@ -66,6 +69,14 @@ PLANS = {
         "upper": [("xn", "xp"), ("sn", "sp"), "clkb", ("snb", "spb"), ("d", "db"), ("doutn", "dummyn"),
                   ("dout", "dummy"), "clk"],
     },
+    "pipsa_dac_unit": {
+        "supply": None,
+        "nfet": ["xm1", "xm3", "^xm2", "xm4"],
+        "pfet": [],
+        "lower": [("d", "db"), ("outp", "outn"), "common", "source", "sr", "vbcas", "vbdac"],
+        "upper": [],
+        "resistors": {"xr1": 6},  # strips of each res_high_po's serpentine
+    },
 }
 
 # layers (GDS layer, datatype)
@@ -73,6 +84,7 @@ NWELL, DIFF, TAP, POLY = (64, 20), (65, 20), (65, 44), (66, 20)
 LICON, LI, MCON, MET1 = (66, 44), (67, 20), (67, 44), (68, 20)
 VIA1, MET2, VIA2, MET3 = (68, 44), (69, 20), (69, 44), (70, 20)
 NSDM, PSDM, NPC = (93, 44), (94, 20), (95, 20)
+POLYRES, RPM = (66, 13), (86, 20)
 LABEL = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5)}
 
 # rules and pitches in nm, all on the 5 nm grid
@@ -96,6 +108,14 @@ TAP_HEIGHT = 410
 ROW_GAP = 345              # tap to diffusion
 IMPLANT = 125
 WELL = 180
+
+# res_high_po in nm: a poly serpentine whose body carries the resistor marker, with a head of poly at
+# each end that holds the 0.19 by 2 um resistor contacts
+STRIP_GAP = 500            # between neighbouring strips
+HEAD = 2080                # contact from the body's edge, and 80 nm of poly beyond it
+RESISTOR_CONTACT = 190
+RESISTOR_CONTACT_GAP = 350
+RESISTOR_GAP = 1150        # rail's bottom to the heads' tops, the tap's implant clear of the resistor's
 
 
 def nm(value_um):
@@ -335,7 +355,7 @@ def choose_straps(cell, order, spans):
     return straps
 
 
-def draw(cell):
+def draw(cell, found_tracks=None):
     devices, ports = read_schematic(cell)
     plan, sizes = PLANS[cell], SIZES[cell]
     supply = plan["supply"]
@@ -536,7 +556,114 @@ def draw(cell):
     missing = [net for net in ports if not railed(net) and ("nfet", net) not in spans and ("pfet", net) not in spans]
     if missing:
         raise ValueError(f"{cell}: ports with no track: {missing}")
+    if found_tracks is not None:
+        found_tracks.update({key: (min(xs), max(xs), track_y[key[0]][key[1]]) for key, xs in spans.items()})
     return drawing.cell
+
+
+def read_resistors(cell):
+    """{instance: (first net, second net, w, l in nm)} of the cell's res_high_po devices."""
+    text = (ROOT / "netlist" / f"{cell}.spice").read_text()
+    resistors = {}
+    for line in text.splitlines():
+        if line.startswith("xr"):
+            name, first, second, _, model = line.split()[:5]
+            if model != "sky130_fd_pr__res_high_po":
+                raise ValueError(f"{cell}: {name} is a {model}, which the script does not draw")
+            sizes = dict(re.findall(r"\b([wl])=(\S+)", line.split("$")[0]))
+            if set(sizes) != {"w", "l"}:
+                raise ValueError(f"{cell}: {name} lacks its w or l")
+            resistors[name] = (first, second, nm(float(sizes["w"])), nm(float(sizes["l"])))
+    return resistors
+
+
+def serpentine(width, length, strips):
+    """Body height of each strip and the extra height of the two end strips, in nm.
+
+    Magic extracts the body's length as strips * height + (strips - 1) * (STRIP_GAP - width) plus
+    the two extras: a bend counts its gap less one width for its corners. The heads add nothing,
+    since their contacts begin at the body's edge.
+    """
+    if strips < 2 or strips % 2:
+        raise ValueError(f"{strips} strips: the heads need an even count of at least two")
+    straight = length - (strips - 1) * (STRIP_GAP - width)
+    height = straight // strips - (straight // strips) % 5
+    rest = straight - strips * height
+    first = rest // 10 * 5
+    if height < 3 * width:
+        raise ValueError(f"{strips} strips of {width} nm are too many for {length} nm")
+    return height, first, rest - first
+
+
+def draw_resistor(drawing, x, top, width, length, strips):
+    """A vertical serpentine whose first strip is centred on x, heads up with their tops at top.
+
+    Returns the centres of its two heads' contact columns, first and last.
+    """
+    height, first_extra, last_extra = serpentine(width, length, strips)
+    pitch = width + STRIP_GAP
+    left = x - width // 2
+    body_top = top - HEAD - max(first_extra, last_extra)
+    bottom = body_top - height
+    heads = []
+    for index in range(strips):
+        x0 = left + index * pitch
+        y1 = body_top
+        if index in (0, strips - 1):
+            y1 += first_extra if index == 0 else last_extra
+            drawing.box(POLY, x0, y1, x0 + width, y1 + HEAD)
+            heads.append(draw_head(drawing, x0, y1, width))
+        drawing.box(POLY, x0, bottom, x0 + width, y1)
+        drawing.box(POLYRES, x0, bottom, x0 + width, y1)
+        if index < strips - 1:
+            y0 = bottom if index % 2 == 0 else body_top - width
+            drawing.box(POLY, x0, y0, x0 + pitch + width, y0 + width)
+            drawing.box(POLYRES, x0, y0, x0 + pitch + width, y0 + width)
+    right = left + (strips - 1) * pitch + width
+    for layer, margin in ((RPM, 200), (PSDM, 110), (NPC, 95)):
+        drawing.box(layer, left - margin, bottom - margin, right + margin, top + margin)
+    return heads
+
+
+def draw_head(drawing, x0, y0, width):
+    """Contacts of a head from the body's edge at y0, first-level interconnect and first metal."""
+    count = max(1, (width - 160 + RESISTOR_CONTACT_GAP) // (RESISTOR_CONTACT + RESISTOR_CONTACT_GAP))
+    step = (width - 160 - RESISTOR_CONTACT) // max(1, count - 1)
+    for index in range(count):
+        x = x0 + 80 + index * step if count > 1 else x0 + (width - RESISTOR_CONTACT) // 2
+        drawing.box(LICON, x, y0, x + RESISTOR_CONTACT, y0 + HEAD - 80)
+    centre = x0 + width // 2
+    drawing.box(LI, x0, y0, x0 + width, y0 + HEAD)
+    drawing.contacts(MCON, centre, y0 + 100, y0 + HEAD - 100, CONTACT + 190)
+    drawing.box(MET1, centre - LINE // 2, y0, centre + LINE // 2, y0 + HEAD)
+    return centre, y0 + HEAD // 2
+
+
+def draw_cell(cell):
+    """The cell's transistors, and below its ground rail each resistor, joined to its track or rail."""
+    tracks = {}
+    top = draw(cell, tracks)
+    resistors = read_resistors(cell)
+    strips = PLANS[cell].get("resistors", {})
+    if set(resistors) != set(strips):
+        raise ValueError(f"{cell}: resistors in the schematic {sorted(resistors)}, in the plan {sorted(strips)}")
+    if len(resistors) > 1:
+        raise ValueError(f"{cell}: the script draws one resistor a cell")
+    drawing = Drawing(cell)
+    (left, _), (right, _) = top.bounding_box()
+    for name, (first, second, width, length) in resistors.items():
+        if first == "vss" or second != "vss" or ("nfet", first) not in tracks:
+            raise ValueError(f"{cell}: {name} must join a lower track to the ground rail")
+        x, _, track = tracks[("nfet", first)]
+        heads = draw_resistor(drawing, x, -RESISTOR_GAP, width, length, strips[name])
+        (first_x, first_y), (second_x, second_y) = heads
+        if not left * 1000 < second_x < right * 1000:
+            raise ValueError(f"{cell}: {name}'s ground head lies beyond the rail")
+        drawing.via1(first_x, first_y)
+        drawing.wire(MET2, first_x, first_y, first_x, track, LINE)
+        drawing.wire(MET1, second_x, second_y, second_x, RAIL // 2, LINE)
+    top.add(*drawing.cell.polygons)
+    return top
 
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -551,7 +678,7 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     for cell in args.cells:
         library = gdstk.Library(unit=1e-6, precision=1e-9)
-        library.add(draw(cell))
+        library.add(draw_cell(cell))
         library.write_gds(folder / f"{cell}.gds")
         print(f"{folder / cell}.gds")
 

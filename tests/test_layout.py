@@ -2,6 +2,7 @@ import copy
 import importlib.util
 import pathlib
 
+import gdstk
 import pytest
 
 SCRIPT = pathlib.Path(__file__).resolve().parent.parent / "layout" / "pipsa_core.py"
@@ -12,12 +13,13 @@ spec.loader.exec_module(core)
 PORTS = {
     "pipsa_comparator": {"clk", "inp", "inn", "outp", "outn", "vdda", "vss"},
     "pipsa_retime": {"clk", "inp", "inn", "d", "db", "dout", "vddd", "vss"},
+    "pipsa_dac_unit": {"d", "db", "outp", "outn", "vbdac", "vbcas", "vss"},
 }
 
 
 @pytest.mark.parametrize("cell", sorted(PORTS))
 def test_every_port_is_labelled_once_on_metal(cell):
-    drawn = core.draw(cell)
+    drawn = core.draw_cell(cell)
     texts = [label.text for label in drawn.labels]
     assert sorted(texts) == sorted(PORTS[cell])
     assert {(label.layer, label.texttype) for label in drawn.labels} <= set(core.LABEL.values())
@@ -97,3 +99,43 @@ def test_off_grid_finger_fails(monkeypatch):
     monkeypatch.setattr(core, "SIZES", sizes)
     with pytest.raises(ValueError, match="grid"):
         core.draw("pipsa_retime")
+
+
+def layer_area(cell, layer):
+    shapes = [polygon for polygon in cell.polygons if (polygon.layer, polygon.datatype) == layer]
+    return sum(polygon.area() for polygon in gdstk.boolean(shapes, [], "or"))
+
+
+def test_resistor_body_follows_the_netlist():
+    drawn = core.draw_cell("pipsa_dac_unit")
+    _, _, width, length = core.read_resistors("pipsa_dac_unit")["xr1"]
+    assert (width, length) == (1000, 215380)
+    strips = core.PLANS["pipsa_dac_unit"]["resistors"]["xr1"]
+    # Magic's length plus one width for each bend's corners, times the width
+    assert layer_area(drawn, core.POLYRES) == pytest.approx(1.0 * (215.38 + (strips - 1) * 1.0), abs=1e-6)
+    bodies = [polygon for polygon in drawn.polygons if (polygon.layer, polygon.datatype) == core.POLYRES]
+    (left, _), (right, _) = bodies[0].bounding_box()
+    assert right - left == pytest.approx(1.0)
+    cuts = [polygon.bounding_box() for polygon in drawn.polygons if (polygon.layer, polygon.datatype) == core.LICON]
+    long_cuts = [(low, high) for low, high in cuts if high[1] - low[1] == pytest.approx(2.0)]
+    assert len(long_cuts) == 4
+    assert all(high[0] - low[0] == pytest.approx(0.19) for low, high in long_cuts)
+
+
+def test_serpentine_length_as_magic_counts_it():
+    height, first, last = core.serpentine(1000, 215380, 6)
+    assert 6 * height + 5 * (core.STRIP_GAP - 1000) + first + last == 215380
+    height, first, last = core.serpentine(2000, 100005, 4)
+    assert 4 * height + 3 * (core.STRIP_GAP - 2000) + first + last == 100005
+    with pytest.raises(ValueError, match="even"):
+        core.serpentine(1000, 215380, 5)
+
+
+@pytest.mark.parametrize("garbled", ["w=1 l=2l5.38", "w=1.002 l=215.38", "w=1", "l=215.38 w=1 l=215.38x"])
+def test_garbled_resistor_size_fails(garbled, tmp_path, monkeypatch):
+    text = (core.ROOT / "netlist" / "pipsa_dac_unit.spice").read_text()
+    (tmp_path / "netlist").mkdir()
+    (tmp_path / "netlist" / "pipsa_dac_unit.spice").write_text(text.replace("w=1 l=215.38", garbled))
+    monkeypatch.setattr(core, "ROOT", tmp_path)
+    with pytest.raises(ValueError):
+        core.draw_cell("pipsa_dac_unit")

@@ -81,7 +81,7 @@ exist yet.
 | dac1_rise_fall_mismatch (project row) | at most 10 ps | 12.2 ps in one of 8 seeded samples, the others 1.9 to 7.4 ps (missed) | delay bench, tt, extracted cells |
 | resolution (comparator's own row) | at most 2200 ps | 1088, 1960 and 853 ps at tt, ss_cold and ff_hot | comparator bench, extracted |
 | tff (flip-flop's own row) | 200 to 400 ps | 340, 423 (missed) and 285 ps | retime bench, extracted (schematic: 200, 245 and 164 ps) |
-| rise_fall (DAC unit's own row) | at most 10 ps | 0.10, 0.11 and 0.11 ps | dac_unit bench, extracted |
+| rise_fall (DAC unit's own row) | at most 10 ps | 0.094, 0.064 and 0.114 ps | dac_unit bench, extracted with its source resistor, `runs/layout-2026-12-23.md` |
 | sndr, sndr_mismatch, model_agreement, stretch rows | see the specification | not measured | the model is not built yet |
 | decim_bench, decim_reset, decim_setup, decim_hold, decim_route | see the specification | not measured | the decimator is not built yet |
 

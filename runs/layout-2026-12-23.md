@@ -146,3 +146,36 @@ rise-fall difference from 7.4 ps one way to 4.0 ps the other at tt.
 | kept cells with D's nfet tracks beside sn only, the nfet cross links dropped (trial of the fault) | `signoff sim` delay, tt, no mismatch | spread_ps 10.90 to 13.28, dac1_rise_fall_ps 10.90 (delay_spread not caught) |
 | kept cells with D's tracks beside sn only in both tiers, all cross links dropped (trial of the fault) | `signoff sim` delay, tt, no mismatch | spread_ps 10.46 to 12.53, dac1_rise_fall_ps 10.29 (delay_spread not caught) |
 | kept cells with tests/faults/d_beside_sense_node.patch as committed (cross links dropped, D's tracks between sn's and sp's in both tiers) | `signoff sim` delay, tt, no mismatch | spread_ps 26.44 to 27.51 (row missed, fault caught), dac1_rise_fall_ps 26.28 |
+
+# The DAC unit with its source resistor
+
+The unit's 70 kOhm res_high_po (w=1, l=215.38) is drawn below the ground
+rail as a serpentine of six vertical strips 1 um wide with 0.5 um gaps,
+one piece of poly under the resistor marker, with a head of two 0.19 by
+2 um contacts at each end. The end at xm1's source rises on second metal
+to the sr track; the other joins the rail on first metal. The bench
+drives D and DB from 300 ohm sources and biases the unit from a replica
+of the bias block's branches (5 uA into a degenerated unit copy, 10 uA
+into the cascode's). `signoff run` lines ran the configuration at tt,
+ss_cold and ff_hot with `-j 2`; the figures are on the extracted cell
+unless named.
+
+| Layout | Run | Figures, tt / ss_cold / ff_hot |
+|---|---|---|
+| serpentine's strips solved for the body's centre line (not kept) | `signoff extract` pipsa_dac_unit | LVS failed: l=210.38 extracted against 215.38, 1 um less for each of the five bends |
+| strips solved for Magic's count of the bends; bench biased by the bias block's schematic | `signoff run` pipsa_dac_unit | DRC and LVS pass, extracted l=215.38; rise_fall 0.096 ps at tt (`signoff sim`) but the row failed as not judged on a layout, since the bias block is not drawn |
+| as above; bench biased by the replica of kit devices (kept) | `signoff run` pipsa_dac_unit | rise_fall_ps 0.094 / 0.064 / 0.114 (met), unit 4.999 / 4.996 / 4.999 uA; wiring 8.9 fF, 405 um2; PASS |
+
+Each corner's deck took 0.21 to 0.28 s of ngspice analysis time; the
+whole configuration ran in under a minute of wall time.
+
+## The flip-flop's configuration with the drawn DAC unit loads
+
+| Layout | Run | Figures, tt / ss_cold / ff_hot |
+|---|---|---|
+| kept flip-flop, its 18 DAC unit loads extracted (kept DAC unit above) | `signoff run` pipsa_retime | tff_ps 336.2 and 340.2 / 418.0 and 423.1 (missed) / 281.4 and 284.6, rise_fall_ps 4.01 / 5.17 / 3.19 (met); flip-flop wiring 98.5 fF; the layout fault caught; 3.0 to 3.2 s of analysis time a corner |
+
+The figures lie within 0.3 ps of the kept flip-flop row of the second
+pass. The flip-flop's bench biases its loads from diodes without the
+unit's source resistor, so the units there carry well under their 5 uA
+(not measured); their switch gates, which load D and DB, are the same.
