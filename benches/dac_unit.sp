@@ -12,6 +12,8 @@ rd ddrive d 300
 rdb dbdrive db 300
 
 * bias as the bias block makes it: 5 uA into a replica of the unit, 10 uA into the cascode's
+* The bias block is not drawn, and a row on an undrawn block is not judged on a layout, so its two
+* branches are copied here in kit devices. A resize of pipsa_bias must be carried over by hand.
 ibdac vdda vbdac 5u
 xbdac1 vbdac vbcas bmid 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xbdac2 bmid vbdac bsr 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
