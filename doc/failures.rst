@@ -355,6 +355,26 @@ The layout fault stopped being caught once the flip-flop's sense nodes shared a 
    so sn and sp each cross the axis on a track of their own, and packs D
    between them in both tiers: 27.5 ps at tt, caught.
 
+The delay bench stopped at ss_cold with the extracted comparator.
+   The trip points of about -40 and +40 mV are DAC0's step across R0, as on
+   the schematic, and the sense and x nodes are back at VDDA before each
+   rising edge, so the reset was not the cause. The comparator resolved
+   0.1 mV in 2.11 ns, just the time from its own rising clock to the
+   falling edge at the CLK pin: at ss_cold its sense nodes meet near 0.86 V,
+   where the latch's standard nfets barely conduct, and the drawn wiring
+   doubles each node's capacitance. Wider latch, tail or buffer devices
+   gained at most 8%, since they add their own capacitance and lengthen
+   the rows. Low-threshold latch nfets and SR latch nfets of 1 um bring it
+   to 1.45 ns in the comparator bench and 1.53 ns in the delay bench at
+   ss_cold, where delay_spread now gives 6.4 ps.
+
+The extracted flip-flop's t_ff was 409 to 414 ps at ss_cold, against 400 ps.
+   Its clock inverter drives 14 fF of wiring on the inverted clock, which
+   starts the evaluation, and its latch meets the same weak point at
+   ss_cold as the comparator's. A clock inverter pfet of 6 um, a tail of
+   4 um and low-threshold latch nfets give 360 to 364 ps at ss_cold and 244
+   to 247 ps at ff_hot.
+
 Benches
 -------
 

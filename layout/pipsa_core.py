@@ -20,11 +20,11 @@ SIZES = {
         "xm3": (1, 0.15, 1), "xm4": (1, 0.15, 1), "xm5": (1, 0.15, 1), "xm6": (1, 0.15, 1),
         "xm7": (0.5, 0.15, 1), "xm8": (0.5, 0.15, 1), "xm9": (0.5, 0.15, 1), "xm10": (0.5, 0.15, 1),
         "xm11": (0.5, 0.15, 1), "xm12": (1, 0.15, 1), "xm13": (0.5, 0.15, 1), "xm14": (1, 0.15, 1),
-        "xm15": (0.5, 0.15, 1), "xm16": (0.5, 0.15, 1), "xm17": (2, 0.15, 1), "xm18": (2, 0.15, 1),
-        "xm19": (0.5, 0.15, 1), "xm20": (0.5, 0.15, 1), "xm21": (2, 0.15, 1), "xm22": (2, 0.15, 1),
+        "xm15": (1, 0.15, 1), "xm16": (1, 0.15, 1), "xm17": (2, 0.15, 1), "xm18": (2, 0.15, 1),
+        "xm19": (1, 0.15, 1), "xm20": (1, 0.15, 1), "xm21": (2, 0.15, 1), "xm22": (2, 0.15, 1),
     },
     "pipsa_retime": {
-        "xm1": (0.5, 0.15, 1), "xm2": (4, 0.15, 2), "xm3": (3, 0.15, 2), "xm4": (2, 0.15, 1),
+        "xm1": (0.5, 0.15, 1), "xm2": (6, 0.15, 2), "xm3": (4, 0.15, 2), "xm4": (2, 0.15, 1),
         "xm5": (2, 0.15, 1), "xm6": (1, 0.15, 1), "xm7": (1, 0.15, 1), "xm8": (1, 0.15, 1),
         "xm9": (1, 0.15, 1), "xm10": (0.5, 0.15, 1), "xm11": (0.5, 0.15, 1), "xm12": (0.5, 0.15, 1),
         "xm13": (0.5, 0.15, 1), "xm14": (1, 0.15, 1), "xm15": (3, 0.15, 1), "xm16": (1, 0.15, 1),
@@ -72,7 +72,7 @@ PLANS = {
 NWELL, DIFF, TAP, POLY = (64, 20), (65, 20), (65, 44), (66, 20)
 LICON, LI, MCON, MET1 = (66, 44), (67, 20), (67, 44), (68, 20)
 VIA1, MET2, VIA2, MET3 = (68, 44), (69, 20), (69, 44), (70, 20)
-NSDM, PSDM, NPC = (93, 44), (94, 20), (95, 20)
+NSDM, PSDM, NPC, LVTN = (93, 44), (94, 20), (95, 20), (125, 44)
 LABEL = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5)}
 
 # rules and pitches in nm, all on the 5 nm grid
@@ -95,6 +95,7 @@ EDGE = 600                 # outer diffusion to the cell's side
 TAP_HEIGHT = 410
 ROW_GAP = 345              # tap to diffusion
 IMPLANT = 125
+LOW_THRESHOLD = 180       # low-threshold implant around its gate
 WELL = 180
 
 
@@ -162,19 +163,19 @@ def spacing(length):
 def chain(drawing, kind, x, base, devices, facing):
     """Transistors in one diffusion from x and base, each sharing its right column with the next.
 
-    devices is a list of (width, length) in nm; facing is +1 for a row whose gate contacts lie
+    devices is a list of (width, length, low threshold) in nm; facing is +1 for a row whose gate contacts lie
     above (nfets) and -1 below (pfets). Returns the columns' x with their ends, (x, y near the
     channel, y near the rail), and the gates' as well, and the chain's right end.
     """
     columns = [x + CONTACT_EDGE]
-    for _, length in devices:
+    for _, length, _ in devices:
         columns.append(columns[-1] + spacing(length))
     right = columns[-1] + CONTACT_EDGE
 
     def span(width):
         return (base, base + width) if facing > 0 else (base - width, base)
 
-    tallest = max(width for width, _ in devices)
+    tallest = max(width for width, _, _ in devices)
     y0, y1 = span(tallest)
     implant = NSDM if kind == "nfet" else PSDM
     drawing.box(implant, x - DEVICE_GAP // 2, y0 - IMPLANT, right + DEVICE_GAP // 2, y1 + IMPLANT)
@@ -182,7 +183,7 @@ def chain(drawing, kind, x, base, devices, facing):
     # diffusion of each device from column to column, a wider one stopping at a narrower
     # neighbour's column, clear of that neighbour's gate
     gates = []
-    for index, (width, length) in enumerate(devices):
+    for index, (width, length, low) in enumerate(devices):
         y0, y1 = span(width)
         before = CONTACT_EDGE if index == 0 or devices[index - 1][0] >= width else 0
         after = CONTACT_EDGE if index == len(devices) - 1 or devices[index + 1][0] >= width else 0
@@ -197,6 +198,9 @@ def chain(drawing, kind, x, base, devices, facing):
         drawing.centred(LI, gate_x, contact_y, 330, 330)
         drawing.centred(MCON, gate_x, contact_y, CONTACT, CONTACT)
         drawing.centred(MET1, gate_x, contact_y, LINE, LINE)
+        if low:
+            drawing.box(LVTN, gate_x - length // 2 - LOW_THRESHOLD, y0 - LOW_THRESHOLD,
+                        gate_x + length - length // 2 + LOW_THRESHOLD, y1 + LOW_THRESHOLD)
         gates.append((gate_x, contact_y, contact_y))
 
     # contacts of a shared column only over the narrower neighbour
@@ -213,7 +217,7 @@ def chain(drawing, kind, x, base, devices, facing):
 
 
 def read_schematic(cell):
-    """{instance: (kind, {terminal: net})} and the port list, from the cell's own netlist."""
+    """{instance: (kind, {terminal: net}, low threshold)} and the port list, from the cell's own netlist."""
     text = (ROOT / "netlist" / f"{cell}.spice").read_text()
     ports = re.search(rf"^\.subckt {cell} (.*)$", text, re.M).group(1).split()
     devices = {}
@@ -221,8 +225,8 @@ def read_schematic(cell):
         if line.startswith("xm"):
             name, drain, gate, source, body, model = line.split()[:6]
             kind = "nfet" if "nfet" in model else "pfet"
-            devices[name] = (kind, {"d": drain, "g": gate, "s": source, "b": body})
-    devices["dummy"] = ("nfet", {"d": "vss", "g": "vss", "s": "vss", "b": "vss"})
+            devices[name] = (kind, {"d": drain, "g": gate, "s": source, "b": body}, model.endswith("_lvt"))
+    devices["dummy"] = ("nfet", {"d": "vss", "g": "vss", "s": "vss", "b": "vss"}, False)
     return devices, ports
 
 
@@ -349,7 +353,7 @@ def draw(cell):
         width, length, fingers = sizes[name]
         if nm(width) % (5 * fingers):
             raise ValueError(f"{cell}: {name}'s fingers are off the 5 nm grid")
-        return nm(width) // fingers, nm(length)
+        return nm(width) // fingers, nm(length), devices[name][2]
 
     # chains of each row, their widths and the axis
     rows = {}

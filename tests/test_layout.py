@@ -97,3 +97,20 @@ def test_off_grid_finger_fails(monkeypatch):
     monkeypatch.setattr(core, "SIZES", sizes)
     with pytest.raises(ValueError, match="grid"):
         core.draw("pipsa_retime")
+
+
+@pytest.mark.parametrize("cell", sorted(PORTS))
+def test_low_threshold_implant_covers_the_latch_nfets_only(cell):
+    drawn = core.draw(cell)
+    boxes = [polygon.bounding_box() for polygon in drawn.polygons
+             if (polygon.layer, polygon.datatype) == core.LVTN]
+    devices, _ = core.read_schematic(cell)
+    low = [name for name, device in devices.items() if device[2]]
+    assert len(low) == 2
+    assert len(boxes) == sum(core.SIZES[cell][name][2] for name in low)
+    centres = sorted(round((x0 + x1) / 2, 3) for (x0, _), (x1, _) in boxes)
+    assert centres == sorted(-centre for centre in centres)
+    enclosure = core.LOW_THRESHOLD / 1000
+    for (x0, y0), (x1, y1) in boxes:
+        assert x1 - x0 == pytest.approx(0.15 + 2 * enclosure)
+        assert y1 - y0 == pytest.approx(1 + 2 * enclosure)

@@ -146,3 +146,79 @@ rise-fall difference from 7.4 ps one way to 4.0 ps the other at tt.
 | kept cells with D's nfet tracks beside sn only, the nfet cross links dropped (trial of the fault) | `signoff sim` delay, tt, no mismatch | spread_ps 10.90 to 13.28, dac1_rise_fall_ps 10.90 (delay_spread not caught) |
 | kept cells with D's tracks beside sn only in both tiers, all cross links dropped (trial of the fault) | `signoff sim` delay, tt, no mismatch | spread_ps 10.46 to 12.53, dac1_rise_fall_ps 10.29 (delay_spread not caught) |
 | kept cells with tests/faults/d_beside_sense_node.patch as committed (cross links dropped, D's tracks between sn's and sp's in both tiers) | `signoff sim` delay, tt, no mismatch | spread_ps 26.44 to 27.51 (row missed, fault caught), dac1_rise_fall_ps 26.28 |
+
+# Third pass: sizes for the wiring
+
+The third pass keeps the second drawing's floorplans and changes sizes in
+the schematics and the `SIZES` table, with the layout script now drawing
+the kit's low-threshold implant around a low-threshold gate. Lines marked
+"probe" are ngspice on a copy of the named bench's circuit at ss_cold with
+cells redrawn and extracted by `signoff extract` in a scratch copy: the
+comparator's trip point found by bisection to 20 uV after a preset of
+-0.25 V and of +0.25 V, then the resolution at 0.1 mV from each trip
+point; the flip-flop's t_ff from the retime bench's own deck. The probe of
+the flip-flop gave the same figures as `signoff run` on the kept sizes.
+
+## What stopped the delay bench at ss_cold
+
+| Cells | Run | Figures |
+|---|---|---|
+| second pass kept, DAC unit schematic | `signoff sim` delay, ss_cold, no mismatch, extracted | finished: resolution_ps 2110.5 against a window of 2110.5 ps (falling CLK pin less the clock buffer's 389.5 ps), trip points -39.91 and 41.15 mV, hysteresis_mv 0.370, spread_ps 9.00 to 10.00, dac1_rise_fall_ps 6.43, rho 0.6034, cpu_s 160.9 |
+| second pass kept | `signoff sim` delay, ss_cold, no mismatch, `--schematic` | trip points -40.34 and 40.37 mV, hysteresis_mv 0.384, resolution_ps 928.2, rho 0.5642, cpu_s 142.9 |
+| second pass kept | probe of the comparator bench at 3 mV, extracted | sn, sp, xn and xp at VDDA (1.710 V) 50 ps before the rising edge; xn at 0.06 V 400 ps after it (schematic 200 ps); sn and sp fall together to 0.84 and 0.89 V before they part; sn reaches 0.34 V 1100 ps after the edge (schematic 459 ps); SR latch outputs cross 1436 ps after the edge (schematic 598 ps) |
+
+The trip points of about -40 and +40 mV are DAC0's step across R0 and are
+the same on the schematic, and the hysteresis left after them is 0.37 mV
+against 0.38 mV, so the reset is complete. The comparator is simply slow:
+at ss_cold its sense nodes meet near 0.86 V, where the latch's standard
+nfets barely conduct, and the wiring doubles each node's capacitance. The
+second pass's stop came from that resolution lying a few picoseconds past
+the window.
+
+## Comparator resolution at 0.1 mV, ss_cold
+
+| Change from the second pass | Run | resolution_ps after 0 / after 1 | wiring |
+|---|---|---|---|
+| none | probe | 1986.7 / 2015.7 | 48.0 fF |
+| latch nfets and pfets w=2 | probe | 1837.3 / 1827.4 | 50.1 fF |
+| latch nfets w=2 | probe | 1858.6 / 1863.2 | 50.1 fF |
+| latch nfets w=3 | probe | 1929.8 / 1939.0 | 52.1 fF |
+| latch pfets w=2 | probe | 1987.7 / 1993.4 | 48.0 fF |
+| tail w=4 in two fingers | probe | 1993.4 / 2005.3 | 49.7 fF |
+| sense-node buffers doubled (nfet 1, pfet 2) | probe | 2062.0 / 2066.2 | 47.9 fF |
+| SR latch nfets w=1 | probe | 1916.3 / 1896.7 | 48.0 fF |
+| latch nfets low-threshold, in the extracted netlist only | probe | 1556.2 / 1545.0 | 48.0 fF |
+| latch nfets low-threshold, drawn | `signoff run` pipsa_comparator | 947.2 / 1555.0 / 762.1 ps at tt / ss_cold / ff_hot (met); DRC and LVS pass | 48.0 fF |
+| as above, latch nfets w=2 | probe | 1527.2 / 1525.7 | 50.1 fF |
+| as above, SR latch nfets w=1 (kept) | probe | 1449.4 / 1432.5 | 48.0 fF |
+| as above, SR latch pfets w=3 | probe | 1484.8 / 1475.4 | 51.7 fF |
+| kept | `signoff run` pipsa_comparator, `-j 1` | 867.0 / 1454.5 / 700.7 ps at tt / ss_cold / ff_hot (met); DRC and LVS pass | 48.0 fF, 218 um2 |
+
+## Flip-flop t_ff (row 200 to 400 ps), decisions 1 and 0
+
+| Change from the second pass | Run | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| none | probe | 328.7, 332.7 | 409.0, 414.1 | 274.8, 278.0 |
+| clock inverter pfet w=6 in two fingers | probe | 314.5, 318.5 | 388.3, 393.4 | |
+| latch nfets low-threshold | probe | 313.0, 316.2 | 389.5, 393.6 | |
+| both | probe | 298.8, 302.0 | 368.8, 372.9 | 250.8, 253.3 |
+| both, tail w=4 in two fingers (kept) | probe | 291.5, 294.8 | 360.1, 364.2 | |
+| kept | `signoff run` pipsa_retime, `-j 1` | 291.5, 294.8; rise_fall 3.21 | 360.3, 364.4; rise_fall 4.10 | 244.1, 246.7; rise_fall 2.57 |
+| kept, with tests/faults/d_beside_sense_node.patch redrawn | fault run of `signoff run` pipsa_retime | rise_fall 16.07 to 32.08 ps over the corners, caught | | |
+
+Wiring of the kept flip-flop 98.8 fF, 479 um2; DRC and LVS pass. The
+second pass's record gave 336 to 340, 418 to 423 and 282 to 285 ps for the
+same drawing; the probe of that drawing from the current tree gave the
+figures in the first line.
+
+## Decision path (delay bench of the modulator's configuration)
+
+Every line is `signoff sim signoff/pipsa.toml delay` with the kept cells;
+"extracted" lines use the drawn comparator and flip-flop and the DAC unit's
+schematic.
+
+| Netlist | Corner | spread_ps | dac1_rise_fall_ps | rho | resolution_ps | Other |
+|---|---|---|---|---|---|---|
+| extracted | ss_cold | 5.71 to 6.36 | 5.35 | 0.5925 | 1529.9 | trip points -39.84 and 41.25 mV, hysteresis 0.366 mV, kickback 24.7 mV common and 12.0 mV differential, cpu_s 190.1 |
+| extracted | ff_hot | 1.92 to 10.07 | 1.83 | 0.5557 | 735.4 | hysteresis 1.658 mV, kickback 32.5 and 15.9 mV, cpu_s 256 |
+| schematic | ss_cold | 0.28 to 0.84 | 0.10 | 0.5588 | 667.4 | trip points -40.35 and 40.38 mV, hysteresis 0.383 mV, kickback 36.9 and 14.8 mV, cpu_s 214.7 |
