@@ -373,7 +373,24 @@ The extracted flip-flop's t_ff was 409 to 414 ps at ss_cold, against 400 ps.
    starts the evaluation, and its latch meets the same weak point at
    ss_cold as the comparator's. A clock inverter pfet of 6 um, a tail of
    4 um and low-threshold latch nfets give 360 to 364 ps at ss_cold and 244
-   to 247 ps at ff_hot.
+   to 247 ps at ff_hot. With both cells resized, the delay bench at tt on
+   the extracted core gives 19.1 ps of delay spread and 6.4 ps of DAC1
+   rise-fall difference in the worst of 8 mismatch samples, where the
+   second drawing gave 19.3 and 12.2 ps.
+
+The flip-flop's layout fault patch no longer applied.
+   Its last lines of context still held the DAC unit's floorplan, which had
+   been taken out of the layout script. It is now made against the script
+   as it stands, and caught: a rise-fall difference of 16 to 32 ps.
+
+The modulator's faults in the flip-flop changed only its schematic.
+   Once the modulator's configuration uses the drawn flip-flop, the drawing
+   would no longer match the patched schematic, and the layout script
+   refuses to redraw the bypassed flip-flop, whose inputs then need a track
+   in the pfet tier. Each patch now also changes the layout script's table
+   or tracks to match, and the fault entries redraw with ``make layout``.
+   At tt the bypassed flip-flop gives a delay spread of 369 ps and the
+   flip-flop clocked on the comparator's edge a start-up of 587.5 ns.
 
 Benches
 -------

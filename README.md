@@ -61,7 +61,7 @@ exist yet.
 
 | Row | Limit | Figure | Run (schematic) |
 |---|---|---|---|
-| startup | at most 500 ns | 452.5 ns at tt, ss_cold and ff_hot; 452.5 ns at tt and ss_cold again after each calibration change (codes 6 and 0) | startup bench, 200 MHz, +0.3 FS |
+| startup | at most 500 ns | 452.5 ns at tt, ss_cold and ff_hot; 452.5 ns at tt and ss_cold again after each calibration change (codes 6 and 0); 452.5 ns at tt after the third layout pass's resizes, on the schematic and with the extracted comparator and flip-flop | startup bench, 200 MHz, +0.3 FS |
 | bias_start | at most 500 ns | 48.0 to 62.0 ns after enable, 0 after a 10 us ramp | bias bench, three corners |
 | cmfb_pm | at least 55 deg | 66.6 to 80.0 deg, both loops and ranges | cmfb bench, three corners |
 | powerdown | at most 2 uA | 1.29 uA at ff_hot (VDDA 0.51, VDDD 0.78, IREF pin under 0.001) | powerdown bench, after the comparator was clocked at the end of the charge, 2026-12-23 |
@@ -70,17 +70,17 @@ exist yet.
 | frontend_noise (own row) | at most 100 uV | 106.6, 100.6 and 108.6 uV at 200 MHz (missed), 68.7, 65.4 and 70.0 uV at 50 MHz, at tt, ss_cold and ff_hot; DAC1 all one way, first bin of a 2^16-sample record to f_B | frontend bench, .noise |
 | frontend_hd3 (own row) | at most -66 dBc | -86.5, -73.0 and -70.5 dBc at 200 MHz, -92.8, -73.4 and -70.5 dBc at 50 MHz, at tt, ss_cold and ff_hot | frontend bench |
 | tran_dc | at most 6 %FS | 1.41 at tt, ss_cold and ff_hot in both ranges | agree bench, whole CI run of 2026-12-23 |
-| delay_spread | at most 25 ps | 2.1, 1.6 and 6.7 ps at tt, ss_cold and ff_hot | delay bench; not yet on an extracted layout |
-| delay_spread_mismatch | at most 25 ps | 22.6 ps worst of 8 seeded samples | delay bench, tt |
+| delay_spread | at most 25 ps | 1.12, 0.84 and 3.73 ps at tt, ss_cold and ff_hot | delay bench, schematic, after the third layout pass's resizes |
+| delay_spread_mismatch | at most 25 ps | 22.6 ps worst of 8 seeded samples | delay bench, tt, schematic before the third layout pass (not rerun) |
 | rccal_error (own row) | within 3% | 0.00 and 0.00% at tt, -0.03 and -0.63% at ss_cold, +0.31 and +0.67% at ff_hot (50 and 200 MHz) | rccal bench, three corners, 2026-12-23 |
 | rccal_error_mismatch (own row) | within 3% | -0.24 to +0.57% over 8 seeded samples at tt, code 6 in all 16 runs | rccal bench, tt, 8 samples, both ranges, 2026-12-23 |
 | loop_rc (own row) | within 3% | -0.83 to +0.73% over tt, ss_cold and ff_hot in both ranges; latched codes 6, 0 and 15 | loop_rc bench, three corners, both ranges, `runs/loop-rc-attempts.md` |
-| delay_spread | at most 25 ps | 6.9 ps at tt, 11.2 ps at ff_hot; not measured at ss_cold, where the comparator has not resolved 0.1 mV by the falling edge (missed) | delay bench, extracted cells, `runs/layout-2026-12-23.md` (schematic: 1.21, 1.06 and 4.08 ps) |
-| delay_spread_mismatch | at most 25 ps | 19.3 ps worst of 8 seeded samples | delay bench, tt, extracted cells |
-| dac1_rise_fall (project row) | at most 10 ps | 4.3 ps at tt, 3.6 ps at ff_hot; not measured at ss_cold | delay bench, extracted cells |
-| dac1_rise_fall_mismatch (project row) | at most 10 ps | 12.2 ps in one of 8 seeded samples, the others 1.9 to 7.4 ps (missed) | delay bench, tt, extracted cells |
-| resolution (comparator's own row) | at most 2200 ps | 1088, 1960 and 853 ps at tt, ss_cold and ff_hot | comparator bench, extracted |
-| tff (flip-flop's own row) | 200 to 400 ps | 340, 423 (missed) and 285 ps | retime bench, extracted (schematic: 200, 245 and 164 ps) |
+| delay_spread | at most 25 ps | 6.12, 6.36 and 10.07 ps at tt, ss_cold and ff_hot | delay bench, extracted comparator and flip-flop with the DAC unit's schematic, `runs/layout-2026-12-23.md` (third pass) |
+| delay_spread_mismatch | at most 25 ps | 19.1 ps worst of 8 seeded samples | delay bench, tt, extracted comparator and flip-flop |
+| dac1_rise_fall (project row) | at most 10 ps | 3.75, 5.35 and 1.83 ps at tt, ss_cold and ff_hot | delay bench, extracted comparator and flip-flop |
+| dac1_rise_fall_mismatch (project row) | at most 10 ps | 6.4 ps worst of 8 seeded samples | delay bench, tt, extracted comparator and flip-flop |
+| resolution (comparator's own row) | at most 2200 ps | 867, 1454 and 701 ps at tt, ss_cold and ff_hot | comparator bench, extracted |
+| tff (flip-flop's own row) | 200 to 400 ps | 291.5 to 294.8, 360.3 to 364.4 and 244.1 to 246.7 ps | retime bench, extracted flip-flop with the DAC unit's schematic as load (schematic: 180, 222 and 147 ps) |
 | rise_fall (DAC unit's own row) | at most 10 ps | 0.10, 0.11 and 0.11 ps | dac_unit bench, extracted |
 | sndr, sndr_mismatch, model_agreement, stretch rows | see the specification | not measured | the model is not built yet |
 | decim_bench, decim_reset, decim_setup, decim_hold, decim_route | see the specification | not measured | the decimator is not built yet |

@@ -220,5 +220,44 @@ schematic.
 | Netlist | Corner | spread_ps | dac1_rise_fall_ps | rho | resolution_ps | Other |
 |---|---|---|---|---|---|---|
 | extracted | ss_cold | 5.71 to 6.36 | 5.35 | 0.5925 | 1529.9 | trip points -39.84 and 41.25 mV, hysteresis 0.366 mV, kickback 24.7 mV common and 12.0 mV differential, cpu_s 190.1 |
+| extracted | tt | 3.96 to 6.12 | 3.75 | 0.5732 | 906.7 | trip points -40.43 and 42.44 mV, hysteresis 0.370 mV, kickback 29.1 and 12.1 mV, cpu_s 230.4 |
+| extracted, 8 seeded mismatch samples | tt | worst of the three DACs per sample 18.54, 11.42, 14.38, 11.75, 12.06, 13.39, 11.78, 19.11: 19.11 worst (met) | 1.86, 4.55, 1.97, 3.13, 3.88, 1.06, 5.32, 6.39: 6.39 worst (met) | 0.5700 to 0.5732 | 885.8 to 985.6 | every trip point found within the bracket (-96.98 to 100.26 mV), cpu_s 183.8 to 240.5 a sample |
 | extracted | ff_hot | 1.92 to 10.07 | 1.83 | 0.5557 | 735.4 | hysteresis 1.658 mV, kickback 32.5 and 15.9 mV, cpu_s 256 |
 | schematic | ss_cold | 0.28 to 0.84 | 0.10 | 0.5588 | 667.4 | trip points -40.35 and 40.38 mV, hysteresis 0.383 mV, kickback 36.9 and 14.8 mV, cpu_s 214.7 |
+| schematic | tt | 0.27 to 1.12 | 0.16 | 0.5469 | 399.5 | trip points -41.04 and 41.07 mV, hysteresis 0.740 mV, kickback 44.8 and 15.0 mV, cpu_s 200.2 |
+| schematic | ff_hot | 0.35 to 3.73 | 0.32 | 0.5360 | 324.6 | trip points -39.07 and 39.09 mV, hysteresis 3.991 mV, kickback 47.9 and 21.1 mV, cpu_s 234.8 |
+
+On the extracted core rho spans 0.5557 to 0.5925 over the corners, so at
+ss_cold the DAC pulse comes about 60 ps later than the 0.58 of a period up
+to which the ideal loop loses under 0.5 dB. No row judges rho.
+
+The same bench on the schematic before the resizes (a copy of the
+previous commit, `--schematic`, ff_hot) gave hysteresis 4.275 mV and
+kickback 49.6 and 22.5 mV, against 3.991, 47.9 and 21.1 mV now, so the
+comparator's hysteresis and kickback are unchanged in kind.
+
+Before the resizes the schematic gave rho 0.5513, 0.5642 and 0.5402 at
+tt, ss_cold and ff_hot, and the extracted cells of the second pass 0.5887,
+0.6034 and 0.5702. The schematic flip-flop alone (`signoff sim
+signoff/pipsa_retime.toml retime --schematic`) now gives t_ff 180.0,
+221.6 and 146.7 ps at tt, ss_cold and ff_hot, against 199.9, 245.0 and
+163.8 ps before.
+
+## Start-up
+
+| Netlist | Run | Figures |
+|---|---|---|
+| extracted comparator and flip-flop | `signoff sim` startup, tt | startup_ns 452.5 (met), trim code 6, ready_ns 133.2; 304 s of ngspice analysis |
+| schematic | `signoff sim` startup, tt, `--schematic` | startup_ns 452.5 (met), trim code 6, ready_ns 133.2; 425 s of ngspice analysis |
+
+## Faults of the modulator's configuration on the drawn flip-flop
+
+Each patch now also changes the layout script, and the fault entries
+rebuild the drawing with `make layout`. These lines ran the row's bench
+at tt by hand in a patched copy, with the flip-flop redrawn and extracted;
+the fault runs of `signoff run` (every corner) were not run.
+
+| Fault | Run | Figures |
+|---|---|---|
+| retime_bypassed | `signoff sim` delay, tt, no mismatch | spread_ps 368.44 to 369.44 (delay_spread missed, so caught), dac1_rise_fall_ps 13.68, cpu_s 257.2 |
+| retime_on_comparator_edge | `signoff sim` startup, tt | startup_ns 587.5 (startup missed, so caught), trim code 6 |
