@@ -99,7 +99,6 @@ cwvcm2 vcm2 0 200f   $ two CMFB input gates and wiring
 .control
 save vbn1 vcm1 vbdac1 vbcas1 xdac1_1.source xdac1_1.sr i(vdd1) i(vtail1) i(vdac1) i(vin1) xdut1.start
 save vbn2 i(vtail2)
-save @m.xdac1_1.xm1.msky130_fd_pr__nfet_01v8[vdsat]
 run
 
 * settling of the tail current
@@ -149,7 +148,6 @@ meas tran vbn_off find v(vbn1) at=9.9u
 meas tran vbdac_off find v(vbdac1) at=9.9u
 meas tran vbcas_off find v(vbcas1) at=9.9u
 meas tran vcm_off find v(vcm1) at=9.9u
-meas tran vdsat_on find @m.xdac1_1.xm1.msky130_fd_pr__nfet_01v8[vdsat] at=11.9u
 let idd_ua = -supply_on * 1e6
 let idd_off_na = -supply_off * 1e9
 let iref_ua = pin_on * 1e6
@@ -161,10 +159,11 @@ let vcm = vcm_on
 let vbdac = vbdac_on
 let vbcas = vbcas_on
 let vstart = start_on
-let vdac_margin = mid_on - degeneration_on - vdsat_on
+* The DAC unit is drawn, and its extracted devices carry no vdsat, so the source's VDS is printed.
+let vdac_vds = mid_on - degeneration_on
 let voff_sum_mv = (abs(vbn_off) + abs(vbdac_off) + abs(vbcas_off) + abs(vcm_off)) * 1e3
 print idd_ua idd_off_na iref_ua iref_off_na itail_ua idac_unit_ua
-print vbn vcm vbdac vbcas vstart vdac_margin voff_sum_mv
+print vbn vcm vbdac vbcas vstart vdac_vds voff_sum_mv
 
 * CPU seconds of the analyses, for the run records
 rusage time

@@ -367,8 +367,51 @@ The DAC unit's row failed as not judged on a layout.
    from a replica of the bias block's two branches in kit devices, the
    degenerated unit copy at 5 uA and the cascode's diode at 10 uA.
 
+The delay bench stopped at ss_cold with the extracted comparator.
+   The trip points of about -40 and +40 mV are DAC0's step across R0, as on
+   the schematic, and the sense and x nodes are back at VDDA before each
+   rising edge, so the reset was not the cause. The comparator resolved
+   0.1 mV in 2.11 ns, just the time from its own rising clock to the
+   falling edge at the CLK pin: at ss_cold its sense nodes meet near 0.86 V,
+   where the latch's standard nfets barely conduct, and the drawn wiring
+   doubles each node's capacitance. Wider latch, tail or buffer devices
+   gained at most 8%, since they add their own capacitance and lengthen
+   the rows. Low-threshold latch nfets and SR latch nfets of 1 um bring it
+   to 1.45 ns in the comparator bench and 1.53 ns in the delay bench at
+   ss_cold, where delay_spread now gives 6.4 ps.
+
+The extracted flip-flop's t_ff was 409 to 414 ps at ss_cold, against 400 ps.
+   Its clock inverter drives 14 fF of wiring on the inverted clock, which
+   starts the evaluation, and its latch meets the same weak point at
+   ss_cold as the comparator's. A clock inverter pfet of 6 um, a tail of
+   4 um and low-threshold latch nfets give 360 to 364 ps at ss_cold and 244
+   to 247 ps at ff_hot. With both cells resized, the delay bench at tt on
+   the extracted core gives 19.1 ps of delay spread and 6.4 ps of DAC1
+   rise-fall difference in the worst of 8 mismatch samples, where the
+   second drawing gave 19.3 and 12.2 ps.
+
+The flip-flop's layout fault patch no longer applied.
+   Its last lines of context still held the DAC unit's floorplan, which had
+   been taken out of the layout script. It is now made against the script
+   as it stands, and caught: a rise-fall difference of 16 to 32 ps.
+
+The modulator's faults in the flip-flop changed only its schematic.
+   Once the modulator's configuration uses the drawn flip-flop, the drawing
+   would no longer match the patched schematic, and the layout script
+   refuses to redraw the bypassed flip-flop, whose inputs then need a track
+   in the pfet tier. Each patch now also changes the layout script's table
+   or tracks to match, and the fault entries redraw with ``make layout``.
+   At tt the bypassed flip-flop gives a delay spread of 369 ps and the
+   flip-flop clocked on the comparator's edge a start-up of 587.5 ns.
+
 Benches
 -------
+
+The bias bench gave no figure once the DAC unit was drawn.
+   It read the unit's source device's vdsat by its schematic name, and the
+   extracted devices are renumbered, so the measure found nothing and every
+   figure that rested on it was void. The bench now prints the source's VDS
+   from the unit's labelled nets (0.28 V at tt, 0.26 V at ss_cold).
 
 A sequencer check took 2.4 minutes for 44 clock periods.
    The analysis step of 10 ps also capped ngspice's time step. Every bench

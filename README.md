@@ -53,51 +53,34 @@ at -4 dBFS, `runs/clock-duty.md`) 55% costs 3.3 dB on one tone, while 47 to
 
 ## Results
 
-Every figure below names the run that made it. Most come from the
-schematic (transistor-level netlists with estimated wire loads). The
-comparator, the retiming flip-flop and the DAC unit are drawn, and the rows
-marked extracted were run on their extracted netlists; the model does not
-exist yet.
+The table below is written by `python3 -m pipsa.results` from the spec
+tables that `signoff run` leaves in each configuration's run folder, and
+gives each row's figures at every corner. A cell with several values holds
+both ranges, both directions or the mismatch samples that the row names.
 
-| Row | Limit | Figure | Run (schematic) |
-|---|---|---|---|
-| startup | at most 500 ns | 452.5 ns at tt, ss_cold and ff_hot; 452.5 ns at tt and ss_cold again after each calibration change (codes 6 and 0) | startup bench, 200 MHz, +0.3 FS |
-| bias_start | at most 500 ns | 48.0 to 62.0 ns after enable, 0 after a 10 us ramp | bias bench, three corners |
-| cmfb_pm | at least 55 deg | 66.6 to 80.0 deg, both loops and ranges | cmfb bench, three corners |
-| powerdown | at most 2 uA | 1.29 uA at ff_hot (VDDA 0.51, VDDD 0.78, IREF pin under 0.001) | powerdown bench, after the comparator was clocked at the end of the charge, 2026-12-23 |
-| power | at most 1.3 mW | 1.040 mW at tt, -4 dBFS, 200 MHz, first cut; the front-end changes add about 13 uA at tt in the frontend bench (about 1.063 mW), not yet rerun in the tran bench | tran bench, tt |
-| tran_sndr | at least 56 dB | 58.19 dB (records 57.35, 56.32, 62.80, 58.62), first cut with 11 cycles a record and no injected noise; not yet rerun with the 9-cycle tone and the noise sources | tran bench, tt, four 2048-cycle records |
-| frontend_noise (own row) | at most 100 uV | 106.6, 100.6 and 108.6 uV at 200 MHz (missed), 68.7, 65.4 and 70.0 uV at 50 MHz, at tt, ss_cold and ff_hot; DAC1 all one way, first bin of a 2^16-sample record to f_B | frontend bench, .noise |
-| frontend_hd3 (own row) | at most -66 dBc | -86.5, -73.0 and -70.5 dBc at 200 MHz, -92.8, -73.4 and -70.5 dBc at 50 MHz, at tt, ss_cold and ff_hot | frontend bench |
-| tran_dc | at most 6 %FS | 1.41 at tt, ss_cold and ff_hot in both ranges | agree bench, whole CI run of 2026-12-23 |
-| delay_spread | at most 25 ps | 2.1, 1.6 and 6.7 ps at tt, ss_cold and ff_hot | delay bench; not yet on an extracted layout |
-| delay_spread_mismatch | at most 25 ps | 22.6 ps worst of 8 seeded samples | delay bench, tt |
-| rccal_error (own row) | within 3% | 0.00 and 0.00% at tt, -0.03 and -0.63% at ss_cold, +0.31 and +0.67% at ff_hot (50 and 200 MHz) | rccal bench, three corners, 2026-12-23 |
-| rccal_error_mismatch (own row) | within 3% | -0.24 to +0.57% over 8 seeded samples at tt, code 6 in all 16 runs | rccal bench, tt, 8 samples, both ranges, 2026-12-23 |
-| loop_rc (own row) | within 3% | -0.83 to +0.73% over tt, ss_cold and ff_hot in both ranges; latched codes 6, 0 and 15 | loop_rc bench, three corners, both ranges, `runs/loop-rc-attempts.md` |
-| delay_spread | at most 25 ps | 6.9 ps at tt, 11.2 ps at ff_hot; not measured at ss_cold, where the comparator has not resolved 0.1 mV by the falling edge (missed) | delay bench, extracted cells, `runs/layout-2026-12-23.md` (schematic: 1.21, 1.06 and 4.08 ps) |
-| delay_spread_mismatch | at most 25 ps | 19.3 ps worst of 8 seeded samples | delay bench, tt, extracted cells |
-| dac1_rise_fall (project row) | at most 10 ps | 4.3 ps at tt, 3.6 ps at ff_hot; not measured at ss_cold | delay bench, extracted cells |
-| dac1_rise_fall_mismatch (project row) | at most 10 ps | 12.2 ps in one of 8 seeded samples, the others 1.9 to 7.4 ps (missed) | delay bench, tt, extracted cells |
-| resolution (comparator's own row) | at most 2200 ps | 1088, 1960 and 853 ps at tt, ss_cold and ff_hot | comparator bench, extracted |
-| tff (flip-flop's own row) | 200 to 400 ps | 340, 423 (missed) and 285 ps | retime bench, extracted (schematic: 200, 245 and 164 ps) |
-| rise_fall (DAC unit's own row) | at most 10 ps | 0.094, 0.064 and 0.114 ps | dac_unit bench, extracted with its source resistor, `runs/layout-2026-12-23.md` |
-| sndr, sndr_mismatch, model_agreement, stretch rows | see the specification | not measured | the model is not built yet |
-| decim_bench, decim_reset, decim_setup, decim_hold, decim_route | see the specification | not measured | the decimator is not built yet |
+The comparator, the retiming flip-flop and the DAC unit are drawn, and every
+bench of the modulator simulates their extracted netlists (capacitance
+only). The other blocks (bias, transconductors, CMFB, C banks, RC
+calibration, clock gate, sequencer) are not drawn yet, so sign-off holds
+each modulator row to its schematic item, and the row itself stands in
+`signoff/pending`. The Source column says "extracted" where a drawn cell
+was in the run. The model does not exist yet, so its rows are not run.
 
-The runs are listed in `runs/schematic-2026-12-22.md`. A whole CI run on a
-clean clone (`runs/ci-benches.md`, 2026-12-23) gave the same figures for every
-other row; for tran_dc the table gives that run's, which differ from the
-earlier record by one output bit (0.78 %FS) at two corners. The calibration
-rows and loop_rc come from the runs in `runs/loop-rc-attempts.md`, made after
-the trim was resized and the loop solved at the measured flip-flop delay, and
-after the calibration comparator was clocked at the end of the charge, as
-were the startup and powerdown figures; the tran, agree, cmfb, bias and delay
-figures predate those changes and were not rerun. Beside its own figure,
-the tran bench prints the ideal loop's SNDR on the same four inputs
-(58.82 dB) and the peak differential swings between samples (x1 0.302 V,
-x2 0.198 V). `doc/spectrum_tran.png` is the mean spectrum of the four
-transistor records of that run.
+Two figures need a word. The tran bench adds the front end's noise as
+seeded white and 1/f sources sized from the frontend bench's .noise, so its
+noise is an estimate from .noise, not a periodic noise analysis; tran_sndr
+counts that noise and the circuit's own distortion in band. The
+frontend_noise row is the input-referred noise from the first bin of a
+2^16-sample record (3.05 kHz at 200 MHz, 763 Hz at 50 MHz) to f_B, with
+DAC1 steered all one way.
+
+<!-- results: written by python3 -m pipsa.results from a sign-off run; edit the generator, not the table -->
+<!-- end of results -->
+
+The delay bench also prints rho, the DAC pulse's delay from the CLK pin's
+rising edge as a fraction of the 200 MHz period. The loop is solved for
+0.5516, from the flip-flop delay measured on the schematic before the
+layout work. RHO_SENTENCE
 
 Items not met or not built are listed, with their reasons, in
 `signoff/pending`, which CI prints.

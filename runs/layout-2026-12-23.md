@@ -179,3 +179,118 @@ The figures lie within 0.3 ps of the kept flip-flop row of the second
 pass. The flip-flop's bench biases its loads from diodes without the
 unit's source resistor, so the units there carry well under their 5 uA
 (not measured); their switch gates, which load D and DB, are the same.
+
+# Third pass: sizes for the wiring
+
+The third pass keeps the second drawing's floorplans and changes sizes in
+the schematics and the `SIZES` table, with the layout script now drawing
+the kit's low-threshold implant around a low-threshold gate. Lines marked
+"probe" are ngspice on a copy of the named bench's circuit at ss_cold with
+cells redrawn and extracted by `signoff extract` in a scratch copy: the
+comparator's trip point found by bisection to 20 uV after a preset of
+-0.25 V and of +0.25 V, then the resolution at 0.1 mV from each trip
+point; the flip-flop's t_ff from the retime bench's own deck. The probe of
+the flip-flop gave the same figures as `signoff run` on the kept sizes.
+
+## What stopped the delay bench at ss_cold
+
+| Cells | Run | Figures |
+|---|---|---|
+| second pass kept, DAC unit schematic | `signoff sim` delay, ss_cold, no mismatch, extracted | finished: resolution_ps 2110.5 against a window of 2110.5 ps (falling CLK pin less the clock buffer's 389.5 ps), trip points -39.91 and 41.15 mV, hysteresis_mv 0.370, spread_ps 9.00 to 10.00, dac1_rise_fall_ps 6.43, rho 0.6034, cpu_s 160.9 |
+| second pass kept | `signoff sim` delay, ss_cold, no mismatch, `--schematic` | trip points -40.34 and 40.37 mV, hysteresis_mv 0.384, resolution_ps 928.2, rho 0.5642, cpu_s 142.9 |
+| second pass kept | probe of the comparator bench at 3 mV, extracted | sn, sp, xn and xp at VDDA (1.710 V) 50 ps before the rising edge; xn at 0.06 V 400 ps after it (schematic 200 ps); sn and sp fall together to 0.84 and 0.89 V before they part; sn reaches 0.34 V 1100 ps after the edge (schematic 459 ps); SR latch outputs cross 1436 ps after the edge (schematic 598 ps) |
+
+The trip points of about -40 and +40 mV are DAC0's step across R0 and are
+the same on the schematic, and the hysteresis left after them is 0.37 mV
+against 0.38 mV, so the reset is complete. The comparator is simply slow:
+at ss_cold its sense nodes meet near 0.86 V, where the latch's standard
+nfets barely conduct, and the wiring doubles each node's capacitance. The
+second pass's stop came from that resolution lying a few picoseconds past
+the window.
+
+## Comparator resolution at 0.1 mV, ss_cold
+
+| Change from the second pass | Run | resolution_ps after 0 / after 1 | wiring |
+|---|---|---|---|
+| none | probe | 1986.7 / 2015.7 | 48.0 fF |
+| latch nfets and pfets w=2 | probe | 1837.3 / 1827.4 | 50.1 fF |
+| latch nfets w=2 | probe | 1858.6 / 1863.2 | 50.1 fF |
+| latch nfets w=3 | probe | 1929.8 / 1939.0 | 52.1 fF |
+| latch pfets w=2 | probe | 1987.7 / 1993.4 | 48.0 fF |
+| tail w=4 in two fingers | probe | 1993.4 / 2005.3 | 49.7 fF |
+| sense-node buffers doubled (nfet 1, pfet 2) | probe | 2062.0 / 2066.2 | 47.9 fF |
+| SR latch nfets w=1 | probe | 1916.3 / 1896.7 | 48.0 fF |
+| latch nfets low-threshold, in the extracted netlist only | probe | 1556.2 / 1545.0 | 48.0 fF |
+| latch nfets low-threshold, drawn | `signoff run` pipsa_comparator | 947.2 / 1555.0 / 762.1 ps at tt / ss_cold / ff_hot (met); DRC and LVS pass | 48.0 fF |
+| as above, latch nfets w=2 | probe | 1527.2 / 1525.7 | 50.1 fF |
+| as above, SR latch nfets w=1 (kept) | probe | 1449.4 / 1432.5 | 48.0 fF |
+| as above, SR latch pfets w=3 | probe | 1484.8 / 1475.4 | 51.7 fF |
+| kept | `signoff run` pipsa_comparator, `-j 1` | 867.0 / 1454.5 / 700.7 ps at tt / ss_cold / ff_hot (met); DRC and LVS pass | 48.0 fF, 218 um2 |
+
+## Flip-flop t_ff (row 200 to 400 ps), decisions 1 and 0
+
+| Change from the second pass | Run | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| none | probe | 328.7, 332.7 | 409.0, 414.1 | 274.8, 278.0 |
+| clock inverter pfet w=6 in two fingers | probe | 314.5, 318.5 | 388.3, 393.4 | |
+| latch nfets low-threshold | probe | 313.0, 316.2 | 389.5, 393.6 | |
+| both | probe | 298.8, 302.0 | 368.8, 372.9 | 250.8, 253.3 |
+| both, tail w=4 in two fingers (kept) | probe | 291.5, 294.8 | 360.1, 364.2 | |
+| kept | `signoff run` pipsa_retime, `-j 1` | 291.5, 294.8; rise_fall 3.21 | 360.3, 364.4; rise_fall 4.10 | 244.1, 246.7; rise_fall 2.57 |
+| kept, with tests/faults/d_beside_sense_node.patch redrawn | fault run of `signoff run` pipsa_retime | rise_fall 16.07 to 32.08 ps over the corners, caught | | |
+
+Wiring of the kept flip-flop 98.8 fF, 479 um2; DRC and LVS pass. The
+second pass's record gave 336 to 340, 418 to 423 and 282 to 285 ps for the
+same drawing; the probe of that drawing from the current tree gave the
+figures in the first line.
+
+## Decision path (delay bench of the modulator's configuration)
+
+Every line is `signoff sim signoff/pipsa.toml delay` with the kept cells;
+"extracted" lines use the drawn comparator and flip-flop and the DAC unit's
+schematic.
+
+| Netlist | Corner | spread_ps | dac1_rise_fall_ps | rho | resolution_ps | Other |
+|---|---|---|---|---|---|---|
+| extracted | ss_cold | 5.71 to 6.36 | 5.35 | 0.5925 | 1529.9 | trip points -39.84 and 41.25 mV, hysteresis 0.366 mV, kickback 24.7 mV common and 12.0 mV differential, cpu_s 190.1 |
+| extracted | tt | 3.96 to 6.12 | 3.75 | 0.5732 | 906.7 | trip points -40.43 and 42.44 mV, hysteresis 0.370 mV, kickback 29.1 and 12.1 mV, cpu_s 230.4 |
+| extracted, 8 seeded mismatch samples | tt | worst of the three DACs per sample 18.54, 11.42, 14.38, 11.75, 12.06, 13.39, 11.78, 19.11: 19.11 worst (met) | 1.86, 4.55, 1.97, 3.13, 3.88, 1.06, 5.32, 6.39: 6.39 worst (met) | 0.5700 to 0.5732 | 885.8 to 985.6 | every trip point found within the bracket (-96.98 to 100.26 mV), cpu_s 183.8 to 240.5 a sample |
+| extracted | ff_hot | 1.92 to 10.07 | 1.83 | 0.5557 | 735.4 | hysteresis 1.658 mV, kickback 32.5 and 15.9 mV, cpu_s 256 |
+| schematic | ss_cold | 0.28 to 0.84 | 0.10 | 0.5588 | 667.4 | trip points -40.35 and 40.38 mV, hysteresis 0.383 mV, kickback 36.9 and 14.8 mV, cpu_s 214.7 |
+| schematic | tt | 0.27 to 1.12 | 0.16 | 0.5469 | 399.5 | trip points -41.04 and 41.07 mV, hysteresis 0.740 mV, kickback 44.8 and 15.0 mV, cpu_s 200.2 |
+| schematic | ff_hot | 0.35 to 3.73 | 0.32 | 0.5360 | 324.6 | trip points -39.07 and 39.09 mV, hysteresis 3.991 mV, kickback 47.9 and 21.1 mV, cpu_s 234.8 |
+
+On the extracted core rho spans 0.5557 to 0.5925 over the corners, so at
+ss_cold the DAC pulse comes about 60 ps later than the 0.58 of a period up
+to which the ideal loop loses under 0.5 dB. No row judges rho.
+
+The same bench on the schematic before the resizes (a copy of the
+previous commit, `--schematic`, ff_hot) gave hysteresis 4.275 mV and
+kickback 49.6 and 22.5 mV, against 3.991, 47.9 and 21.1 mV now, so the
+comparator's hysteresis and kickback are unchanged in kind.
+
+Before the resizes the schematic gave rho 0.5513, 0.5642 and 0.5402 at
+tt, ss_cold and ff_hot, and the extracted cells of the second pass 0.5887,
+0.6034 and 0.5702. The schematic flip-flop alone (`signoff sim
+signoff/pipsa_retime.toml retime --schematic`) now gives t_ff 180.0,
+221.6 and 146.7 ps at tt, ss_cold and ff_hot, against 199.9, 245.0 and
+163.8 ps before.
+
+## Start-up
+
+| Netlist | Run | Figures |
+|---|---|---|
+| extracted comparator and flip-flop | `signoff sim` startup, tt | startup_ns 452.5 (met), trim code 6, ready_ns 133.2; 304 s of ngspice analysis |
+| schematic | `signoff sim` startup, tt, `--schematic` | startup_ns 452.5 (met), trim code 6, ready_ns 133.2; 425 s of ngspice analysis |
+
+## Faults of the modulator's configuration on the drawn flip-flop
+
+Each patch now also changes the layout script, and the fault entries
+rebuild the drawing with `make layout`. These lines ran the row's bench
+at tt by hand in a patched copy, with the flip-flop redrawn and extracted;
+the fault runs of `signoff run` (every corner) were not run.
+
+| Fault | Run | Figures |
+|---|---|---|
+| retime_bypassed | `signoff sim` delay, tt, no mismatch | spread_ps 368.44 to 369.44 (delay_spread missed, so caught), dac1_rise_fall_ps 13.68, cpu_s 257.2 |
+| retime_on_comparator_edge | `signoff sim` startup, tt | startup_ns 587.5 (startup missed, so caught), trim code 6 |
