@@ -158,7 +158,10 @@ outputs held, and an ideal-loop study of each error beside the CI run.
        has 258 ps at tt.
      - moderate
      - The loop is solved at the measured delay; the delay bench prints rho
-       at every corner, from the comparator's own sampling edge.
+       at every corner, from the comparator's own sampling edge. The
+       extracted core gives rho 0.5732 at tt against the solved 0.5516,
+       so the loop is to be solved again at the drawn delay (pending as
+       loop-resolve).
      - delay bench (rho, tff_ps); ``tests/test_delay.py``
        (test_loop_delay_from_the_sampling_edge).
    * - CI has spent its time before layout, model and logic arrive.
@@ -188,7 +191,10 @@ outputs held, and an ideal-loop study of each error beside the CI run.
        that no row sees, and D and DB had no wire load in the modulator.
      - serious
      - Equal estimated D and DB loads in pipsa_mod2 and the delay bench;
-       each DAC's rise-fall difference printed; DAC1's held to 10 ps.
+       each DAC's rise-fall difference printed; DAC1's held to 10 ps. The
+       comparator, flip-flop and DAC unit are drawn, and the delay bench
+       runs on their extracted netlists; the D and DB trunk between the
+       units is still an estimated load.
      - delay bench (dac1_rise_fall_ps and the other DACs'), the project's
        rows dac1_rise_fall and dac1_rise_fall_mismatch.
    * - The loop delay follows the CLK duty cycle, and the delay bench
