@@ -159,7 +159,7 @@ outputs held, and an ideal-loop study of each error beside the CI run.
      - moderate
      - The loop is solved at the measured delay; the delay bench prints rho
        at every corner, from the comparator's own sampling edge. The
-       extracted core gives rho 0.5732 at tt against the solved 0.5516,
+       extracted core gives rho 0.5803 at tt against the solved 0.5516,
        so the loop is to be solved again at the drawn delay (pending as
        loop-resolve).
      - delay bench (rho, tff_ps); ``tests/test_delay.py``

@@ -80,7 +80,11 @@ DAC1 steered all one way.
 The delay bench also prints rho, the DAC pulse's delay from the CLK pin's
 rising edge as a fraction of the 200 MHz period. The loop is solved for
 0.5516, from the flip-flop delay measured on the schematic before the
-layout work. RHO_SENTENCE
+layout work. In the whole CI run of 2026-12-23, with the comparator,
+flip-flop and DAC units extracted, rho is 0.5803, 0.5989 and 0.5623 at tt,
+ss_cold and ff_hot (0.5771 to 0.5802 over the mismatch samples at tt), so
+the loop is to be solved again at the drawn delay (`signoff/pending`,
+loop-resolve).
 
 Items not met or not built are listed, with their reasons, in
 `signoff/pending`, which CI prints.
