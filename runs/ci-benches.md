@@ -27,3 +27,34 @@ Under load a run costs more CPU than alone: the startup deck at ss_cold took
 223 s alone (`signoff sim`, this day) against 377 s in the whole run. At most
 eight command-bench runs held a slot at once, and no process was killed for
 memory (kernel log read after the run).
+
+# Run of commit 9381cbc, the first on the drawn core
+
+A clean clone of commit 9381cbc beside the project, run with `.ci/run` and an
+empty HOME on the same machine, started at 17:47 on 2026-12-23. The
+comparator, flip-flop and DAC units are extracted in every bench. The run
+had not ended when this section was written at 19:00: tran, the four
+fastest benches, delay, startup and half of agree had finished, while
+agree at 200 MHz, frontend, loop_rc, rccal and the faults were still
+running. Its wall time was already past 70 minutes, so this run takes
+longer than the 80 minutes that CI is allowed; the figures below, read from
+the run's logs, show where the time went.
+
+| Bench | Runs | CPU per run | Before, on the schematic |
+|---|---|---|---|
+| tran | tt, four 2048-cycle records | 15006 s for the four | 8747 s |
+| agree, 50 MHz | tt, ss_cold, ff_hot; five inputs each | 3419, 3617, 3300 s | 1779, 1978, 1912 s |
+| agree, 200 MHz | tt, ss_cold, ff_hot | not finished when written | 1914 to 2327 s |
+| startup | tt, ss_cold, ff_hot | 657, 700, 686 s (analysis time) | 358 to 393 s |
+| delay | tt, ss_cold, ff_hot | 259, 266, 260 s | 57 to 70 s |
+| delay | tt, eight mismatch samples | 228 to 275 s | 57 to 70 s |
+| powerdown | ff_hot | 90 s (analysis time) | 48 s |
+| bias | tt, ss_cold, ff_hot | 43, 55, 47 s (analysis time) | 15 s |
+| cmfb | three corners, both ranges | 1.0 to 2.2 s (analysis time) | 0.3 to 0.4 s |
+
+The extracted cells roughly double the CPU of every bench that clocks the
+modulator. Most of the CPU is in agree (six configurations of five
+256-cycle runs) and tran. The cheapest cuts are the agree runs, whose five
+DC inputs could share one run folder's operating point, and a coarser
+maximum step in the agree decks; neither is made yet, and both need a check
+that tran_dc's figures do not move.
