@@ -407,6 +407,13 @@ The modulator's faults in the flip-flop changed only its schematic.
 Benches
 -------
 
+The first CI run on the drawn core failed on the pending list.
+   A trial configuration of kind analog failed each row whose bench held
+   an undrawn block, so every measured row of the modulator went into
+   ``signoff/pending``. The modulator's own configuration is judged as a
+   model, whose rows take the netlists as given, so nothing failed under
+   those rows and sign-off failed each as stale. They are removed.
+
 The bias bench gave no figure once the DAC unit was drawn.
    It read the unit's source device's vdsat by its schematic name, and the
    extracted devices are renumbered, so the measure found nothing and every

@@ -84,8 +84,8 @@ def read_status(path):
 def spread(numbers):
     low, high = min(numbers), max(numbers)
     if low == high:
-        return f"{low:g}"
-    return f"{low:g} to {high:g} ({len(numbers)} values)"
+        return f"{low:.4g}"
+    return f"{low:.4g} to {high:.4g} ({len(numbers)} values)"
 
 
 def corner_cells(values, corners):
@@ -121,7 +121,7 @@ def table(configuration, folder, notes=None):
         else:
             cells, source = ["not run"] * len(corners), "none"
         if row.get("samples"):
-            source += f", {row['samples']} mismatch samples at " + ", ".join(row.get("corners", corners))
+            source += f", {row['samples']} mismatch samples at " + ", ".join(row.get("corners", corners[:1]))
         if name in notes:
             source += f"; {notes[name]}"
         verdict = status.get(words, "not in sign-off's table")

@@ -61,10 +61,11 @@ both ranges, both directions or the mismatch samples that the row names.
 The comparator, the retiming flip-flop and the DAC unit are drawn, and every
 bench of the modulator simulates their extracted netlists (capacitance
 only). The other blocks (bias, transconductors, CMFB, C banks, RC
-calibration, clock gate, sequencer) are not drawn yet, so sign-off holds
-each modulator row to its schematic item, and the row itself stands in
-`signoff/pending`. The Source column says "extracted" where a drawn cell
-was in the run. The model does not exist yet, so its rows are not run.
+calibration, clock gate, sequencer) are not drawn yet and run from their
+schematics. Sign-off labels every figure of the modulator's configuration
+"schematic", since it is not a drawn cell of its own, so the Source column
+says schematic there although the three drawn cells were extracted in that
+run. The model does not exist yet, so its rows are not run.
 
 Two figures need a word. The tran bench adds the front end's noise as
 seeded white and 1/f sources sized from the frontend bench's .noise, so its
@@ -75,38 +76,60 @@ frontend_noise row is the input-referred noise from the first bin of a
 DAC1 steered all one way.
 
 <!-- results: written by python3 -m pipsa.results from a sign-off run; edit the generator, not the table -->
+
+From the whole CI run of commit 9381cbc on a clean clone, 2026-12-23 (modulator), and signoff run of each drawn cell's configuration on the same netlists, 2026-12-23.
+
+`signoff/pipsa.toml`:
+
+| Row | Limit | tt | ss_cold | ff_hot | Source | Sign-off |
+|---|---|---|---|---|---|---|
+| sndr | at least 56 dB | not run | not run | not run | none | not measured |
+| delay_spread | at most 25 ps | 4 to 5.76 (3 values) | 5.16 to 6 (3 values) | 2.65 to 10.87 (3 values) | schematic | met on the schematic |
+| startup | at most 500 ns | 452.5 | 452.5 | 452.5 | schematic | met on the schematic |
+| cmfb_pm | at least 55 deg | 72.18 to 75.77 (4 values) | 73.26 to 77.11 (4 values) | 69.64 to 73.47 (4 values) | schematic | met on the schematic |
+| power | at most 1.3 mW | 1.084 | not run | not run | schematic | met on the schematic |
+| powerdown | at most 2 uA | not run | not run | 1.231 | schematic | met on the schematic |
+| sndr_typical | at least 62 dB | not run | not run | not run | none | not measured (stretch) |
+| sndr_jitter | at least 56 dB | not run | not run | not run | none | not measured (stretch) |
+| tran_sndr | at least 56 dB | 57.84 | not run | not run | schematic | met on the schematic |
+| tran_dc | at most 6 %FS | 2.187 | 2.187 to 2.969 (2 values) | 1.406 to 2.187 (2 values) | schematic | met on the schematic |
+| model_agreement | at most 3 %FS | not run | not run | not run | none | not measured |
+| bias_start | at most 500 ns | 0 to 34.47 (2 values) | 0 to 39.74 (2 values) | 0 to 29.83 (2 values) | schematic | met on the schematic |
+| delay_spread_mismatch | at most 25 ps | 0.92 to 16.95 (24 values) | not run | not run | schematic, 8 mismatch samples at tt | met on the schematic |
+| sndr_mismatch | at least 56 dB | not run | not run | not run | none, 8 mismatch samples at tt | not measured |
+| decim_bench | at most 0 words | not run | not run | not run | none | not measured |
+| decim_reset | at most 0 bits | not run | not run | not run | none | not measured |
+| decim_setup | at least 0 ns | not run | not run | not run | none | not measured |
+| decim_hold | at least 0 ns | not run | not run | not run | none | not measured |
+| decim_route | at most 0 violations | not run | not run | not run | none | not measured |
+| rccal_error | within 3 % | -0.0003916 to -0.000126 (2 values) | -0.6349 to -0.02752 (2 values) | 0.3071 to 0.6656 (2 values) | schematic | met on the schematic |
+| dac1_rise_fall | at most 10 ps | 3.65 | 4.68 | 2.54 | schematic | met on the schematic |
+| dac1_rise_fall_mismatch | at most 10 ps | 0.55 to 6.83 (8 values) | not run | not run | schematic, 8 mismatch samples at tt | met on the schematic |
+| rccal_error_mismatch | within 3 % | -0.2383 to 0.5688 (16 values) | not run | not run | schematic, 8 mismatch samples at tt | met on the schematic |
+| loop_rc | within 3 % | 0.104 to 1.04 (4 values) | -0.656 to 1.281 (4 values) | 0.046 to 1.43 (4 values) | schematic | met on the schematic |
+| frontend_noise | at most 100 uV | 68.7 to 106.7 (2 values) | 65.4 to 100.6 (2 values) | 70 to 108.6 (2 values) | schematic | missed on the schematic |
+| frontend_hd3 | at most -66 dBc | -92.86 to -86.52 (2 values) | -73.46 to -73.03 (2 values) | -70.53 | schematic | met on the schematic |
+
+`signoff/pipsa_comparator.toml`:
+
+| Row | Limit | tt | ss_cold | ff_hot | Source | Sign-off |
+|---|---|---|---|---|---|---|
+| resolution | at most 2200 ps | 867 | 1454 | 700.7 | extracted | met |
+
+`signoff/pipsa_retime.toml`:
+
+| Row | Limit | tt | ss_cold | ff_hot | Source | Sign-off |
+|---|---|---|---|---|---|---|
+| tff | 200 to 400 ps | 298.9 to 302.1 (2 values) | 368.9 to 373 (2 values) | 250.6 to 253.2 (2 values) | extracted | met |
+| rise_fall | at most 10 ps | 3.21 | 4.13 | 2.57 | extracted | met |
+
+`signoff/pipsa_dac_unit.toml`:
+
+| Row | Limit | tt | ss_cold | ff_hot | Source | Sign-off |
+|---|---|---|---|---|---|---|
+| rise_fall | at most 10 ps | 0.094 | 0.064 | 0.114 | extracted | met |
+
 <!-- end of results -->
-
-The whole CI run of commit 9381cbc (clean clone, 2026-12-23) was still
-running when this table was written, so the generated table is not here
-yet. The figures below were read by hand from that run's logs, rows whose
-benches had finished; the others are from the runs named, and
-`signoff/pending` lists every row with its reason. Extracted means that the
-comparator, flip-flop and DAC units were extracted and the other blocks
-simulated from their schematics.
-
-| Row | Limit | Figure | Run and source |
-|---|---|---|---|
-| delay_spread | at most 25 ps | 4.00 to 5.76, 5.16 to 6.00 and 2.65 to 10.87 ps at tt, ss_cold and ff_hot (three DACs) | CI run of 9381cbc, delay bench, extracted |
-| delay_spread_mismatch | at most 25 ps | 16.95 ps worst of 8 seeded samples at tt | CI run of 9381cbc, extracted |
-| dac1_rise_fall (project row) | at most 10 ps | 3.65, 4.68 and 2.54 ps at tt, ss_cold and ff_hot | CI run of 9381cbc, extracted |
-| dac1_rise_fall_mismatch (project row) | at most 10 ps | 6.83 ps worst of 8 seeded samples at tt | CI run of 9381cbc, extracted |
-| startup | at most 500 ns | 452.5 ns at tt, ss_cold and ff_hot | CI run of 9381cbc, extracted |
-| bias_start | at most 500 ns | 34.5, 39.7 and 29.8 ns after enable at tt, ss_cold and ff_hot, 0 after a 10 us ramp | CI run of 9381cbc, bias bench, extracted DAC units |
-| cmfb_pm | at least 55 deg | 69.6 to 77.1 deg, both loops and ranges, three corners | CI run of 9381cbc, extracted DAC units |
-| powerdown | at most 2 uA | 1.23 uA at ff_hot | CI run of 9381cbc, extracted |
-| power | at most 1.3 mW | 1.084 mW at tt, -4 dBFS, 200 MHz | CI run of 9381cbc, tran bench, extracted |
-| tran_sndr | at least 56 dB | 57.84 dB at tt (records 56.12, 59.60, 61.38 and 56.37), noise from the .noise estimate and distortion counted; ideal loop 60.82 dB; HD3 -60.0 dBc | CI run of 9381cbc, tran bench, extracted |
-| tran_dc | at most 6 %FS | 1.41 at ff_hot, 2.19 at tt and ss_cold, 50 MHz; 200 MHz not finished when written | CI run of 9381cbc, agree bench, extracted |
-| frontend_noise (own row) | at most 100 uV | 106.7 uV at tt at 200 MHz (missed), 68.7 uV at 50 MHz; first bin of a 2^16-sample record to f_B, DAC1 all one way; 100.6 and 108.6 uV at ss_cold and ff_hot on the schematic earlier | `signoff sim` frontend at tt with the DAC units extracted, 2026-12-23; other corners from `runs/frontend-attempts.md` |
-| frontend_hd3 (own row) | at most -66 dBc | -86.5 and -92.9 dBc at tt; -73.0 and -70.5 dBc at ss_cold and ff_hot on the schematic earlier | as above |
-| loop_rc (own row) | within 3% | 0.10 to 1.04% at tt, both ranges, code 6 | `signoff sim` loop_rc at tt, extracted, 2026-12-23; other corners in `runs/loop-rc-attempts.md` |
-| rccal_error, rccal_error_mismatch (own rows) | within 3% | -0.63 to +0.67% over the corners, -0.24 to +0.57% over 8 samples | `runs/loop-rc-attempts.md`, schematic |
-| resolution (comparator's own row) | at most 2200 ps | 867, 1454 and 701 ps at tt, ss_cold and ff_hot | `signoff run signoff/pipsa_comparator.toml`, extracted |
-| tff (flip-flop's own row) | 200 to 400 ps | 298.9 to 302.1, 368.9 to 373.0 and 250.6 to 253.2 ps | `signoff run signoff/pipsa_retime.toml`, extracted with drawn DAC units |
-| rise_fall (DAC unit's own row) | at most 10 ps | 0.094, 0.064 and 0.114 ps | `signoff run signoff/pipsa_dac_unit.toml`, extracted |
-| sndr, sndr_mismatch, model_agreement, stretch rows | see the specification | not measured | the model is not built yet |
-| decim rows | see the specification | not measured | the decimator is not built yet |
 
 The delay bench also prints rho, the DAC pulse's delay from the CLK pin's
 rising edge as a fraction of the 200 MHz period. The loop is solved for

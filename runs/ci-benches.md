@@ -40,6 +40,16 @@ running. Its wall time was already past 70 minutes, so this run takes
 longer than the 80 minutes that CI is allowed; the figures below, read from
 the run's logs, show where the time went.
 
+The spec check of that run ended at 19:10 with 15 of 39 items passed and
+failed: every row was met except frontend_noise (pending), and the model and
+decimator rows were not measured (pending), but the commit listed each
+measured row of the modulator in `signoff/pending` as not judged on a
+layout, and sign-off does not judge this configuration's rows by layout,
+so nothing failed under those 15 rows and each one failed as stale. They
+are removed in the next commit, which no whole run has checked yet. The
+fault check and the three cell configurations were still running when
+this was written.
+
 | Bench | Runs | CPU per run | Before, on the schematic |
 |---|---|---|---|
 | tran | tt, four 2048-cycle records | 15006 s for the four | 8747 s |
