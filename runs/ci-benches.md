@@ -46,9 +46,11 @@ decimator rows were not measured (pending), but the commit listed each
 measured row of the modulator in `signoff/pending` as not judged on a
 layout, and sign-off does not judge this configuration's rows by layout,
 so nothing failed under those 15 rows and each one failed as stale. They
-are removed in the next commit, which no whole run has checked yet. The
-fault check and the three cell configurations were still running when
-this was written.
+are removed in the next commit, which no whole run has checked yet. The run ended after 94.9 minutes of wall time and 669 CPU minutes (bash's
+`time`), exit 1. The fault check was open: retime_bypassed and
+retime_on_comparator_edge_startup were caught, and retime_on_comparator_edge
+stayed the listed miss. The comparator, flip-flop and DAC unit
+configurations each ended SIGNOFF PASS.
 
 | Bench | Runs | CPU per run | Before, on the schematic |
 |---|---|---|---|
