@@ -1,5 +1,6 @@
 """First integrator as in the loop: in-band input-referred noise, Gm1's HD3, expected SNDR."""
 
+import dataclasses
 import math
 import pathlib
 
@@ -11,8 +12,8 @@ from pipsa.sndr import MeasurementError
 # Trim codes latched by the loop_rc bench's whole-modulator start-up (schematic, 200 MHz).
 TRIM_CODES = {"tt": 6, "ss_cold": 0, "ff_hot": 15}
 
-# Loop delay beyond half a period, from the delay bench's rho (schematic) at each corner.
-FLIP_FLOP_DELAYS = {"tt": 256e-12, "ss_cold": 316e-12, "ff_hot": 201e-12}
+# Loop delay beyond half a period, from the delay bench's rho on the extracted core at each corner.
+FLIP_FLOP_DELAYS = {"tt": 401.5e-12, "ss_cold": 494.5e-12, "ff_hot": 311.5e-12}
 
 OSR = 32
 MODEL_RECORD = 2 ** 16
@@ -210,9 +211,11 @@ def read_noise(path):
 
 
 def ideal_sndr(signoff):
-    """Worst ideal-loop SNDR over three tones at the corner's loop delay, 2^16 samples each."""
-    rho = 0.5 + corner_table(FLIP_FLOP_DELAYS, signoff.corner) / bench.period_of(signoff.range)
-    coefficients = loop.solve(loop.resonator_g(OSR), rho)
+    """Worst ideal-loop SNDR over three tones, 2^16 samples each: the loop as solved, at the corner's delay."""
+    period = bench.period_of(signoff.range)
+    solved = loop.solve(loop.resonator_g(OSR), loop.design_rho(period))
+    rho = 0.5 + corner_table(FLIP_FLOP_DELAYS, signoff.corner) / period
+    coefficients = dataclasses.replace(solved, rho=rho)
     figures = [sndr.sndr([ideal.run(MODEL_RECORD, ideal.sine(AMPLITUDE, cycles, MODEL_RECORD, 0.3), coefficients)],
                          OSR) for cycles in IDEAL_TONES]
     return min(figures)

@@ -158,20 +158,22 @@ outputs held, and an ideal-loop study of each error beside the CI run.
        has 258 ps at tt.
      - moderate
      - The loop is solved at the measured delay; the delay bench prints rho
-       at every corner, from the comparator's own sampling edge. The
-       extracted core gives rho 0.5803 at tt against the solved 0.5516,
-       so the loop is to be solved again at the drawn delay (pending as
-       loop-resolve).
+       at every corner, from the CLK pin. On the extracted core rho is
+       0.5803 at tt, and the loop is solved there: R0 6.78 kOhm, a0 1.044.
      - delay bench (rho, tff_ps); ``tests/test_delay.py``
-       (test_loop_delay_from_the_sampling_edge).
+       (test_loop_delay_from_the_sampling_edge); ``tests/test_looprc.py``
+       (design rho); ``runs/loop-resolve.md`` (ideal loop, old and new a0).
    * - CI has spent its time before layout, model and logic arrive.
      - moderate
      - Every bench's CPU time is recorded from the final clean-clone run.
      - ``runs/ci-benches.md``.
    * - One R0 serves both ranges, so a0 is 5% high at 50 MHz.
      - minor
-     - None needed for the rows; the model is to judge it.
-     - listed in ``signoff/pending`` (range-trim) until the model exists.
+     - None needed for the rows; the model is to judge it. Solved at the
+       drawn delay, a0 is 11% high at 50 MHz; the ideal loop loses up to
+       1.1 dB there and stays above 60 dB.
+     - listed in ``signoff/pending`` (range-trim) until the model exists;
+       ``runs/loop-resolve.md``.
    * - The trim corrects the MIM bank, not the loop's RC, whose
        parasitics do not follow the code.
      - serious

@@ -212,6 +212,16 @@ The loop was solved for a 150 ps flip-flop delay while the circuit has 258 ps.
    delay (rho 0.5516 and 0.5129), which raised C1 by 1.1% and R0 to
    6.39 kOhm, and the agree bench's ideal reference uses the same rho.
 
+The drawn core moved the loop delay from rho 0.5516 to 0.5803 at tt.
+   The loop was solved for the schematic's flip-flop delay, but the delay
+   bench now starts at the CLK pin, through the clock gate and buffer, and
+   the extracted comparator, flip-flop and DAC units add their wiring:
+   rho is 0.5803, 0.5989 and 0.5623 at tt, ss_cold and ff_hot. On the
+   ideal loop (48 records at -4 dBFS) the old a0 cost about 1 dB at
+   ss_cold. The loop is solved again at the tt figure and R0 lengthened
+   to 6.78 kOhm (a0 1.044); C1 stays, which leaves a1 1.4% under its
+   solution, half of one trim step (``runs/loop-resolve.md``).
+
 Power-down drew 332 uA at ff_hot in the first whole-modulator run.
    The start-up preset of the load gates was still asserted in power-down,
    so the replica load fought the CMFB's clamp to VSS through its switch.

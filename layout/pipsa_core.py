@@ -4,7 +4,8 @@ Transistors stand in two rows, nfets over the ground rail and pfets under the su
 that share a source or drain column between neighbours. Each remaining terminal rises on first metal
 to a short horizontal second-metal track of its net in the channel between the rows; tracks are
 packed so that nets in different places share one, nets nearest their row first, and a third-metal
-strap joins a net's two tiers. Connections come from the schematic in netlist/; sizes from SIZES.
+strap joins a net's two tiers. Connections and sizes come from the schematic in netlist/, finger
+counts from FINGERS.
 """
 
 import argparse
@@ -13,31 +14,26 @@ import re
 
 import gdstk
 
-# device sizes in um: width, length, fingers (drawn as separate equal devices)
-SIZES = {
+# fingers of each device (drawn as separate equal devices); width and length come from the schematic
+FINGERS = {
     "pipsa_comparator": {
-        "xm0": (2, 0.15, 2), "xm1": (1, 0.15, 1), "xm2": (1, 0.15, 1), "dummy": (1, 0.15, 2),
-        "xm3": (1, 0.15, 1), "xm4": (1, 0.15, 1), "xm5": (1, 0.15, 1), "xm6": (1, 0.15, 1),
-        "xm7": (0.5, 0.15, 1), "xm8": (0.5, 0.15, 1), "xm9": (0.5, 0.15, 1), "xm10": (0.5, 0.15, 1),
-        "xm11": (0.5, 0.15, 1), "xm12": (1, 0.15, 1), "xm13": (0.5, 0.15, 1), "xm14": (1, 0.15, 1),
-        "xm15": (1, 0.15, 1), "xm16": (1, 0.15, 1), "xm17": (2, 0.15, 1), "xm18": (2, 0.15, 1),
-        "xm19": (1, 0.15, 1), "xm20": (1, 0.15, 1), "xm21": (2, 0.15, 1), "xm22": (2, 0.15, 1),
+        "xm0": 2, "xm1": 1, "xm2": 1, "dummy": 2, "xm3": 1, "xm4": 1, "xm5": 1, "xm6": 1, "xm7": 1,
+        "xm8": 1, "xm9": 1, "xm10": 1, "xm11": 1, "xm12": 1, "xm13": 1, "xm14": 1, "xm15": 1,
+        "xm16": 1, "xm17": 1, "xm18": 1, "xm19": 1, "xm20": 1, "xm21": 1, "xm22": 1,
     },
     "pipsa_retime": {
-        "xm1": (0.5, 0.15, 1), "xm2": (6, 0.15, 2), "xm3": (4, 0.15, 2), "xm4": (2, 0.15, 1),
-        "xm5": (2, 0.15, 1), "xm6": (1, 0.15, 1), "xm7": (1, 0.15, 1), "xm8": (1, 0.15, 1),
-        "xm9": (1, 0.15, 1), "xm10": (0.5, 0.15, 1), "xm11": (0.5, 0.15, 1), "xm12": (0.5, 0.15, 1),
-        "xm13": (0.5, 0.15, 1), "xm14": (1, 0.15, 1), "xm15": (3, 0.15, 1), "xm16": (1, 0.15, 1),
-        "xm17": (3, 0.15, 1), "xm18": (12, 0.15, 3), "xm19": (4, 0.15, 2), "xm20": (12, 0.15, 3),
-        "xm21": (4, 0.15, 2), "xm22": (0.42, 1, 1), "xm23": (0.42, 1, 1), "xm24": (0.42, 1, 1),
-        "xm25": (0.42, 1, 1), "xm26": (0.5, 0.15, 1), "xm27": (1, 0.15, 1), "xm28": (2, 0.15, 1),
-        "xm29": (4, 0.15, 1), "xm30": (0.5, 0.15, 1), "xm31": (1, 0.15, 1), "xm32": (2, 0.15, 1),
-        "xm33": (4, 0.15, 1),
+        "xm1": 1, "xm2": 2, "xm3": 2, "xm4": 1, "xm5": 1, "xm6": 1, "xm7": 1, "xm8": 1, "xm9": 1,
+        "xm10": 1, "xm11": 1, "xm12": 1, "xm13": 1, "xm14": 1, "xm15": 1, "xm16": 1, "xm17": 1,
+        "xm18": 3, "xm19": 2, "xm20": 3, "xm21": 2, "xm22": 1, "xm23": 1, "xm24": 1, "xm25": 1,
+        "xm26": 1, "xm27": 1, "xm28": 1, "xm29": 1, "xm30": 1, "xm31": 1, "xm32": 1, "xm33": 1,
     },
     "pipsa_dac_unit": {
-        "xm1": (2, 2, 1), "xm2": (2, 0.5, 1), "xm3": (1, 0.15, 1), "xm4": (1, 0.15, 1),
+        "xm1": 1, "xm2": 1, "xm3": 1, "xm4": 1,
     },
 }
+
+# layout dummies beside the comparator's input pair: width and length in um
+DUMMY = (1, 0.15)
 
 # Floorplans: rows from left to right as chains of devices, named by instance and drawn from their
 # sizes, that share a source or drain column with the next device in the same string; "|" marks
@@ -237,7 +233,7 @@ def chain(drawing, kind, x, base, devices, facing):
 
 
 def read_schematic(cell):
-    """{instance: (kind, {terminal: net}, low threshold)} and the port list, from the cell's own netlist."""
+    """{instance: (kind, {terminal: net}, low threshold, w, l in um)} and the port list, from the cell's netlist."""
     text = (ROOT / "netlist" / f"{cell}.spice").read_text()
     ports = re.search(rf"^\.subckt {cell} (.*)$", text, re.M).group(1).split()
     devices = {}
@@ -245,8 +241,12 @@ def read_schematic(cell):
         if line.startswith("xm"):
             name, drain, gate, source, body, model = line.split()[:6]
             kind = "nfet" if "nfet" in model else "pfet"
-            devices[name] = (kind, {"d": drain, "g": gate, "s": source, "b": body}, model.endswith("_lvt"))
-    devices["dummy"] = ("nfet", {"d": "vss", "g": "vss", "s": "vss", "b": "vss"}, False)
+            sizes = dict(re.findall(r"\b([wl])=(\S+)", line.split("$")[0]))
+            if set(sizes) != {"w", "l"}:
+                raise ValueError(f"{cell}: {name} lacks its w or l")
+            devices[name] = (kind, {"d": drain, "g": gate, "s": source, "b": body}, model.endswith("_lvt"),
+                             float(sizes["w"]), float(sizes["l"]))
+    devices["dummy"] = ("nfet", {"d": "vss", "g": "vss", "s": "vss", "b": "vss"}, False, *DUMMY)
     return devices, ports
 
 
@@ -361,16 +361,15 @@ def choose_straps(cell, order, spans):
 
 def draw(cell, found_tracks=None):
     devices, ports = read_schematic(cell)
-    plan, sizes = PLANS[cell], SIZES[cell]
+    plan, wanted = PLANS[cell], FINGERS[cell]
     supply = plan["supply"]
     drawing = Drawing(cell)
-    drawn = {name: 0 for name in sizes}
-    wanted = {name: size[2] for name, size in sizes.items()}
-    if set(sizes) - {"dummy"} != set(devices) - {"dummy"}:
-        raise ValueError(f"{cell}: the sizes table and the schematic list different devices")
+    drawn = {name: 0 for name in wanted}
+    if set(wanted) - {"dummy"} != set(devices) - {"dummy"}:
+        raise ValueError(f"{cell}: the finger table and the schematic list different devices")
 
     def finger(name):
-        width, length, fingers = sizes[name]
+        width, length, fingers = devices[name][3], devices[name][4], wanted[name]
         if nm(width) % (5 * fingers):
             raise ValueError(f"{cell}: {name}'s fingers are off the 5 nm grid")
         return nm(width) // fingers, nm(length), devices[name][2]
@@ -676,7 +675,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--out", default="build/gds", help="folder for CELL.gds")
-    parser.add_argument("cells", nargs="*", default=list(SIZES))
+    parser.add_argument("cells", nargs="*", default=list(FINGERS))
     args = parser.parse_args()
     folder = pathlib.Path(args.out)
     folder.mkdir(parents=True, exist_ok=True)

@@ -20,8 +20,8 @@ xc2 x2p x2n range rst t0 t1 t2 t3 vdda vss pipsa_intcap base=0.14574p step=0.011
 xgm3 x2p x2n x1n x1p vbn en vdda vss pipsa_gm3
 
 * direct path
-xr0p x2p qp vss sky130_fd_pr__res_high_po w=1 l=18.5   $ R0 6.39 kOhm, a0 = 0.985 at 200 MHz with I0 = 5 uA
-xr0n x2n qn vss sky130_fd_pr__res_high_po w=1 l=18.5
+xr0p x2p qp vss sky130_fd_pr__res_high_po w=1 l=19.7   $ R0 6.78 kOhm, a0 = 1.044 at 200 MHz with I0 = 5 uA, solved at the drawn delay
+xr0n x2n qn vss sky130_fd_pr__res_high_po w=1 l=19.7
 
 * comparator and retiming flip-flop
 xcmp ck qp qn sp sn vdda vss pipsa_comparator

@@ -84,7 +84,8 @@ def modulator_deck(signoff, root, range_, stop, sources, saves, title="whole mod
         *sources,
         "xdut inp inn iref clk en range dout rdy vdda vddd 0 pipsa_mod2",
         "cdout dout 0 20f",
-        ".options method=trap",
+        # bypass cuts the CPU by about a fifth; agree and startup figures compared in runs/ci-time.md
+        ".options method=trap bypass=1",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",

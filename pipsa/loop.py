@@ -20,8 +20,8 @@ from scipy.linalg import expm
 
 SAMPLES = 24
 
-# Retiming flip-flop and driver delay at tt, from the clock edge to the DAC1 edge (delay bench)
-FLIP_FLOP_DELAY = 258e-12
+# From the CLK pin's rising edge, less half a period, to the DAC1 edge at tt: extracted core (delay bench)
+FLIP_FLOP_DELAY = 401.5e-12
 
 # Effective differential C1 and C2 in place at tt and the trim code 6, by range (1 is 200 MHz)
 NOMINAL_CAPACITANCE = {1: (4.1238e-12, 0.75e-12), 0: (16.174e-12, 3.0e-12)}

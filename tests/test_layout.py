@@ -34,11 +34,11 @@ def test_flip_flop_pairs_are_mirrored():
     assert positions["d"][0] < 0
 
 
-def test_table_entry_that_disagrees_with_the_schematic_fails(monkeypatch):
-    sizes = copy.deepcopy(core.SIZES)
-    sizes["pipsa_retime"]["xm18"] = (16, 0.15, 3)
-    monkeypatch.setattr(core, "SIZES", sizes)
-    with pytest.raises(ValueError):
+def test_fingers_that_disagree_with_the_chains_fail(monkeypatch):
+    fingers = copy.deepcopy(core.FINGERS)
+    fingers["pipsa_retime"]["xm18"] = 4
+    monkeypatch.setattr(core, "FINGERS", fingers)
+    with pytest.raises(ValueError, match="fingers drawn"):
         core.draw("pipsa_retime")
 
 
@@ -86,17 +86,17 @@ def test_pairs_share_a_track_or_swap_between_tiers():
 
 
 def test_device_missing_from_the_table_fails(monkeypatch):
-    sizes = copy.deepcopy(core.SIZES)
-    del sizes["pipsa_retime"]["xm25"]
-    monkeypatch.setattr(core, "SIZES", sizes)
+    fingers = copy.deepcopy(core.FINGERS)
+    del fingers["pipsa_retime"]["xm25"]
+    monkeypatch.setattr(core, "FINGERS", fingers)
     with pytest.raises(ValueError, match="different devices"):
         core.draw("pipsa_retime")
 
 
 def test_off_grid_finger_fails(monkeypatch):
-    sizes = copy.deepcopy(core.SIZES)
-    sizes["pipsa_retime"]["xm3"] = (3.005, 0.15, 2)
-    monkeypatch.setattr(core, "SIZES", sizes)
+    fingers = copy.deepcopy(core.FINGERS)
+    fingers["pipsa_retime"]["xm14"] = 3
+    monkeypatch.setattr(core, "FINGERS", fingers)
     with pytest.raises(ValueError, match="grid"):
         core.draw("pipsa_retime")
 
@@ -149,7 +149,7 @@ def test_low_threshold_implant_covers_the_latch_nfets_only(cell):
     devices, _ = core.read_schematic(cell)
     low = [name for name, device in devices.items() if device[2]]
     assert len(low) == 2
-    assert len(boxes) == sum(core.SIZES[cell][name][2] for name in low)
+    assert len(boxes) == sum(core.FINGERS[cell][name] for name in low)
     centres = sorted(round((x0 + x1) / 2, 3) for (x0, _), (x1, _) in boxes)
     assert centres == sorted(-centre for centre in centres)
     enclosure = core.LOW_THRESHOLD / 1000

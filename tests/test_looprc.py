@@ -86,5 +86,5 @@ def test_probe_subcircuit_needs_one_sequencer():
 
 
 def test_design_rho_at_both_clocks():
-    assert loop.design_rho(5e-9) == pytest.approx(0.5516)
-    assert loop.design_rho(20e-9) == pytest.approx(0.5129)
+    assert loop.design_rho(5e-9) == pytest.approx(0.5803)
+    assert loop.design_rho(20e-9) == pytest.approx(0.52008, abs=1e-4)

@@ -132,13 +132,13 @@ From the whole CI run of commit 9381cbc on a clean clone, 2026-12-23 (modulator)
 <!-- end of results -->
 
 The delay bench also prints rho, the DAC pulse's delay from the CLK pin's
-rising edge as a fraction of the 200 MHz period. The loop is solved for
-0.5516, from the flip-flop delay measured on the schematic before the
-layout work. In the whole CI run of 2026-12-23, with the comparator,
-flip-flop and DAC units extracted, rho is 0.5803, 0.5989 and 0.5623 at tt,
-ss_cold and ff_hot (0.5771 to 0.5802 over the mismatch samples at tt), so
-the loop is to be solved again at the drawn delay (`signoff/pending`,
-loop-resolve).
+rising edge as a fraction of the 200 MHz period. In the whole CI run of
+2026-12-23, with the comparator, flip-flop and DAC units extracted, rho is
+0.5803, 0.5989 and 0.5623 at tt, ss_cold and ff_hot (0.5771 to 0.5802 over
+the mismatch samples at tt). The loop is solved at tt's 0.5803 (a flip-flop
+delay of 401.5 ps after the falling edge): R0 is 6.78 kOhm, so a0 is 1.044
+at 200 MHz, and C1 stays 1.4% under the solved a1, half of one trim step
+(`runs/loop-resolve.md`). At 50 MHz the same delay gives rho 0.5201.
 
 Items not met or not built are listed, with their reasons, in
 `signoff/pending`, which CI prints.
