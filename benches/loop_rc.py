@@ -122,7 +122,7 @@ def simulate(signoff):
                                 STARTUP_SAVES, title="loop_rc start-up")
     bench.run_all({"startup": deck}, signoff.folder, workers=1, stop=stop)
     wave = ngspice.read_wrdata(signoff.folder / "startup" / "wave.txt", STARTUP_SAVES)
-    ready = bench.first_high(wave["scale"], wave["v(rdy)"], signoff.vddd / 2)
+    ready = bench.rise_after(wave["scale"], wave["v(rdy)"], signoff.vddd / 2, bench.ENABLE_AT)
     if ready > READY_PERIODS * bench.period_of(signoff.range):
         raise MeasurementError(f"RDY rose at {ready * 1e9:.0f} ns")
     code = looprc.trim_code([wave[name][-1] for name in BITS], signoff.vddd)

@@ -18,7 +18,7 @@ def main():
     wave = ngspice.read_wrdata(folder / "wave.txt", ["v(dout)", "v(rdy)", "i(vprobe)"] + [f"v(xdut.t{bit})" for bit in range(4)])
     times = wave["scale"]
     bias = startup.settle_time(times, -wave["i(vprobe)"], ENABLE_AT, final_from=1.0e-6)
-    ready = bench.first_high(times, wave["v(rdy)"], vddd / 2)
+    ready = bench.rise_after(times, wave["v(rdy)"], vddd / 2, ENABLE_AT)
     edges = bench.rising_edges(1, times[-1] - PERIOD)
     edges = edges[edges > ready]
     bits = bench.sample_decisions(times, wave["v(dout)"], edges[1:], vddd)

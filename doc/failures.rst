@@ -222,6 +222,17 @@ The drawn core moved the loop delay from rho 0.5516 to 0.5803 at tt.
    to 6.78 kOhm (a0 1.044); C1 stays, which leaves a1 1.4% under its
    solution, half of one trim step (``runs/loop-resolve.md``).
 
+The startup bench took RDY's operating point for its rise, and missed a fault.
+   With bypass in the startup deck, the flip-flop clocked on the
+   comparator's edge (a planted fault) left RDY at 0.81 V in the operating
+   point at ss_cold. The bench took the first sample above half VDDD as
+   RDY's rise, 2.5 ps into the record, sampled DOUT before enable and
+   stopped on a level between logic levels, so the fault gave no figure
+   there instead of a failing one. RDY's rise is now the first rise after
+   enable (``rise_after`` in ``pipsa/bench.py``), in the startup, agree and
+   loop_rc benches; on the same records the fault gives 1117.5 ns at
+   ss_cold and the design's figures do not move (452.5 ns).
+
 Power-down drew 332 uA at ff_hot in the first whole-modulator run.
    The start-up preset of the load gates was still asserted in power-down,
    so the replica load fought the CMFB's clamp to VSS through its switch.

@@ -138,7 +138,7 @@ def sample_decisions(times, dout, edges, vddd):
 def decisions_after_ready(wave, signoff, stop, settle, count, ready_limit):
     """The count decisions that follow RDY by settle periods, and the count + 1 edges around them."""
     times = wave["scale"]
-    ready = first_high(times, wave["v(rdy)"], signoff.vddd / 2)
+    ready = rise_after(times, wave["v(rdy)"], signoff.vddd / 2, ENABLE_AT)
     if ready > ready_limit:
         raise MeasurementError(f"RDY rose at {ready * 1e9:.0f} ns, after {ready_limit * 1e9:.0f} ns")
     edges = rising_edges(signoff.range, stop)
@@ -154,12 +154,24 @@ def differential_peak(wave, node, inside):
     return float(np.max(np.abs(wave[f"v(xdut.{node}p)"] - wave[f"v(xdut.{node}n)"])[inside]))
 
 
-def first_high(times, values, threshold):
-    """Time at which values first exceed threshold; never reaching it raises."""
-    above = np.flatnonzero(np.asarray(values) > threshold)
-    if len(above) == 0:
-        raise MeasurementError("the signal never rises")
-    return float(np.asarray(times)[above[0]])
+def rise_after(times, values, threshold, start):
+    """Time of the first rise through threshold after start; no such rise raises.
+
+    A level that is already high at start is not a rise: the operating point
+    can leave a logic output between levels before enable.
+    """
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if times.ndim != 1 or times.shape != values.shape or len(times) < 2:
+        raise MeasurementError("rise: time and value arrays are empty or misshapen")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(values))):
+        raise MeasurementError("rise: record holds values that are not finite")
+    high = values > threshold
+    rises = np.flatnonzero(high[1:] & ~high[:-1]) + 1
+    rises = rises[times[rises] > start]
+    if len(rises) == 0:
+        raise MeasurementError("the signal never rises after start")
+    return float(times[rises[0]])
 
 
 def mean_current(times, current, start, stop):

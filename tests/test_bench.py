@@ -54,11 +54,29 @@ def test_mean_current_of_a_step():
     assert bench.mean_current(times, current, 6e-9, 10e-9) == pytest.approx(3e-3)
 
 
-def test_first_high_and_never_high():
-    times = np.linspace(0, 1, 11)
-    assert bench.first_high(times, times, 0.45) == pytest.approx(0.5)
+def test_rise_after_start():
+    times = np.linspace(0, 10, 101)
+    values = np.where((times > 6.95) | (times < 0.25), 1.0, 0.0)
+    assert bench.rise_after(times, values, 0.5, 1.0) == pytest.approx(7.0)
+    # high at start, low, then high: the later rise counts
+    assert bench.rise_after(times, values, 0.5, 0.0) == pytest.approx(7.0)
+    ramp = times / 10
+    assert bench.rise_after(times, ramp, 0.45, 0.0) == pytest.approx(4.6)
+    assert bench.rise_after(times, ramp, 0.25, 0.0) == pytest.approx(2.6)
+
+
+def test_rise_after_refuses_no_rise_and_garbled_records():
+    times = np.linspace(0, 10, 101)
     with pytest.raises(MeasurementError):
-        bench.first_high(times, np.zeros(11), 0.5)
+        bench.rise_after(times, np.zeros(101), 0.5, 0.0)
+    with pytest.raises(MeasurementError):
+        bench.rise_after(times, np.ones(101), 0.5, 0.0)
+    with pytest.raises(MeasurementError):
+        bench.rise_after(times, np.where(times > 3, 1.0, 0.0), 0.5, 5.0)
+    with pytest.raises(MeasurementError):
+        bench.rise_after(times, np.zeros(50), 0.5, 0.0)
+    with pytest.raises(MeasurementError):
+        bench.rise_after(times, np.full(101, np.nan), 0.5, 0.0)
 
 
 def test_input_sources_put_full_scale_differentially():
