@@ -166,7 +166,10 @@ outputs held, and an ideal-loop study of each error beside the CI run.
    * - CI has spent its time before layout, model and logic arrive.
      - moderate
      - Every bench's CPU time is recorded from the final clean-clone run.
-     - ``runs/ci-benches.md``.
+       ngspice's bypass in the whole-modulator and startup decks cut the
+       run on the drawn core from 94.9 to 62.0 and 73.8 minutes (two
+       clean-clone runs of the same decks).
+     - ``runs/ci-benches.md``, ``runs/ci-time.md``.
    * - One R0 serves both ranges, so a0 is 5% high at 50 MHz.
      - minor
      - None needed for the rows; the model is to judge it. Solved at the

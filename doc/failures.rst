@@ -222,6 +222,16 @@ The drawn core moved the loop delay from rho 0.5516 to 0.5803 at tt.
    to 6.78 kOhm (a0 1.044); C1 stays, which leaves a1 1.4% under its
    solution, half of one trim step (``runs/loop-resolve.md``).
 
+The first CI run on the drawn core took 94.9 minutes, over the 80 allowed.
+   The extracted comparator, flip-flop and DAC units roughly doubled the
+   CPU of every bench that clocks the modulator, and tran and agree hold
+   most of it. Device evaluation dominates those runs, much of it on
+   devices that do not move, such as the sequencer's kit cells after RDY.
+   ngspice's bypass in the whole-modulator and startup decks takes a
+   fifth to a third off their CPU; two clean-clone runs then took 73.8
+   and 62.0 minutes. A looser trtol, tried as well, moved the integrator
+   swing and was not used (``runs/ci-time.md``).
+
 The startup bench took RDY's operating point for its rise, and missed a fault.
    With bypass in the startup deck, the flip-flop clocked on the
    comparator's edge (a planted fault) left RDY at 0.81 V in the operating

@@ -70,14 +70,16 @@ run. The model does not exist yet, so its rows are not run.
 Two figures need a word. The tran bench adds the front end's noise as
 seeded white and 1/f sources sized from the frontend bench's .noise, so its
 noise is an estimate from .noise, not a periodic noise analysis; tran_sndr
-counts that noise and the circuit's own distortion in band. The
-frontend_noise row is the input-referred noise from the first bin of a
-2^16-sample record (3.05 kHz at 200 MHz, 763 Hz at 50 MHz) to f_B, with
-DAC1 steered all one way.
+counts that noise and the circuit's own distortion in band. It is one
+figure from four 2048-cycle records: on the ideal loop, such a figure
+scatters with a standard deviation of 1.4 dB from one set of four records
+to the next (40 sets, `runs/ci-time.md`). The frontend_noise row is the
+input-referred noise from the first bin of a 2^16-sample record (3.05 kHz
+at 200 MHz, 763 Hz at 50 MHz) to f_B, with DAC1 steered all one way.
 
 <!-- results: written by python3 -m pipsa.results from a sign-off run; edit the generator, not the table -->
 
-From the whole CI run of commit 9381cbc on a clean clone, 2026-12-23 (modulator), and signoff run of each drawn cell's configuration on the same netlists, 2026-12-23.
+From the whole CI run of commit ae7cfc7 on a clean clone, 2026-12-24 (modulator), and the signoff run of each drawn cell's configuration in the same CI run.
 
 `signoff/pipsa.toml`:
 
@@ -91,8 +93,8 @@ From the whole CI run of commit 9381cbc on a clean clone, 2026-12-23 (modulator)
 | powerdown | at most 2 uA | not run | not run | 1.231 | schematic | met on the schematic |
 | sndr_typical | at least 62 dB | not run | not run | not run | none | not measured (stretch) |
 | sndr_jitter | at least 56 dB | not run | not run | not run | none | not measured (stretch) |
-| tran_sndr | at least 56 dB | 57.84 | not run | not run | schematic | met on the schematic |
-| tran_dc | at most 6 %FS | 2.187 | 2.187 to 2.969 (2 values) | 1.406 to 2.187 (2 values) | schematic | met on the schematic |
+| tran_sndr | at least 56 dB | 56.63 | not run | not run | schematic | met on the schematic |
+| tran_dc | at most 6 %FS | 2.187 | 2.969 | 2.187 | schematic | met on the schematic |
 | model_agreement | at most 3 %FS | not run | not run | not run | none | not measured |
 | bias_start | at most 500 ns | 0 to 34.47 (2 values) | 0 to 39.74 (2 values) | 0 to 29.83 (2 values) | schematic | met on the schematic |
 | delay_spread_mismatch | at most 25 ps | 0.92 to 16.95 (24 values) | not run | not run | schematic, 8 mismatch samples at tt | met on the schematic |
@@ -106,7 +108,7 @@ From the whole CI run of commit 9381cbc on a clean clone, 2026-12-23 (modulator)
 | dac1_rise_fall | at most 10 ps | 3.65 | 4.68 | 2.54 | schematic | met on the schematic |
 | dac1_rise_fall_mismatch | at most 10 ps | 0.55 to 6.83 (8 values) | not run | not run | schematic, 8 mismatch samples at tt | met on the schematic |
 | rccal_error_mismatch | within 3 % | -0.2383 to 0.5688 (16 values) | not run | not run | schematic, 8 mismatch samples at tt | met on the schematic |
-| loop_rc | within 3 % | 0.104 to 1.04 (4 values) | -0.656 to 1.281 (4 values) | 0.046 to 1.43 (4 values) | schematic | met on the schematic |
+| loop_rc | within 3 % | 0.108 to 1.04 (4 values) | -0.651 to 1.281 (4 values) | 0.048 to 1.43 (4 values) | schematic | met on the schematic |
 | frontend_noise | at most 100 uV | 68.7 to 106.7 (2 values) | 65.4 to 100.6 (2 values) | 70 to 108.6 (2 values) | schematic | missed on the schematic |
 | frontend_hd3 | at most -66 dBc | -92.86 to -86.52 (2 values) | -73.46 to -73.03 (2 values) | -70.53 | schematic | met on the schematic |
 
@@ -174,6 +176,6 @@ failed stands in `signoff/pending`.
 | `make layout` | draws the comparator, flip-flop and DAC unit into `build/gds/CELL.gds` |
 | `make pictures` | redraws `doc/layout_CELL.png` from those GDS files with KLayout |
 | `make signoff` | `signoff run signoff/pipsa.toml`, every bench at every corner |
-| `bash .ci/run` | what CI runs: `make test`, `make layout`, then `signoff run` on the modulator and on each drawn cell, then prints `signoff/pending` |
+| `bash .ci/run` | what CI runs: `make test`, `make layout`, then `signoff run` on the modulator and on each drawn cell, then prints `signoff/pending`; 62 and 74 minutes on this project's 8-core machine in two clean-clone runs (`runs/ci-benches.md`) |
 
 The test command of the project is `make test`.

@@ -70,3 +70,100 @@ modulator. Most of the CPU is in agree (six configurations of five
 DC inputs could share one run folder's operating point, and a coarser
 maximum step in the agree decks; neither is made yet, and both need a check
 that tran_dc's figures do not move.
+
+# Run of commit ae7cfc7, bypass in the whole-modulator decks
+
+A clean clone of commit ae7cfc7 beside the project, run with `.ci/run` and
+an empty HOME on the same machine, started at 23:54 on 2026-12-23; the
+only other work on the machine was a niced ideal-loop study of 34 CPU
+seconds (runs/ci-time.md). It ended with exit 0 after 62.0 minutes of wall time and 444 CPU minutes
+(bash's `time`); signoff gave the spec check 3194 s and the fault check
+468 s. The modulator's configuration ended SIGNOFF OPEN: every failure is
+on the pending list (the model and decimator rows, frontend_noise, and the
+listed miss retime_on_comparator_edge); retime_bypassed and
+retime_on_comparator_edge_startup were caught. The comparator, flip-flop
+and DAC unit configurations each ended SIGNOFF PASS, and the flip-flop's
+layout fault d_beside_sense_node was caught.
+
+The table below is written by `python3 -m pipsa.cpu
+build/signoff/pipsa/spec` from that run's folder. CPU is what each command
+bench printed (`cpu_s`) or ngspice's analysis time in a deck's log; wall is
+from the run folder's first file to its last log, so it includes waiting
+for the machine's simulation slots. The analysis time of rccal restarts
+with the reset before each code, so its figures are not the whole run's.
+
+| Bench | Run | CPU s | Read from | Wall s |
+|---|---|---|---|---|
+| agree | ff_hot_range_0 | 1941.5 | cpu_s | 2039 |
+| agree | ff_hot_range_1 | 1824.8 | cpu_s | 2729 |
+| agree | ss_cold_range_0 | 2175.0 | cpu_s | 915 |
+| agree | ss_cold_range_1 | 1917.8 | cpu_s | 2872 |
+| agree | tt_range_0 | 1890.8 | cpu_s | 1505 |
+| agree | tt_range_1 | 1875.3 | cpu_s | 2514 |
+| bias | ff_hot | 36.4 | analysis time | 37 |
+| bias | ss_cold | 40.4 | analysis time | 41 |
+| bias | tt | 39.1 | analysis time | 40 |
+| cmfb | ff_hot_range_0 | 0.9 | analysis time | 2 |
+| cmfb | ff_hot_range_1 | 1.4 | analysis time | 2 |
+| cmfb | ss_cold_range_0 | 1.5 | analysis time | 3 |
+| cmfb | ss_cold_range_1 | 1.8 | analysis time | 3 |
+| cmfb | tt_range_0 | 1.1 | analysis time | 2 |
+| cmfb | tt_range_1 | 0.9 | analysis time | 2 |
+| delay | ff_hot | 218.2 | cpu_s | 304 |
+| delay | ss_cold | 229.2 | cpu_s | 321 |
+| delay | tt | 219.5 | cpu_s | 295 |
+| delay | tt_sample_1 | 196.8 | cpu_s | 242 |
+| delay | tt_sample_2 | 180.2 | cpu_s | 591 |
+| delay | tt_sample_3 | 199.2 | cpu_s | 201 |
+| delay | tt_sample_4 | 187.2 | cpu_s | 358 |
+| delay | tt_sample_5 | 189.5 | cpu_s | 191 |
+| delay | tt_sample_6 | 208.3 | cpu_s | 332 |
+| delay | tt_sample_7 | 193.0 | cpu_s | 194 |
+| delay | tt_sample_8 | 208.1 | cpu_s | 232 |
+| frontend | ff_hot_range_0 | 60.3 | cpu_s | 92 |
+| frontend | ff_hot_range_1 | 73.1 | cpu_s | 163 |
+| frontend | ss_cold_range_0 | 92.7 | cpu_s | 121 |
+| frontend | ss_cold_range_1 | 66.0 | cpu_s | 185 |
+| frontend | tt_range_0 | 73.3 | cpu_s | 129 |
+| frontend | tt_range_1 | 79.0 | cpu_s | 170 |
+| loop_rc | ff_hot_range_0 | 63.5 | cpu_s | 561 |
+| loop_rc | ff_hot_range_1 | 44.3 | cpu_s | 182 |
+| loop_rc | ss_cold_range_0 | 82.9 | cpu_s | 881 |
+| loop_rc | ss_cold_range_1 | 44.1 | cpu_s | 563 |
+| loop_rc | tt_range_0 | 83.8 | cpu_s | 897 |
+| loop_rc | tt_range_1 | 57.0 | cpu_s | 884 |
+| powerdown | ff_hot | 65.8 | analysis time | 70 |
+| rccal | ff_hot_range_0 | 1.4 | analysis time | 25 |
+| rccal | ff_hot_range_1 | 1.1 | analysis time | 15 |
+| rccal | ss_cold_range_0 | 1.5 | analysis time | 25 |
+| rccal | ss_cold_range_1 | 0.8 | analysis time | 16 |
+| rccal | tt_range_0 | 2.3 | analysis time | 29 |
+| rccal | tt_range_0_sample_1 | 1.5 | analysis time | 32 |
+| rccal | tt_range_0_sample_2 | 1.5 | analysis time | 31 |
+| rccal | tt_range_0_sample_3 | 2.8 | analysis time | 36 |
+| rccal | tt_range_0_sample_4 | 1.6 | analysis time | 31 |
+| rccal | tt_range_0_sample_5 | 1.4 | analysis time | 37 |
+| rccal | tt_range_0_sample_6 | 1.4 | analysis time | 37 |
+| rccal | tt_range_0_sample_7 | 2.7 | analysis time | 36 |
+| rccal | tt_range_0_sample_8 | 2.7 | analysis time | 37 |
+| rccal | tt_range_1 | 1.3 | analysis time | 18 |
+| rccal | tt_range_1_sample_1 | 1.8 | analysis time | 29 |
+| rccal | tt_range_1_sample_2 | 1.5 | analysis time | 23 |
+| rccal | tt_range_1_sample_3 | 2.2 | analysis time | 25 |
+| rccal | tt_range_1_sample_4 | 1.2 | analysis time | 25 |
+| rccal | tt_range_1_sample_5 | 1.1 | analysis time | 29 |
+| rccal | tt_range_1_sample_6 | 0.9 | analysis time | 19 |
+| rccal | tt_range_1_sample_7 | 0.8 | analysis time | 25 |
+| rccal | tt_range_1_sample_8 | 1.1 | analysis time | 22 |
+| startup | ff_hot | 405.3 | analysis time | 409 |
+| startup | ss_cold | 411.1 | analysis time | 415 |
+| startup | tt | 381.8 | analysis time | 386 |
+| tran | tt | 8825.0 | cpu_s | 2416 |
+| all | 65 runs | 24921 | | |
+
+The benches of an earlier run of this day with the same decks (commit
+82aedf4, 73.8 minutes, 518 CPU minutes) took 10744 s for tran and 2045 to
+2413 s for each agree configuration, up to a fifth more CPU than here,
+with nothing else started on the machine during it: the CPU of a run
+moves with the machine's own load by that much. runs/ci-time.md compares
+both with the run without bypass.

@@ -67,3 +67,61 @@ swing moved from 0.264 to 0.320 V and the 200 MHz error from 2.187 to
 2.969 %FS (one decision in 256 at input 0.6). A looser truncation error
 changes the integrator states that the swing and the tran bench's SNDR
 read, so trtol stays at its default.
+
+## Whole runs with bypass
+
+A clean clone of commit 82aedf4 (R0 6.78 kOhm, bypass) beside the project,
+run with `.ci/run` and an empty HOME on the same machine, 2026-12-23, took
+73.8 minutes of wall time and 518 CPU minutes (bash's `time`), against
+94.9 and 669 for commit 9381cbc without bypass. signoff gave the spec check
+3789 s and the fault check 581 s. CPU of the benches that clock the
+modulator, as each printed it or as ngspice's analysis time:
+
+| Bench | 9381cbc, no bypass | 82aedf4, bypass | Change |
+|---|---|---|---|
+| tran, four records | 15006 s | 10744 s | -28% |
+| agree, 50 MHz, tt, ss_cold, ff_hot | 3419, 3617, 3300 s | 2413, 2397, 2182 s | -29 to -34% |
+| agree, 200 MHz, tt, ss_cold, ff_hot | not recorded | 2150, 2219, 2045 s | |
+| startup, tt, ss_cold, ff_hot | 657, 700, 686 s | 509, 539, 535 s | -22 to -23% |
+| delay (no bypass), tt, ss_cold, ff_hot | 259, 266, 260 s | 257, 273, 273 s | none |
+
+Every row of the modulator read as in the run of 9381cbc (tran_dc 2.187
+to 2.969 %FS, startup 452.5 ns at every corner). That run ended with exit
+1: the planted fault retime_on_comparator_edge_startup was not caught,
+because the startup bench stopped on a DOUT level between logic levels
+at ss_cold instead of printing a failing figure (doc/failures.rst, the
+startup bench and RDY's operating point). The next commit takes RDY's
+rise after enable.
+
+Commit ae7cfc7 takes RDY's rise after enable. Its clean-clone run, with
+the same decks, took 62.0 minutes and 444 CPU minutes and ended with exit
+0 (runs/ci-benches.md). Both runs are under the 80 minutes that CI is
+allowed; the machine's own load moved the same decks' CPU by up to a fifth
+between them.
+
+## tran_sndr with bypass
+
+Every row stayed met in both bypass runs, and most figures moved little
+from the run without bypass: tran_dc by at most one decision in 256
+(0.78 %FS) at ss_cold and ff_hot and not at tt, loop_rc by under 0.01
+points, startup not at all. tran_sndr moved most: 56.63 dB (records 57.51, 54.64, 57.86 and 57.34 dB; hd3_dbc
+-59.91 against a floor of -60.95 dBc; sndr_ideal_db 59.87) against 57.84 dB
+in the run of 9381cbc, which also had R0 at 6.39 kOhm. Both bypass runs
+gave the same figures to the last digit, so the runs are repeatable; the
+difference between the two commits is a different trajectory of a chaotic
+loop, not a drift.
+
+How far one four-record figure scatters, on the ideal loop
+(`pipsa/ideal.py`, loop solved at rho 0.5803, -4 dBFS, 9 cycles in 2048
+samples, 40 sets of four records at random phases, seed 7, noise and
+distortion of the ideal loop only):
+
+| Figure | Mean | Standard deviation | Range |
+|---|---|---|---|
+| SNDR of a set of four records | 60.25 dB | 1.36 dB | 57.29 to 62.81 dB |
+| SNDR of one record | 60.71 dB | 2.49 dB | |
+
+The move of 1.2 dB between the two commits is within one standard
+deviation of the four-record figure, so a single tran run cannot tell
+bypass and the new R0 apart. The agree means, which average over the
+same chaos with far less scatter, moved by at most one decision.
