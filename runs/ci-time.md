@@ -122,6 +122,22 @@ distortion of the ideal loop only):
 | SNDR of one record | 60.71 dB | 2.49 dB | |
 
 The move of 1.2 dB between the two commits is within one standard
-deviation of the four-record figure, so a single tran run cannot tell
-bypass and the new R0 apart. The agree means, which average over the
-same chaos with far less scatter, moved by at most one decision.
+deviation of the four-record figure. The agree means, which average over
+the same chaos with far less scatter, moved by at most one decision.
+
+To tell bypass and the new R0 apart, the tran bench ran once more at tt on
+commit ae7cfc7's code with bypass taken out of the whole-modulator deck
+(`signoff sim signoff/pipsa.toml tran --corner tt`, 2026-12-24, nothing
+else on the machine, schematic with the three drawn cells extracted):
+
+| tran at tt, R0 6.78 kOhm | bypass | no bypass |
+|---|---|---|
+| sndr_db (noise and distortion counted) | 56.63 | 56.84 |
+| records, dB | 57.51, 54.64, 57.86, 57.34 | 56.64, 56.47, 55.37, 60.18 |
+| hd3_dbc (floor) | -59.91 (-60.95) | -58.93 (-63.79) |
+| x1_peak_v, x2_peak_v | 0.2820, 0.1712 | 0.2932, 0.1841 |
+| CPU for the four records | 8825 s, in the CI run | 11624 s, alone |
+
+bypass moves the figure by 0.2 dB, well inside the scatter, so the drop
+from 57.84 dB belongs to the new R0 or to chance, not to bypass. In-band
+HD3 near -59 dBc in both runs is now close to what limits tran_sndr.
