@@ -13,7 +13,7 @@ from pipsa.sndr import MeasurementError
 TRIM_CODES = {"tt": 6, "ss_cold": 0, "ff_hot": 15}
 
 # Loop delay beyond half a period, from the delay bench's rho on the extracted core at each corner.
-FLIP_FLOP_DELAYS = {"tt": 401.5e-12, "ss_cold": 494.5e-12, "ff_hot": 311.5e-12}
+FLIP_FLOP_DELAYS = {"tt": loop.FLIP_FLOP_DELAY, "ss_cold": 494.5e-12, "ff_hot": 311.5e-12}
 
 OSR = 32
 MODEL_RECORD = 2 ** 16
