@@ -113,7 +113,8 @@ loop, not a drift.
 
 How far one four-record figure scatters, on the ideal loop
 (`pipsa/ideal.py`, loop solved at rho 0.5803, -4 dBFS, 9 cycles in 2048
-samples, 40 sets of four records at random phases, seed 7, noise and
+samples, 40 sets of four records at random phases, seed 7, SNDR in band
+(OSR 32, up to f_B) with the noise and
 distortion of the ideal loop only):
 
 | Figure | Mean | Standard deviation | Range |

@@ -7,7 +7,7 @@ rho 0.5803, 0.5989 and 0.5623 at tt, ss_cold and ff_hot, measured from the
 CLK pin's rising edge.
 
 We ran `python3 runs/loop_resolve.py` (the ideal loop of `pipsa/ideal.py`,
-48 records of 2048 samples at -4 dBFS, 9 cycles a record, noise and
+48 records of 2048 samples at -4 dBFS, 9 cycles a record, SNDR in band (OSR 32, up to f_B) with the noise and
 distortion of the ideal loop only) with two loops: as built before (a1
 2.0609, a0 0.9845, solved at 0.5516) and with a0 solved again at tt's
 0.5803 (a0 1.0442), C1 and so a1 kept. At 50 MHz the same flip-flop delay
