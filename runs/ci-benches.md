@@ -167,3 +167,16 @@ The benches of an earlier run of this day with the same decks (commit
 with nothing else started on the machine during it: the CPU of a run
 moves with the machine's own load by that much. runs/ci-time.md compares
 both with the run without bypass.
+
+# Run of commit 966acbf
+
+A clean clone of commit 966acbf in a folder from mktemp -d (no ../shared,
+so the lock check was not applicable), run with `.ci/run` and an empty HOME
+on a machine with nothing else running, started at 02:29 on 2026-12-24. It
+ended with exit 0 after 57.0 minutes of wall time; signoff gave the spec
+check 2888 s and the fault check 469 s. The 155 tests passed. The
+modulator's configuration ended SIGNOFF OPEN with every failure on the
+pending list, the same as the run of ae7cfc7, and tran printed the same
+figures (56.63 dB; records 57.51, 54.64, 57.86 and 57.34 dB; hd3 -59.91
+dBc). The comparator, flip-flop and DAC unit configurations each ended
+SIGNOFF PASS. CPU per bench was not tabled for this run.
