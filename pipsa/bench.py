@@ -10,7 +10,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from pipsa import ngspice
-from pipsa.sndr import MeasurementError
+from pipsa.sndr import MeasurementError, check_pair
 
 FULL_SCALE = 0.4
 """Peak differential input at full scale, V."""
@@ -160,12 +160,7 @@ def rise_after(times, values, threshold, start):
     A level that is already high at start is not a rise: the operating point
     can leave a logic output between levels before enable.
     """
-    times = np.asarray(times, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if times.ndim != 1 or times.shape != values.shape or len(times) < 2:
-        raise MeasurementError("rise: time and value arrays are empty or misshapen")
-    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(values))):
-        raise MeasurementError("rise: record holds values that are not finite")
+    times, values = check_pair(times, values, 2, "rise record")
     high = values > threshold
     rises = np.flatnonzero(high[1:] & ~high[:-1]) + 1
     rises = rises[times[rises] > start]

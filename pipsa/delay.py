@@ -4,9 +4,7 @@ import math
 
 import numpy as np
 
-
-class MeasurementError(ValueError):
-    pass
+from pipsa.sndr import MeasurementError, check_pair
 
 
 def bisect_trip(decide, low, high, resolution):
@@ -48,12 +46,7 @@ def crossing(time, signal, level=0.0, direction=1, after=None, before=None, last
 
     Only crossings between after and before count; the time is linearly interpolated.
     """
-    time = np.asarray(time, dtype=float)
-    signal = np.asarray(signal, dtype=float)
-    if time.ndim != 1 or time.shape != signal.shape or time.size < 2:
-        raise MeasurementError(f"time and signal must be equal 1-D arrays, got {time.shape} and {signal.shape}")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
-        raise MeasurementError("waveform holds a value that is not finite")
+    time, signal = check_pair(time, signal, 2, "waveform")
     if np.any(np.diff(time) <= 0):
         raise MeasurementError("time does not increase")
     if direction not in (1, -1):

@@ -4,19 +4,14 @@ import math
 
 import numpy as np
 
-from pipsa.sndr import MeasurementError
+from pipsa.sndr import MeasurementError, check_pair
 
 POINTS_PER_DECADE = 200
 
 
 def band_rms(frequencies, density, low, high):
     """RMS of a noise density (units/rtHz) over [low, high], interpolated log-log between points."""
-    frequencies = np.asarray(frequencies, dtype=float)
-    density = np.asarray(density, dtype=float)
-    if frequencies.ndim != 1 or frequencies.shape != density.shape or len(frequencies) < 2:
-        raise MeasurementError("noise record is empty or misshapen")
-    if not (np.all(np.isfinite(frequencies)) and np.all(np.isfinite(density))):
-        raise MeasurementError("noise record holds values that are not finite")
+    frequencies, density = check_pair(frequencies, density, 2, "noise record")
     if np.any(density <= 0) or np.any(np.diff(frequencies) <= 0):
         raise MeasurementError("noise density not positive or frequencies not rising")
     if not 0 < low < high:

@@ -2,16 +2,11 @@
 
 import numpy as np
 
-from pipsa.sndr import MeasurementError
+from pipsa.sndr import MeasurementError, check_pair
 
 
 def check_density(frequencies, density):
-    frequencies = np.asarray(frequencies, dtype=float)
-    density = np.asarray(density, dtype=float)
-    if frequencies.ndim != 1 or frequencies.shape != density.shape or len(frequencies) < 2:
-        raise MeasurementError("noise density is empty or misshapen")
-    if not (np.all(np.isfinite(frequencies)) and np.all(np.isfinite(density))):
-        raise MeasurementError("noise density holds values that are not finite")
+    frequencies, density = check_pair(frequencies, density, 2, "noise density")
     if np.any(frequencies <= 0) or np.any(np.diff(frequencies) <= 0) or np.any(density < 0):
         raise MeasurementError("noise density negative, or frequencies not positive and rising")
     return frequencies, density

@@ -35,6 +35,18 @@ def check_record(record, minimum):
     return record
 
 
+def check_pair(times, values, minimum, what):
+    """Two checked 1-D arrays of one shape (time or frequency, and values); what names the record."""
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if times.ndim != 1 or times.shape != values.shape or len(times) < minimum:
+        raise MeasurementError(f"{what}: arrays of shapes {times.shape} and {values.shape}; "
+                               f"one shape of at least {minimum} points needed")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(values))):
+        raise MeasurementError(f"{what} holds values that are not finite")
+    return times, values
+
+
 def check_records(records, osr):
     """Checked records of one length, and that length."""
     if len(records) == 0:

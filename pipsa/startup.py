@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from pipsa.sndr import MeasurementError, bits_to_levels
+from pipsa.sndr import MeasurementError, bits_to_levels, check_pair
 
 
 class NotSettled(MeasurementError):
@@ -19,12 +19,7 @@ def settle_time(times, values, start, tolerance=0.01, final_from=None):
     The final value is the mean of the samples after final_from (default: the
     last tenth of the record). A record that ends outside the band is refused.
     """
-    times = np.asarray(times, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if times.ndim != 1 or times.shape != values.shape or len(times) < 10:
-        raise MeasurementError("settling needs matching time and value arrays of 10 points or more")
-    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(values))):
-        raise MeasurementError("settling record holds values that are not finite")
+    times, values = check_pair(times, values, 10, "settling record")
     if np.any(np.diff(times) < 0):
         raise MeasurementError("time is not monotonic")
     if not times[0] <= start < times[-1]:
