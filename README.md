@@ -48,7 +48,8 @@ delayed NRZ pulse, instead of turning into signal-dependent jitter.
 The duty cycle of CLK is part of the loop delay, because the retiming
 flip-flop takes the falling edge. The loop is solved for 50% at the CLK pin.
 On the ideal loop (a model run of the loop alone, 2^14 samples, three tones
-at -4 dBFS, `runs/clock-duty.md`) 55% costs 3.3 dB on one tone, while 47 to
+at -4 dBFS, `runs/clock-duty.md`) 55% costs 3.3 dB of SNDR in band (up
+to f_B, the ideal loop's noise and distortion) on one tone, while 47 to
 53% stays within the scatter of the tones, so we state 47 to 53%.
 
 ## Results
@@ -70,9 +71,10 @@ run. The model does not exist yet, so its rows are not run.
 Two figures need a word. The tran bench adds the front end's noise as
 seeded white and 1/f sources sized from the frontend bench's .noise, so its
 noise is an estimate from .noise, not a periodic noise analysis; tran_sndr
-counts that noise and the circuit's own distortion in band. It is one
+counts that noise and the circuit's own distortion in band (up to f_B). It is one
 figure from four 2048-cycle records: on the ideal loop, such a figure
-scatters with a standard deviation of 1.4 dB from one set of four records
+(in band, with the ideal loop's noise and distortion) scatters with a
+standard deviation of 1.4 dB from one set of four records
 to the next (40 sets, `runs/ci-time.md`). The frontend_noise row is the
 input-referred noise from the first bin of a 2^16-sample record (3.05 kHz
 at 200 MHz, 763 Hz at 50 MHz) to f_B, with DAC1 steered all one way.
@@ -135,7 +137,7 @@ From the whole CI run of commit ae7cfc7 on a clean clone, 2026-12-24 (modulator)
 
 The delay bench also prints rho, the DAC pulse's delay from the CLK pin's
 rising edge as a fraction of the 200 MHz period. In the whole CI run of
-2026-12-23, with the comparator, flip-flop and DAC units extracted, rho is
+commit 9381cbc (2026-12-23), with the comparator, flip-flop and DAC units extracted, rho is
 0.5803, 0.5989 and 0.5623 at tt, ss_cold and ff_hot (0.5771 to 0.5802 over
 the mismatch samples at tt). The loop is solved at tt's 0.5803 (a flip-flop
 delay of 401.5 ps after the falling edge): R0 is 6.78 kOhm, so a0 is 1.044
