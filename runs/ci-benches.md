@@ -180,3 +180,13 @@ pending list, the same as the run of ae7cfc7, and tran printed the same
 figures (56.63 dB; records 57.51, 54.64, 57.86 and 57.34 dB; hd3 -59.91
 dBc). The comparator, flip-flop and DAC unit configurations each ended
 SIGNOFF PASS. CPU per bench was not tabled for this run.
+
+# Run of commit 8e27097
+
+The same check on a clean clone of commit 8e27097 (one shape check of
+paired arrays for the measurement functions, README wording), started at
+03:35 on 2026-12-24 with nothing else running: exit 0 after 66.0 minutes;
+spec check 3432 s, fault check 470 s; 155 tests passed. The verdicts, the
+pending failures, the caught and missed faults and the tran figures
+(56.63 dB, hd3 -59.91 dBc) were those of the run of 966acbf. CPU per bench
+was not tabled.
