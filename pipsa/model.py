@@ -1,0 +1,217 @@
+"""Parameters and runs of the real-number SystemVerilog model of the loop (Icarus)."""
+
+import math
+import pathlib
+import subprocess
+from dataclasses import dataclass, fields
+
+import numpy as np
+
+from pipsa import loop, noise
+from pipsa.ngspice import SimulationError
+from pipsa.sndr import MeasurementError
+
+FULL_SCALE = 0.4
+SOURCES = [pathlib.Path(__file__).resolve().parent.parent / "model" / name
+           for name in ("pipsa_mod2.sv", "pipsa_mod2_tb.sv")]
+EXECUTABLE = "pipsa_mod2_tb.vvp"
+DELAY_NAMES = ("dac1_rise", "dac1_fall", "dac2_rise", "dac2_fall", "dac0_rise", "dac0_fall")
+LIST_NAMES = ("gm1_input", "gm1_current", "delay_magnitudes", "noise_frequencies", "input_noise", "dac_noise")
+
+
+@dataclass
+class Parameters:
+    period: float              # s
+    duty: float                # CLK high time / period
+    jitter_rms: float          # s, on every CLK edge
+    sampling_delay: float      # s, CLK rising edge to the sampling instant
+    c1: float                  # F, effective differential
+    c2: float
+    gm2: float                 # S
+    gm3: float
+    g1: float                  # S, leakage of x1 and x2
+    g2: float
+    i1: float                  # A, differential
+    i2: float
+    i0: float
+    r0: float                  # ohm
+    gm1_input: list            # V, rising
+    gm1_current: list          # A, i_gm1 at those inputs
+    offset: float              # V at q
+    hysteresis: float          # V, positive favours repeating
+    delay_magnitudes: list     # V, rising |q - offset|
+    delays: dict               # s from the CLK rising edge at 50% duty, one list per DAC and direction
+    noise_frequencies: list    # Hz, rising, empty for no noise
+    input_noise: list          # V/rtHz at u, one-sided
+    dac_noise: list            # 1/rtHz, relative on I1
+    seed: int
+
+
+def ideal(range_):
+    """The solved loop with the nominal elements of the netlist and no impairment."""
+    if range_ not in (0, 1):
+        raise MeasurementError(f"range {range_!r} is neither 0 (50 MHz) nor 1 (200 MHz)")
+    period = 5e-9 if range_ == 1 else 20e-9
+    rho = loop.design_rho(period)
+    coefficients = loop.solve(loop.resonator_g(32), rho)
+    c1, c2 = loop.NOMINAL_CAPACITANCE[range_]
+    gm2, i1, i2, i0 = 50e-6, 80e-6, 5e-6, 5e-6
+    sized = loop.size(coefficients, period, gm2, i1, i2, i0, c2)
+    gm1 = i1 / FULL_SCALE
+    delay = rho * period
+    return Parameters(
+        period=period, duty=0.5, jitter_rms=0.0, sampling_delay=0.0,
+        c1=c1, c2=c2, gm2=gm2, gm3=sized["gm3"], g1=0.0, g2=0.0,
+        i1=i1, i2=i2, i0=i0, r0=sized["r0"],
+        gm1_input=[-2 * FULL_SCALE, 2 * FULL_SCALE], gm1_current=[-2 * FULL_SCALE * gm1, 2 * FULL_SCALE * gm1],
+        offset=0.0, hysteresis=0.0,
+        delay_magnitudes=[1e-4, 1e-1], delays={name: [delay, delay] for name in DELAY_NAMES},
+        noise_frequencies=[], input_noise=[], dac_noise=[], seed=1)
+
+
+def circuit(parameters):
+    """The loop elements as a pipsa.loop.Circuit, for its normalised coefficients."""
+    return loop.Circuit(period=parameters.period, gm2=parameters.gm2, gm3=parameters.gm3, i1=parameters.i1,
+                        i2=parameters.i2, i0=parameters.i0, r0=parameters.r0, c1=parameters.c1, c2=parameters.c2)
+
+
+def _checked_list(name, values):
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or not np.all(np.isfinite(values)):
+        raise MeasurementError(f"parameter {name} is not a flat list of finite numbers")
+    return values
+
+
+def write(parameters, path):
+    """The parameter file that the model reads: one name a line, a list as its count and values."""
+    lines = []
+    for item in fields(Parameters):
+        name = item.name
+        value = getattr(parameters, name)
+        if name == "delays":
+            unknown = set(value) - set(DELAY_NAMES)
+            missing = set(DELAY_NAMES) - set(value)
+            if unknown or missing:
+                raise MeasurementError(f"delay tables unknown {sorted(unknown)}, missing {sorted(missing)}")
+            for key in DELAY_NAMES:
+                values = _checked_list(f"delays.{key}", value[key])
+                lines.append(f"delays.{key} {len(values)} " + " ".join(f"{v:.12e}" for v in values))
+        elif name in LIST_NAMES:
+            values = _checked_list(name, value)
+            lines.append(f"{name} {len(values)} " + " ".join(f"{v:.12e}" for v in values))
+        elif name == "seed":
+            if int(value) != value or not 0 <= value < 2**31:
+                raise MeasurementError(f"seed {value!r} is not an integer from 0 to 2^31 - 1")
+            lines.append(f"seed {int(value)}")
+        else:
+            if not math.isfinite(float(value)):
+                raise MeasurementError(f"parameter {name} = {value!r} is not finite")
+            lines.append(f"{name} {float(value):.12e}")
+    if len(parameters.noise_frequencies) and not (
+            len(parameters.noise_frequencies) == len(parameters.input_noise) == len(parameters.dac_noise)):
+        raise MeasurementError("noise_frequencies, input_noise and dac_noise differ in length")
+    pathlib.Path(path).write_text("\n".join(lines) + "\n")
+
+
+def compile_model(folder):
+    """The bench's vvp file in folder, compiled once and again only when a source is newer."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    executable = folder / EXECUTABLE
+    if executable.exists() and all(executable.stat().st_mtime >= source.stat().st_mtime for source in SOURCES):
+        return executable
+    try:
+        result = subprocess.run(["iverilog", "-g2012", "-o", str(executable)] + [str(source) for source in SOURCES],
+                                capture_output=True, text=True)
+    except FileNotFoundError as error:
+        raise SimulationError("iverilog is not installed") from error
+    if result.returncode != 0:
+        executable.unlink(missing_ok=True)
+        raise SimulationError(f"iverilog failed:\n{result.stdout}{result.stderr}")
+    return executable
+
+
+def _noise_file(parameters, count, path):
+    """One line a period, v_noise (V at u) and n_dac (relative on I1), or None without densities."""
+    if len(parameters.noise_frequencies) == 0:
+        return None
+    generator = np.random.default_rng(parameters.seed)
+    records = []
+    for density in (parameters.input_noise, parameters.dac_noise):
+        if np.any(np.asarray(density, dtype=float) > 0):
+            records.append(noise.shaped(parameters.noise_frequencies, density, parameters.period, count, generator))
+        else:
+            records.append(np.zeros(count))
+    v_noise, n_dac = records
+    np.savetxt(path, np.column_stack([v_noise, n_dac]), fmt="%.9e")
+    return path
+
+
+def _simulate(parameters, folder, count, arguments):
+    """Runs the bench for count sampling instants and returns the lines of its output file."""
+    folder = pathlib.Path(folder)
+    executable = compile_model(folder)
+    parameter_path = folder / "parameters.txt"
+    output_path = folder / "output.txt"
+    write(parameters, parameter_path)
+    output_path.unlink(missing_ok=True)
+    arguments = [f"+parameters={parameter_path}", f"+periods={count}", f"+output={output_path}"] + arguments
+    noise_path = _noise_file(parameters, count, folder / "noise.txt")
+    if noise_path is not None:
+        arguments.append(f"+noise={noise_path}")
+    try:
+        result = subprocess.run(["vvp", "-n", str(executable)] + arguments, capture_output=True, text=True)
+    except FileNotFoundError as error:
+        raise SimulationError("vvp is not installed") from error
+    if result.returncode != 0 or "FATAL" in result.stdout or "ERROR" in result.stdout:
+        raise SimulationError(f"vvp failed ({result.returncode}):\n{result.stdout}{result.stderr}")
+    if not output_path.exists():
+        raise SimulationError(f"the model wrote no {output_path.name}:\n{result.stdout}{result.stderr}")
+    lines = output_path.read_text().split("\n")[:-1]
+    if len(lines) != count:
+        raise MeasurementError(f"the model wrote {len(lines)} lines of {count}")
+    return lines
+
+
+def run(parameters, periods, folder, amplitude=None, cycles=None, phase=0.0, dc=None, settle=64):
+    """Decisions (+-1) of the model for a tone (amplitude in full-scale units, cycles a record) or a DC input."""
+    if (amplitude is None) == (dc is None) or (amplitude is not None and cycles is None):
+        raise MeasurementError("give either amplitude and cycles, or dc")
+    if periods < 1 or settle < 0:
+        raise MeasurementError(f"{periods} periods after {settle} to settle")
+    count = settle + periods
+    if dc is not None:
+        arguments = [f"+dc={dc * FULL_SCALE:.12e}"]
+    else:
+        frequency = cycles / (periods * parameters.period)
+        # the first kept decision samples the tone at the given phase
+        start = (settle + 1) * parameters.period + parameters.sampling_delay
+        arguments = [f"+amplitude={amplitude * FULL_SCALE:.12e}", f"+frequency={frequency:.12e}",
+                     f"+phase={phase:.12e}", f"+start={start:.12e}"]
+    lines = _simulate(parameters, folder, count, arguments)
+    try:
+        decisions = np.array([int(line) for line in lines], dtype=float)
+    except ValueError as error:
+        raise MeasurementError(f"unreadable decision in the model's output: {error}") from error
+    if not np.all(np.abs(decisions) == 1):
+        raise MeasurementError("the model wrote decisions other than +-1")
+    return decisions[settle:]
+
+
+def forced(parameters, decisions, folder):
+    """q, x1 and x2 at each sampling instant with the DACs driven by the given decisions and no input."""
+    decisions = np.asarray(decisions, dtype=float)
+    if decisions.ndim != 1 or len(decisions) == 0 or not np.all(np.abs(decisions) == 1):
+        raise MeasurementError("forced decisions must be a non-empty list of +-1")
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    decisions_path = folder / "decisions.txt"
+    decisions_path.write_text("".join(f"{int(value)}\n" for value in decisions))
+    lines = _simulate(parameters, folder, len(decisions), [f"+decisions={decisions_path}"])
+    try:
+        values = np.array([[float(word) for word in line.split()] for line in lines])
+    except ValueError as error:
+        raise MeasurementError(f"unreadable sample in the model's output: {error}") from error
+    if values.shape != (len(decisions), 3) or not np.all(np.isfinite(values)):
+        raise MeasurementError(f"the model's samples have shape {values.shape}, or are not finite")
+    return {"q": values[:, 0], "x1": values[:, 1], "x2": values[:, 2]}

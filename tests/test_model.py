@@ -1,0 +1,225 @@
+import dataclasses
+import math
+
+import numpy as np
+import pytest
+
+from pipsa import ideal, loop, model, sndr
+from pipsa.ngspice import SimulationError
+from pipsa.sndr import MeasurementError
+
+PERIODS = 2**14
+CYCLES = 61
+AMPLITUDE = 10 ** (-4 / 20)
+SETTLE = 64
+OSR = 32
+
+
+@pytest.fixture(scope="module")
+def folder(tmp_path_factory):
+    return tmp_path_factory.mktemp("model")
+
+
+@pytest.fixture(scope="module")
+def nominal():
+    return model.ideal(1)
+
+
+def model_sndr(parameters, folder, periods=PERIODS, cycles=CYCLES):
+    decisions = model.run(parameters, periods, folder, amplitude=AMPLITUDE, cycles=cycles, settle=SETTLE)
+    return sndr.sndr([decisions], OSR), decisions
+
+
+def ideal_decisions(coefficients, periods=PERIODS, cycles=CYCLES):
+    """The ideal loop on the model's stimulus: the same settling periods, the tone's phase at the first kept decision."""
+    tone = ideal.sine(AMPLITUDE, cycles, periods)
+    return ideal.run(periods + SETTLE, lambda t: tone(t - SETTLE), coefficients)[SETTLE:]
+
+
+def realised(parameters):
+    """The normalised coefficients that the model's elements realise, at the solved rho."""
+    values = model.circuit(parameters).coefficients()
+    return loop.Coefficients(a1=values["a1"], a0=values["a0"], g=values["g"],
+                             rho=loop.design_rho(parameters.period), gain=1.0, residual=0.0)
+
+
+# ideal loop
+
+def test_ideal_parameters_realise_the_solved_loop(nominal):
+    solved = loop.solve(loop.resonator_g(32), loop.design_rho(5e-9))
+    coefficients = realised(nominal)
+    # C1 is the netlist's nominal value, 1.4% under the solved one
+    assert coefficients.a1 == pytest.approx(solved.a1, rel=0.02)
+    assert coefficients.a0 == pytest.approx(solved.a0, rel=0.02)
+    assert coefficients.g == pytest.approx(solved.g, rel=0.02)
+    assert nominal.i1 / (nominal.gm1_current[-1] / nominal.gm1_input[-1]) == pytest.approx(0.4)
+    assert model.ideal(0).c2 == pytest.approx(4 * nominal.c2)
+    assert model.ideal(0).period == pytest.approx(4 * nominal.period)
+
+
+def test_ideal_model_matches_the_ideal_loop(nominal, folder):
+    measured, decisions = model_sndr(nominal, folder)
+    expected = ideal_decisions(realised(nominal))
+    assert measured == pytest.approx(sndr.sndr([expected], OSR), abs=0.5)
+    assert measured > 56
+
+
+def test_plain_double_integration(nominal, folder):
+    rho = loop.design_rho(nominal.period)
+    solved = loop.solve(0.0, rho)
+    sized = loop.size(solved, nominal.period, nominal.gm2, nominal.i1, nominal.i2, nominal.i0, nominal.c2)
+    parameters = dataclasses.replace(nominal, gm3=0.0, c1=sized["c1"], r0=sized["r0"])
+    measured, decisions = model_sndr(parameters, folder)
+    expected = ideal_decisions(solved)
+    assert np.mean(decisions == expected) > 0.9
+    assert measured == pytest.approx(sndr.sndr([expected], OSR), abs=0.5)
+
+
+# element and timing faults; the ideal loop itself loses only 1 to 3 dB for I2 doubled or halved,
+# so I2 is checked through the pulse response below
+
+FAULT_PERIODS = 2**13
+FAULT_CYCLES = 31
+
+
+@pytest.fixture(scope="module")
+def fault_baseline(nominal, folder):
+    return model_sndr(nominal, folder, FAULT_PERIODS, FAULT_CYCLES)[0]
+
+
+@pytest.mark.parametrize("name, factor", [("i1", 2.0), ("i0", 0.5), ("c1", 0.5), ("c2", 0.5),
+                                          ("gm2", 2.0), ("r0", 0.5)])
+def test_factor_of_two_in_an_element_moves_the_sndr(nominal, folder, fault_baseline, name, factor):
+    parameters = dataclasses.replace(nominal, **{name: factor * getattr(nominal, name)})
+    measured = model_sndr(parameters, folder, FAULT_PERIODS, FAULT_CYCLES)[0]
+    assert abs(measured - fault_baseline) > 3
+
+
+def test_dac_edges_half_a_period_late_move_the_sndr(nominal, folder, fault_baseline):
+    late = {name: [delay + nominal.period / 2 for delay in delays] for name, delays in nominal.delays.items()}
+    measured = model_sndr(dataclasses.replace(nominal, delays=late), folder, FAULT_PERIODS, FAULT_CYCLES)[0]
+    assert abs(measured - fault_baseline) > 3
+
+
+def test_dac1_rise_fall_difference_gives_hd2(nominal, folder):
+    delays = dict(nominal.delays)
+    delays["dac1_rise"] = [delay + 21e-12 for delay in delays["dac1_rise"]]
+    decisions = model.run(dataclasses.replace(nominal, delays=delays), PERIODS, folder,
+                          amplitude=AMPLITUDE, cycles=CYCLES, settle=SETTLE)
+    level, floor = sndr.harmonic_dbc([decisions], CYCLES, 2, OSR)
+    # 21 ps of skew on the whole feedback gives -60 dBc on the ideal loop; DAC1 carries nearly all of it
+    assert level == pytest.approx(-60, abs=3)
+    assert floor < level - 10
+
+
+@pytest.mark.parametrize("jitter", [30e-12, 100e-12])
+def test_clock_jitter_follows_equation_9(nominal, folder, jitter):
+    decisions = model.run(dataclasses.replace(nominal, jitter_rms=jitter, seed=7), PERIODS, folder,
+                          amplitude=AMPLITUDE, cycles=CYCLES, settle=SETTLE)
+    measured = sndr.sndr([decisions], OSR)
+    # Equation (9) holds for a full-scale tone with a transition in half the periods; we scale it
+    # to the tone's amplitude and the record's transition density.
+    transitions = np.mean(decisions[1:] != decisions[:-1])
+    expected = (10 * math.log10(OSR * nominal.period ** 2 / (4 * jitter ** 2))
+                + 20 * math.log10(AMPLITUDE) - 10 * math.log10(2 * transitions))
+    assert measured == pytest.approx(expected, abs=3)
+
+
+def test_input_noise_sets_its_snr(nominal, folder):
+    # white noise 50 dB under the tone from DC to f_B
+    band = 1 / (2 * OSR * nominal.period)
+    density = AMPLITUDE * model.FULL_SCALE / math.sqrt(2) / 10 ** (50 / 20) / math.sqrt(band)
+    parameters = dataclasses.replace(nominal, noise_frequencies=[1e3, 1e9], input_noise=[density, density],
+                                     dac_noise=[0.0, 0.0], seed=3)
+    measured = model_sndr(parameters, folder)[0]
+    quantisation = sndr.sndr([ideal_decisions(realised(nominal))], OSR)
+    expected = -10 * math.log10(10 ** -5 + 10 ** (-quantisation / 10))
+    assert measured == pytest.approx(expected, abs=1.5)
+
+
+# forced decisions
+
+def pulse_response(parameters, folder, count=24, at=8):
+    """Sampled q, normalised to A2, per unit of one decision's change, from the sample of that decision on."""
+    base = np.where(np.arange(at + count) % 2 == 0, 1.0, -1.0)
+    flipped = base.copy()
+    flipped[at] = -base[at]
+    difference = model.forced(parameters, flipped, folder)["q"] - model.forced(parameters, base, folder)["q"]
+    a2 = model.circuit(parameters).coefficients()["a2_v"]
+    return difference[at:] / (flipped[at] - base[at]) / a2
+
+
+def expected_pulse_response(parameters, count=24):
+    coefficients = realised(parameters)
+    double, single, direct = loop.pulse_basis(coefficients.g, coefficients.rho, count)
+    return -(double + coefficients.a1 * single + coefficients.a0 * direct)
+
+
+@pytest.mark.parametrize("range_", [1, 0])
+def test_forced_pulse_response(folder, range_):
+    parameters = model.ideal(range_)
+    measured = pulse_response(parameters, folder)
+    expected = expected_pulse_response(parameters)
+    assert measured[0] == pytest.approx(0.0, abs=1e-9)
+    assert np.max(np.abs(measured - expected)) < 1e-4 * np.max(np.abs(expected))
+    # a period's shift or a swapped sign is far outside that
+    assert np.max(np.abs(measured[1:] - expected[:-1])) > 0.1
+    assert np.max(np.abs(measured + expected)) > 0.1
+
+
+def test_forced_pulse_response_sees_i2(nominal, folder):
+    measured = pulse_response(dataclasses.replace(nominal, i2=2 * nominal.i2), folder)
+    assert np.max(np.abs(measured - expected_pulse_response(nominal))) > 0.1
+
+
+def test_forced_refuses_other_decisions(nominal, folder):
+    with pytest.raises(MeasurementError):
+        model.forced(nominal, [1, 0, -1], folder)
+
+
+# bad parameter files, each in a fresh folder so that no earlier file stands in
+
+def edited_writer(edit):
+    original = model.write
+
+    def write(parameters, path):
+        original(parameters, path)
+        text = path.read_text()
+        path.write_text(edit(text))
+    return write
+
+
+@pytest.mark.parametrize("edit", [
+    lambda text: text.replace("\nc1 ", "\nc1 four"),
+    lambda text: text.replace("\nr0 ", "\nunknown_resistor "),
+    lambda text: "\n".join(line for line in text.split("\n") if not line.startswith("gm2 ")),
+    lambda text: text + "c3 1e-12\n",
+    lambda text: text.replace("gm1_current 2", "gm1_current 3"),
+], ids=["garbled", "renamed", "missing", "unknown", "short list"])
+def test_bad_parameter_file_raises(nominal, tmp_path, monkeypatch, edit):
+    monkeypatch.setattr(model, "write", edited_writer(edit))
+    with pytest.raises(SimulationError):
+        model.run(nominal, 64, tmp_path, dc=0.1, settle=0)
+
+
+def test_missing_parameter_file_raises(nominal, tmp_path, monkeypatch):
+    monkeypatch.setattr(model, "write", lambda parameters, path: None)
+    with pytest.raises(SimulationError):
+        model.run(nominal, 64, tmp_path, dc=0.1, settle=0)
+
+
+def test_unknown_delay_table_raises(nominal, tmp_path):
+    delays = dict(nominal.delays, dac3_rise=nominal.delays["dac1_rise"])
+    with pytest.raises(MeasurementError):
+        model.run(dataclasses.replace(nominal, delays=delays), 64, tmp_path, dc=0.1, settle=0)
+
+
+def test_bad_value_raises_before_the_model(nominal, tmp_path):
+    with pytest.raises(MeasurementError):
+        model.run(dataclasses.replace(nominal, c1=float("nan")), 64, tmp_path, dc=0.1, settle=0)
+
+
+def test_dc_input_sets_the_mean(nominal, folder):
+    decisions = model.run(nominal, 4096, folder, dc=0.3)
+    assert np.mean(decisions) == pytest.approx(0.3, abs=0.01)
+    assert np.mean(model.run(nominal, 4096, folder, dc=-0.3)) == pytest.approx(-0.3, abs=0.01)
