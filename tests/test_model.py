@@ -75,8 +75,7 @@ def test_plain_double_integration(nominal, folder):
     assert measured == pytest.approx(sndr.sndr([expected], OSR), abs=0.5)
 
 
-# element and timing faults; the ideal loop itself loses only 1 to 3 dB for I2 doubled or halved,
-# so I2 is checked through the pulse response below
+# element and timing faults
 
 FAULT_PERIODS = 2**13
 FAULT_CYCLES = 31
@@ -87,8 +86,8 @@ def fault_baseline(nominal, folder):
     return model_sndr(nominal, folder, FAULT_PERIODS, FAULT_CYCLES)[0]
 
 
-@pytest.mark.parametrize("name, factor", [("i1", 2.0), ("i0", 0.5), ("c1", 0.5), ("c2", 0.5),
-                                          ("gm2", 2.0), ("r0", 0.5)])
+@pytest.mark.parametrize("name, factor", [(name, factor) for name in ("i1", "i2", "i0", "c1", "c2")
+                                          for factor in (2.0, 0.5)] + [("gm2", 2.0), ("r0", 0.5)])
 def test_factor_of_two_in_an_element_moves_the_sndr(nominal, folder, fault_baseline, name, factor):
     parameters = dataclasses.replace(nominal, **{name: factor * getattr(nominal, name)})
     measured = model_sndr(parameters, folder, FAULT_PERIODS, FAULT_CYCLES)[0]
