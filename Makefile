@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/pipsa.toml
 CORNER ?= tt
 
-.PHONY: all install tables test sim layout pictures signoff crossings lock clean
+.PHONY: all install tables test sim model plots layout pictures signoff crossings lock clean
 
 all: test
 
@@ -25,6 +25,16 @@ test: install
 sim: install
 	signoff sim $(CONFIG) tran --corner $(CORNER)
 	$(PYTHON) -m pipsa.plots spectrum build/signoff/pipsa.sim.tran/spec/tran/$(CORNER)/bits.npy doc/spectrum_tran.png
+
+# the model at tt, 200 MHz, from the parameters that a model bench run left (a minute of Icarus)
+MODEL_PARAMETERS ?= model/parameters/tt_200mhz.json
+model: install
+	$(PYTHON) -m pipsa.model --parameters $(MODEL_PARAMETERS)
+
+# the datasheet's plots from a sign-off run folder
+RUN ?= build/signoff/pipsa
+plots: install
+	$(PYTHON) -m pipsa.plots datasheet $(RUN) doc
 
 # the drawn core cells, each its own top cell, and their pictures
 LAYOUT_CELLS := pipsa_comparator pipsa_retime pipsa_dac_unit

@@ -53,8 +53,8 @@ xdac1p 0 don x1p x1n vbdac vbcas 0 pipsa_dac_unit
 xgm2 x1p x1n x2p x2n fb2 vbn preset vdda 0 pipsa_gm2
 xcm2 x2p x2n vcm fa2 vbn en vdda 0 pipsa_cmfb
 xc2 x2p x2n range rst t0 t1 t2 t3 vdda 0 pipsa_intcap base=0.14574p step=0.011607p copybase=0.2893p copystep=0.013528p   $ as in pipsa_mod2
-xr0p x2p qp 0 sky130_fd_pr__res_high_po w=1 l=18.5   $ R0 as in pipsa_mod2
-xr0n x2n qn 0 sky130_fd_pr__res_high_po w=1 l=18.5
+xr0p x2p qp 0 sky130_fd_pr__res_high_po w=1 l=19.7   $ R0 as in pipsa_mod2
+xr0n x2n qn 0 sky130_fd_pr__res_high_po w=1 l=19.7
 cwx2p x2p 0 8f   $ wire estimates of pipsa_mod2
 cwx2n x2n 0 8f
 

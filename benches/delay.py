@@ -67,8 +67,8 @@ vt3 t3 0 0
 
 * C2 and R0 as in pipsa_mod2
 xc2 x2p x2n range rst t0 t1 t2 t3 vdda 0 pipsa_intcap base=0.14574p step=0.011607p copybase=0.2893p copystep=0.013528p
-xr0p x2p qp 0 sky130_fd_pr__res_high_po w=1 l=18.5
-xr0n x2n qn 0 sky130_fd_pr__res_high_po w=1 l=18.5
+xr0p x2p qp 0 sky130_fd_pr__res_high_po w=1 l=19.7
+xr0n x2n qn 0 sky130_fd_pr__res_high_po w=1 l=19.7
 cwx2p x2p 0 8f
 cwx2n x2n 0 8f
 cwqp qp 0 3f
@@ -202,6 +202,8 @@ def measure(table, vddd, direction):
         # the last crossing, since the comparator's kick into q can briefly reverse DAC0's current
         result[name] = delay.crossing(time, current, 0.0, direction, after=rising, before=rising + PERIOD,
                                       last=True) - rising
+        # the previous decision's current, steady at the test cycle's rising edge
+        result[f"{name}_current"] = np.interp(rising, time, current)
     result["resolution"] = delay.crossing(time, table["v(cp)"] - table["v(cn)"], 0.0, direction,
                                           after=sampling, before=falling) - sampling
     result["threshold"] = np.interp(sampling - 0.1e-9, time, table["v(qp)"] - table["v(qn)"])
@@ -215,33 +217,47 @@ def measure(table, vddd, direction):
     return result
 
 
-def main():
-    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    vddd = float(os.environ["SIGNOFF_VDDD"])
+def write_deck(folder, header, netlist):
     dac1 = "\n".join(f"xdac1u{index} d db i1p i1n vbdac vbcas 0 pipsa_dac_unit" for index in range(16))
-    deck = folder / "delay.sp"
+    deck = pathlib.Path(folder) / "delay.sp"
     reference = pathlib.Path("benches/reference.spice").resolve()
     deck.write_text(DECK.format(header=header, netlist=netlist, reference=reference, vcm=VCM, dac1=dac1))
+    return deck
+
+
+def trip_points(bench):
+    """Trip points after a decision of 0 and of 1, since DAC0 shifts q by its step."""
+    after_zero = delay.bisect_trip(lambda test: bench.decision(-PRESET, test), -BRACKET, BRACKET, RESOLUTION)
+    after_one = delay.bisect_trip(lambda test: bench.decision(PRESET, test), -BRACKET, BRACKET, RESOLUTION)
+    return after_zero, after_one
+
+
+def tables(bench, trip_after_zero, trip_after_one, vddd):
+    """Measured rising and falling decisions at each magnitude from the trip points."""
+    rising, falling = {}, {}
+    for magnitude in MAGNITUDES:
+        up = bench.trial(-PRESET, trip_after_zero + magnitude)
+        down = bench.trial(PRESET, trip_after_one - magnitude)
+        if not (up["v(d)"][-1] > up["v(db)"][-1] and down["v(d)"][-1] < down["v(db)"][-1]):
+            raise delay.MeasurementError(f"wrong decision at {magnitude * 1e3} mV from the trip point")
+        rising[magnitude] = measure(up, vddd, 1)
+        falling[magnitude] = measure(down, vddd, -1)
+    return rising, falling
+
+
+def main():
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    vddd = float(os.environ["SIGNOFF_VDDD"])
+    deck = write_deck(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
 
     session = Session(deck, folder)
     bench = Bench(session)
     try:
-        # trip points after a decision of 0 and of 1, since DAC0 shifts q by its step
-        trip_after_zero = delay.bisect_trip(lambda test: bench.decision(-PRESET, test), -BRACKET, BRACKET, RESOLUTION)
-        trip_after_one = delay.bisect_trip(lambda test: bench.decision(PRESET, test), -BRACKET, BRACKET, RESOLUTION)
+        trip_after_zero, trip_after_one = trip_points(bench)
         print(f"trip_after_zero_mv = {trip_after_zero * 1e3:.4f}")
         print(f"trip_after_one_mv = {trip_after_one * 1e3:.4f}")
-
-        rising, falling = {}, {}
+        rising, falling = tables(bench, trip_after_zero, trip_after_one, vddd)
         for magnitude in MAGNITUDES:
-            up = bench.trial(-PRESET, trip_after_zero + magnitude)
-            down = bench.trial(PRESET, trip_after_one - magnitude)
-            if not (up["v(d)"][-1] > up["v(db)"][-1] and down["v(d)"][-1] < down["v(db)"][-1]):
-                raise delay.MeasurementError(f"wrong decision at {magnitude * 1e3} mV from the trip point")
-            rising[magnitude] = measure(up, vddd, 1)
-            falling[magnitude] = measure(down, vddd, -1)
             for sign, result in (("+", rising[magnitude]), ("-", falling[magnitude])):
                 print(f"* {sign}{magnitude * 1e3:g} mV: " + " ".join(
                     f"{name} {result[name] * 1e12:.1f} ps" for name in ("resolution", "dac1", "dac2", "dac0")))

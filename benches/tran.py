@@ -1,12 +1,15 @@
 """Whole modulator at -4 dBFS: four 2048-cycle records side by side, noise summed."""
 
+import dataclasses
+import json
 import math
 import pathlib
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 from benches import frontend
-from pipsa import bench, ideal, loop, ngspice, noise, sndr
+from pipsa import bench, characterise, ideal, loop, model, ngspice, noise, sndr
 
 RECORD = 2048
 SETTLE = 64
@@ -68,13 +71,20 @@ def simulate(signoff):
         sources += noise_sources(signoff, densities, SEEDS[index], stop)
         decks[f"record{index}"] = bench.modulator_deck(signoff, pathlib.Path.cwd(), signoff.range, stop,
                                                        sources, SAVES, title=f"tran record {index}")
-    bench.run_all(decks, signoff.folder, workers=len(decks), stop=stop)
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        blocks = pool.submit(characterise.characterise, dataclasses.replace(signoff, folder=signoff.folder / "blocks"))
+        bench.run_all(decks, signoff.folder, workers=len(decks), stop=stop)
+        parameters, _ = blocks.result()
+    (signoff.folder / "parameters.json").write_text(json.dumps(dataclasses.asdict(parameters)))
 
 
 def analyse(signoff):
     frequency, stop = timing(signoff)
-    records, ideal_records, powers, x1_peak, x2_peak = [], [], [], [], []
+    records, ideal_records, model_records, powers, x1_peak, x2_peak = [], [], [], [], [], []
     coefficients = loop.solve(loop.resonator_g(32), loop.design_rho(bench.period_of(signoff.range)))
+    parameters = model.load(signoff.folder / "parameters.json")
+    # the bench's clock has no jitter
+    parameters = dataclasses.replace(parameters, jitter_rms=0.0)
     for index, phase in enumerate(PHASES):
         wave = ngspice.read_wrdata(signoff.folder / f"record{index}" / "wave.txt", SAVES)
         bits, edges = bench.decisions_after_ready(wave, signoff, stop, SETTLE, RECORD, READY_LIMIT)
@@ -87,13 +97,22 @@ def analyse(signoff):
         x2_peak.append(bench.differential_peak(wave, "x2", inside))
         record_phase = phase + 2 * math.pi * frequency * start
         ideal_records.append(ideal.run(RECORD, ideal.sine(AMPLITUDE, CYCLES, RECORD, record_phase), coefficients))
+        # the model draws its own noise from the same densities, with the record's seed
+        model_records.append(model.run(dataclasses.replace(parameters, seed=SEEDS[index]), RECORD,
+                                       signoff.folder / f"model{index}", amplitude=AMPLITUDE, cycles=CYCLES,
+                                       phase=record_phase, settle=SETTLE))
 
     # sndr_db counts noise and distortion, with the front end's noise injected from its .noise
-    print(f"sndr_db = {sndr.sndr(records, 32):.2f}")
+    transistors = sndr.sndr(records, 32)
+    print(f"sndr_db = {transistors:.2f}")
     hd3, floor = sndr.harmonic_dbc(records, CYCLES, 3, 32)
     print(f"hd3_dbc = {hd3:.2f}")
     print(f"hd3_floor_dbc = {floor:.2f}")
     print(f"sndr_ideal_db = {sndr.sndr(ideal_records, 32):.2f}")
+    # model_sndr_db: the model built from this corner's block runs, noise and distortion counted
+    model_figure = sndr.sndr(model_records, 32)
+    print(f"model_sndr_db = {model_figure:.2f}")
+    print(f"model_difference_db = {model_figure - transistors:.2f}")
     for index, record in enumerate(records):
         print(f"record{index}_sndr_db = {sndr.sndr([record], 32):.2f}")
     print(f"vdda_mw = {np.mean(powers) * 1e3:.4f}")

@@ -12,11 +12,11 @@ module pipsa_mod2_model (input real vin, output logic clk, output logic dout);
   localparam integer SUBSTEPS = 64;
   localparam integer TABLE_SIZE = 64;
   localparam integer QUEUE_SIZE = 4;
-  localparam integer PARAMETER_COUNT = 29;
+  localparam integer PARAMETER_COUNT = 30;
 
   // parameters
   real period, duty, jitter_rms, sampling_delay;
-  real c1, c2, gm2, gm3, g1, g2, i1, i2, i0, r0;
+  real c1, c2, gm2, gm3, g1, g2, i1, i2, i0, r0, q_gain;
   real offset, hysteresis;
   integer seed;
 
@@ -25,7 +25,8 @@ module pipsa_mod2_model (input real vin, output logic clk, output logic dout);
     "period", "duty", "jitter_rms", "sampling_delay", "c1", "c2", "gm2", "gm3", "g1", "g2", "i1",
     "i2", "i0", "r0", "gm1_input", "gm1_current", "offset", "hysteresis", "delay_magnitudes",
     "delays.dac1_rise", "delays.dac1_fall", "delays.dac2_rise", "delays.dac2_fall",
-    "delays.dac0_rise", "delays.dac0_fall", "seed", "noise_frequencies", "input_noise", "dac_noise"};
+    "delays.dac0_rise", "delays.dac0_fall", "seed", "noise_frequencies", "input_noise", "dac_noise",
+    "q_gain"};
 
   // tables: Gm1's curve, the delay magnitudes, then the delays of DAC1, DAC2 and DAC0, rising then falling
   localparam integer GM1_INPUT = 0, GM1_CURRENT = 1, MAGNITUDES = 2, DELAYS = 3;
@@ -160,6 +161,7 @@ module pipsa_mod2_model (input real vin, output logic clk, output logic dout);
         26: skip_list(file, name);
         27: skip_list(file, name);
         28: skip_list(file, name);
+        29: read_scalar(file, name, q_gain);
       endcase
       if (seen[index]) $fatal(1, "parameter %s given twice", name);
       seen[index] = 1;
@@ -172,6 +174,7 @@ module pipsa_mod2_model (input real vin, output logic clk, output logic dout);
     // checks
     if (!(period > 0.0) || !(duty > 0.0 && duty < 1.0)) $fatal(1, "period %g or duty %g out of range", period, duty);
     if (!(c1 > 0.0) || !(c2 > 0.0)) $fatal(1, "C1 %g and C2 %g must be positive", c1, c2);
+    if (!(q_gain > 0.0)) $fatal(1, "q gain %g must be positive", q_gain);
     if (counts[GM1_INPUT] < 2 || counts[GM1_CURRENT] != counts[GM1_INPUT])
       $fatal(1, "Gm1's curve: %0d inputs and %0d currents", counts[GM1_INPUT], counts[GM1_CURRENT]);
     for (k = 1; k < counts[GM1_INPUT]; k = k + 1)
@@ -360,8 +363,8 @@ module pipsa_mod2_model (input real vin, output logic clk, output logic dout);
       time_before = now;
       i_gm1_before = i_gm1_after;
 
-      // q = x2 - R0 I0 d0
-      q = x2 - r0 * i0 * level[2];
+      // q = k x2 - R0 I0 d0
+      q = q_gain * x2 - r0 * i0 * level[2];
       q_sample = q;
       x1_sample = x1;
       x2_sample = x2;

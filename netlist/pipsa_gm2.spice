@@ -7,7 +7,7 @@ xm1 outn inp sp sp sky130_fd_pr__nfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps
 xm2 outp inn sn sn sky130_fd_pr__nfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
 * degeneration
-xr1 sp sn vss sky130_fd_pr__res_high_po w=1.41 l=175   $ about 41 kOhm, sets Gm2 50 uS with the pair's 0.8 mS
+xr1 sp sn vss sky130_fd_pr__res_high_po w=1.41 l=182   $ about 42 kOhm, Gm2 50.3 uS in the loop at tt (fitted from its pulse response), a1 2% under solved
 
 * tail sources
 xt1 sp vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ 4 vbn units, 40 uA

@@ -1,5 +1,7 @@
 """Parameters and runs of the real-number SystemVerilog model of the loop (Icarus)."""
 
+import argparse
+import json
 import math
 import pathlib
 import subprocess
@@ -35,6 +37,7 @@ class Parameters:
     i2: float
     i0: float
     r0: float                  # ohm
+    q_gain: float              # q per unit x2, under 1 where DAC0's output resistance divides against R0
     gm1_input: list            # V, rising
     gm1_current: list          # A, i_gm1 at those inputs
     offset: float              # V at q
@@ -62,7 +65,7 @@ def ideal(range_):
     return Parameters(
         period=period, duty=0.5, jitter_rms=0.0, sampling_delay=0.0,
         c1=c1, c2=c2, gm2=gm2, gm3=sized["gm3"], g1=0.0, g2=0.0,
-        i1=i1, i2=i2, i0=i0, r0=sized["r0"],
+        i1=i1, i2=i2, i0=i0, r0=sized["r0"], q_gain=1.0,
         gm1_input=[-2 * FULL_SCALE, 2 * FULL_SCALE], gm1_current=[-2 * FULL_SCALE * gm1, 2 * FULL_SCALE * gm1],
         offset=0.0, hysteresis=0.0,
         delay_magnitudes=[1e-4, 1e-1], delays={name: [delay, delay] for name in DELAY_NAMES},
@@ -215,3 +218,34 @@ def forced(parameters, decisions, folder):
     if values.shape != (len(decisions), 3) or not np.all(np.isfinite(values)):
         raise MeasurementError(f"the model's samples have shape {values.shape}, or are not finite")
     return {"q": values[:, 0], "x1": values[:, 1], "x2": values[:, 2]}
+
+
+def load(path):
+    """Parameters from the JSON file that the model bench leaves in its run folder."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no parameters")
+    try:
+        return Parameters(**json.loads(path.read_text()))
+    except (ValueError, TypeError) as error:
+        raise MeasurementError(f"{path}: unreadable parameters: {error}") from error
+
+
+def main():
+    from pipsa import sndr
+
+    parser = argparse.ArgumentParser(description="The model at -4 dBFS, three tones, 2^16 periods each.")
+    parser.add_argument("--parameters", help="parameters.json of a model bench run; the ideal loop without it")
+    parser.add_argument("--range", type=int, default=1, help="1 for 200 MHz, 0 for 50 MHz (ideal loop only)")
+    parser.add_argument("--folder", default="build/model")
+    arguments = parser.parse_args()
+    parameters = load(arguments.parameters) if arguments.parameters else ideal(arguments.range)
+    for index, cycles in enumerate((127, 331, 619)):
+        decisions = run(parameters, 2 ** 16, pathlib.Path(arguments.folder) / f"tone{index}",
+                        amplitude=10 ** (-4 / 20), cycles=cycles, phase=0.3)
+        # noise and distortion counted in band
+        print(f"{cycles} cycles: sndr_db = {sndr.sndr([decisions], 32):.2f}")
+
+
+if __name__ == "__main__":
+    main()

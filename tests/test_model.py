@@ -1,5 +1,6 @@
 import dataclasses
 import math
+import json
 
 import numpy as np
 import pytest
@@ -171,6 +172,16 @@ def test_forced_pulse_response_sees_i2(nominal, folder):
     assert np.max(np.abs(measured - expected_pulse_response(nominal))) > 0.1
 
 
+def test_q_gain_scales_x2_at_q(nominal, folder):
+    base = np.where(np.arange(32) % 2 == 0, 1.0, -1.0)
+    full = model.forced(nominal, base, folder)
+    divided = model.forced(dataclasses.replace(nominal, q_gain=0.9), base, folder)
+    direct = nominal.r0 * nominal.i0 * np.roll(base, 1)
+    # q is sampled before the decision's own DAC0 edge, so the previous decision sets the direct part
+    assert np.allclose(full["q"][1:], full["x2"][1:] - direct[1:], atol=1e-9)
+    assert np.allclose(divided["q"][1:], 0.9 * divided["x2"][1:] - direct[1:], atol=1e-9)
+
+
 def test_forced_refuses_other_decisions(nominal, folder):
     with pytest.raises(MeasurementError):
         model.forced(nominal, [1, 0, -1], folder)
@@ -222,3 +233,17 @@ def test_dc_input_sets_the_mean(nominal, folder):
     decisions = model.run(nominal, 4096, folder, dc=0.3)
     assert np.mean(decisions) == pytest.approx(0.3, abs=0.01)
     assert np.mean(model.run(nominal, 4096, folder, dc=-0.3)) == pytest.approx(-0.3, abs=0.01)
+
+
+def test_load_round_trip_and_bad_files(nominal, tmp_path):
+    path = tmp_path / "parameters.json"
+    path.write_text(json.dumps(dataclasses.asdict(nominal)))
+    assert model.load(path) == nominal
+    with pytest.raises(MeasurementError):
+        model.load(tmp_path / "missing.json")
+    path.write_text("{\"period\": 5e-9")
+    with pytest.raises(MeasurementError):
+        model.load(path)
+    path.write_text(json.dumps({"period": 5e-9}))
+    with pytest.raises(MeasurementError):
+        model.load(path)
