@@ -27,8 +27,9 @@ First review
        f_B/sqrt(3), which lifts the ideal loop to about 59 dB. The solver
        keeps g = 0 as a test case.
      - ``tests/test_loop.py``, ``tests/test_sndr.py``
-       (test_resonator_lifts_the_ideal_loop), tran bench (sndr_ideal_db);
-       the model bench is pending.
+       (test_resonator_lifts_the_ideal_loop), tran bench (sndr_ideal_db),
+       model bench (sndr_db and sndr_ideal_db at three tones);
+       ``tests/test_model.py`` (g = 0 gives plain double integration).
    * - Every coefficient moves with R*C/Ts; at ff_hot RC is 0.78 of nominal
        and the ideal loop falls below 50 dB.
      - serious
@@ -59,8 +60,8 @@ First review
    * - Gm1 at 110 uA a side misses -75 dBc HD3 and the noise line.
      - serious
      - Tails of 150 uA a side and a 41 nV/rtHz noise budget.
-     - Block characterisation of Gm1 (pending as a bench of the model),
-       power row.
+     - Model bench (Gm1's transfer curve at every corner, full_scale_v,
+       input_noise_uv, hd3_dbc), power row.
    * - The whole modulator holds several hundred devices, so CI does not
        fit 30 minutes as first planned.
      - serious
@@ -101,7 +102,8 @@ Second review
      - The rccal row judges the code at every corner, and the loop_rc row
        judges C1 and C2 in place at the code that the whole modulator's
        start-up latches. The model must take C1 and C2 at that code.
-     - rccal_error, loop_rc; the model part is pending.
+     - rccal_error, loop_rc; the model bench fits C1 and C2 from the
+       pulse response at the code that the modulator's start-up latches.
    * - The IREF pin current in power-down is neither defined nor measured.
      - serious
      - With EN low the IREF input path is open. The power-down bench feeds
@@ -175,8 +177,8 @@ outputs held, and an ideal-loop study of each error beside the CI run.
      - None needed for the rows; the model is to judge it. Solved at the
        drawn delay, a0 is 11% high at 50 MHz; the ideal loop loses up to
        1.1 dB there and stays above 60 dB.
-     - listed in ``signoff/pending`` (range-trim) until the model exists;
-       ``runs/loop-resolve.md``.
+     - model bench at 50 MHz (sndr_db, a0); listed in ``signoff/pending``
+       (range-trim); ``runs/loop-resolve.md``.
    * - The trim corrects the MIM bank, not the loop's RC, whose
        parasitics do not follow the code.
      - serious
@@ -189,9 +191,12 @@ outputs held, and an ideal-loop study of each error beside the CI run.
    * - A 256-bit DC mean cannot see the loop's dynamics, and some model
        elements have no block run.
      - serious
-     - The model's loop elements are to come from a pulse response of the
-       modulator as built.
-     - pending with the model.
+     - The model's loop elements (C1, C2, Gm2, Gm3, leakage, R0 and q's
+       gain from x2) are fitted from the sampled pulse response of
+       pipsa_mod2 as built, comparator path opened, at the latched trim
+       code; the tran bench runs the model on its four stimuli.
+     - the project's rows model_pulse (2%), model_tran (1 dB) and
+       loop_coefficients; the planted fault r0_digits_swapped.
    * - The difference between rising and falling DAC edges is distortion
        that no row sees, and D and DB had no wire load in the modulator.
      - serious
@@ -201,17 +206,22 @@ outputs held, and an ideal-loop study of each error beside the CI run.
        runs on their extracted netlists; the D and DB trunk between the
        units is still an estimated load.
      - delay bench (dac1_rise_fall_ps and the other DACs'), the project's
-       rows dac1_rise_fall and dac1_rise_fall_mismatch.
+       rows dac1_rise_fall and dac1_rise_fall_mismatch; the model's delay
+       tables per DAC and decision direction at every corner and sample
+       (sndr, sndr_mismatch); ``tests/test_model.py`` (21 ps on DAC1 gives
+       HD2 near -60 dBc).
    * - The loop delay follows the CLK duty cycle, and the delay bench
        bypassed the clock gate and buffer.
      - serious
      - The delay bench drives the core through pipsa_clkgate from the CLK
        pin; the README's ports table states 47 to 53% duty.
      - delay bench (tff_ps from the pin, clock_buffer_ps, rho);
-       ``runs/clock-duty.md``; the model's SNDR at both ends is pending.
+       ``runs/clock-duty.md``; the project's row sndr_duty (model at 47%
+       and 53%).
    * - The front-end noise bench cancels the DAC's shared bias noise by
        steering the units 8 each way.
      - serious
      - The frontend bench runs .noise with all 16 units one way as well as
-       8 each way.
+       8 each way; the model carries the DAC bias share as noise on I1
+       times the DAC state, and tran injects it at IREF.
      - frontend bench (noise_uv with the units one way).

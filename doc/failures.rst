@@ -507,3 +507,30 @@ A single DAC unit's rising and falling edges differed by up to 21 ps with mismat
    pull-ups of w=12 cut it to 11.9 ps and the mismatch spread from 22.6 to
    12.9 ps (``runs/edge-skew.md``). A wider switch pair was tried first and
    made the nominal spread worse (12.9 ps), because it slowed D and DB.
+
+Model and loop as built
+-----------------------
+
+a1 of the loop was 5% under its solved value at tt.
+   The model bench fits the loop's elements from its sampled pulse
+   response. Gm2 in place was 51.8 uS, not 50 uS, and C1 had been sized
+   1.4% under the solved a1, so a1 read 1.981 against 2.090 and the
+   project's row loop_coefficients failed at 5.20%. Gm2's degeneration
+   went from l=175 to l=182: Gm2 50.3 uS, a1 2.046, a0 1.061, 2.10% at tt,
+   200 MHz (``runs/model-sndr.md``).
+
+The model's pulse response missed the transistors' by 4.6% at ff_hot.
+   q follows x2 with a gain under 1 (0.955 at ff_hot, 0.985 at tt), as
+   DAC0's output resistance divides against R0, and the model had q = x2
+   - R0 I0 d0. The model now carries ``q_gain``, fitted with the other
+   elements: 0.94% at ff_hot and 0.84% at tt, 200 MHz.
+
+The delay and cmfb benches held R0 at its old length.
+   Both still drew R0 at l=18.5 after the loop was solved again at
+   l=19.7. They now match ``pipsa_mod2``.
+
+The sinc3 decimator missed setup by 2.5 ns at the slow corner.
+   The flow mapped the integrators' adders onto the kit's full-adder
+   cells, 0.75 ns a carry at ss, 100 C, 1.60 V. With the adder map
+   emptied, ABC builds the adders from gates and the routed setup slack is
+   +0.53 ns at the slow corner.

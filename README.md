@@ -66,7 +66,10 @@ calibration, clock gate, sequencer) are not drawn yet and run from their
 schematics. Sign-off labels every figure of the modulator's configuration
 "schematic", since it is not a drawn cell of its own, so the Source column
 says schematic there although the three drawn cells were extracted in that
-run. The model does not exist yet, so its rows are not run.
+run. The model rows come from the real-number model, fed with block runs
+that its bench makes at the same corner (`doc/datasheet.md` says which), so
+their Source reads schematic too. The datasheet holds the same table with
+its curves.
 
 Two figures need a word. The tran bench adds the front end's noise as
 seeded white and 1/f sources sized from the frontend bench's .noise, so its
@@ -153,19 +156,23 @@ Items not met or not built are listed, with their reasons, in
 |---|---|
 | `netlist/` | one hand-written SPICE subcircuit a block; `pipsa_mod2.spice` is the top |
 | `benches/` | ngspice decks and the command benches of the whole modulator |
-| `pipsa/` | gm/ID tables, loop solver, ideal loop, SNDR, start-up and delay measurements |
+| `pipsa/` | gm/ID tables, loop solver, ideal loop, model driver and characterisation, SNDR, start-up and delay measurements, plots |
+| `model/` | the real-number SystemVerilog model of the loop, its small top, and the parameters of one tt run |
+| `rtl/` | the sinc3 decimator and its Icarus bench |
+| `flow/` | the OpenROAD flow's design configuration and constraints for the decimator |
 | `tests/` | tests of the measurement code; `tests/faults/` holds planted faults |
 | `signoff/` | the modulator's sign-off configuration, one for each drawn cell, the locked limits and the pending list |
 | `layout/` | the gdstk script of the drawn cells and the script of their pictures |
-| `doc/` | block ports, design review, design failures, pictures of the drawn cells |
+| `doc/` | datasheet, block ports, design review, design failures, plots and pictures of the drawn cells |
 | `runs/` | records of long runs and CPU time |
 
 `doc/blocks.rst` gives the ports, levels and currents of every block.
 
 ## Tools
 
-The project needs ngspice, the SKY130 kit under `PDK_ROOT`, Python 3 with the
-packages in `requirements.txt`, and the sign-off command `signoff`, which is
+The project needs ngspice, Icarus Verilog, Yosys, OpenROAD with
+OpenROAD-flow-scripts under `FLOW_HOME`, the SKY130 kit under `PDK_ROOT`,
+Python 3 with the packages in `requirements.txt`, and the sign-off command `signoff`, which is
 installed on the machine and is the project's sign-off. Only a last line of
 SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that all that
 failed stands in `signoff/pending`.
@@ -174,7 +181,9 @@ failed stands in `signoff/pending`.
 |---|---|
 | `make test` | installs the Python packages and runs the tests (`python3 -m pytest -q tests`) |
 | `make tables` | rebuilds the gm/ID and delay tables under `build/tables` from ngspice sweeps |
-| `make sim` | the main job: the whole modulator at -4 dBFS at the typical corner, printing its figures and writing `doc/spectrum_tran.png` |
+| `make sim` | the main job: the whole modulator at -4 dBFS at the typical corner on transistors, four 2048-cycle records side by side and the model beside them, printing its figures and writing `doc/spectrum_tran.png`; about 40 minutes of wall time on a machine with four free cores |
+| `make model` | the model at tt, 200 MHz, three tones at -4 dBFS, from `model/parameters/tt_200mhz.json`; about a minute of Icarus |
+| `make plots` | the datasheet's plots from a sign-off run folder (`RUN=build/signoff/pipsa`) |
 | `make layout` | draws the comparator, flip-flop and DAC unit into `build/gds/CELL.gds` |
 | `make pictures` | redraws `doc/layout_CELL.png` from those GDS files with KLayout |
 | `make signoff` | `signoff run signoff/pipsa.toml`, every bench at every corner |
