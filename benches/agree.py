@@ -1,9 +1,7 @@
 """Whole modulator at five DC inputs: mean of 256 decisions against the input and against the model."""
 
 import dataclasses
-import json
 import pathlib
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -26,11 +24,7 @@ def simulate(signoff):
     decks = {f"dc{index}": bench.modulator_deck(signoff, pathlib.Path.cwd(), signoff.range, stop,
                                                 bench.input_sources(dc=value), SAVES, title=f"agree input {value}")
              for index, value in enumerate(INPUTS)}
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        blocks = pool.submit(characterise.characterise, dataclasses.replace(signoff, folder=signoff.folder / "blocks"))
-        bench.run_all(decks, signoff.folder, workers=len(decks), stop=stop)
-        parameters, _ = blocks.result()
-    (signoff.folder / "parameters.json").write_text(json.dumps(dataclasses.asdict(parameters)))
+    characterise.beside(signoff, lambda: bench.run_all(decks, signoff.folder, workers=len(decks), stop=stop))
 
 
 def analyse(signoff):

@@ -1,10 +1,8 @@
 """Whole modulator at -4 dBFS: four 2048-cycle records side by side, noise summed."""
 
 import dataclasses
-import json
 import math
 import pathlib
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -71,11 +69,7 @@ def simulate(signoff):
         sources += noise_sources(signoff, densities, SEEDS[index], stop)
         decks[f"record{index}"] = bench.modulator_deck(signoff, pathlib.Path.cwd(), signoff.range, stop,
                                                        sources, SAVES, title=f"tran record {index}")
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        blocks = pool.submit(characterise.characterise, dataclasses.replace(signoff, folder=signoff.folder / "blocks"))
-        bench.run_all(decks, signoff.folder, workers=len(decks), stop=stop)
-        parameters, _ = blocks.result()
-    (signoff.folder / "parameters.json").write_text(json.dumps(dataclasses.asdict(parameters)))
+    characterise.beside(signoff, lambda: bench.run_all(decks, signoff.folder, workers=len(decks), stop=stop))
 
 
 def analyse(signoff):

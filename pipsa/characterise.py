@@ -1,5 +1,7 @@
 """Block runs that fill the model's parameters at the bench's corner and mismatch sample."""
 
+import dataclasses
+import json
 import pathlib
 import re
 from concurrent.futures import ThreadPoolExecutor
@@ -506,3 +508,12 @@ def characterise(signoff, root=None):
     measurement = Measurement(baseline=released[0], changed=released[1], response=response, elements=elements,
                               timing=pulse.shifted(timing, excess), fit_error_pct=fit_error, figures=figures)
     return parameters, measurement
+
+
+def beside(signoff, work):
+    """characterise() in the blocks folder while work() runs, its parameters left in parameters.json."""
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        blocks = pool.submit(characterise, dataclasses.replace(signoff, folder=signoff.folder / "blocks"))
+        work()
+        parameters, _ = blocks.result()
+    (signoff.folder / "parameters.json").write_text(json.dumps(dataclasses.asdict(parameters)))
