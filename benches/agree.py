@@ -1,6 +1,5 @@
 """Whole modulator at five DC inputs: mean of 256 decisions against the input and against the model."""
 
-import dataclasses
 import pathlib
 
 import numpy as np
@@ -24,15 +23,15 @@ def simulate(signoff):
     decks = {f"dc{index}": bench.modulator_deck(signoff, pathlib.Path.cwd(), signoff.range, stop,
                                                 bench.input_sources(dc=value), SAVES, title=f"agree input {value}")
              for index, value in enumerate(INPUTS)}
-    characterise.beside(signoff, lambda: bench.run_all(decks, signoff.folder, workers=len(decks), stop=stop))
+    # The transistor runs have neither device noise nor clock jitter, so the model is built without them.
+    characterise.beside(signoff, lambda: bench.run_all(decks, signoff.folder, workers=len(decks), stop=stop),
+                        noise=False)
 
 
 def analyse(signoff):
     period, ready_limit, stop = timing(signoff)
     coefficients = loop.solve(loop.resonator_g(32), loop.design_rho(period))
     parameters = model.load(signoff.folder / "parameters.json")
-    # The transistor runs have neither device noise nor clock jitter, so the model runs without them.
-    parameters = dataclasses.replace(parameters, jitter_rms=0.0, noise_frequencies=[], input_noise=[], dac_noise=[])
     errors, model_errors, swings = [], [], []
     for index, value in enumerate(INPUTS):
         wave = ngspice.read_wrdata(signoff.folder / f"dc{index}" / "wave.txt", SAVES)

@@ -17,11 +17,17 @@ CHANGE = FIRST_EDGE + PERIOD + 0.5e-9
 SAMPLE = FIRST_EDGE + 2 * PERIOD
 STOP = SAMPLE + 3.5e-9
 MAGNITUDES = [0.1e-3, 0.3e-3, 1e-3, 3e-3, 10e-3, 30e-3, 100e-3]
-# offsets of 60 to 110 mV were seen with mismatch, so the search spans 0.3 V either way
+# Offsets of 60 to 110 mV were seen with mismatch, so the search spans 0.3 V either way. It
+# starts within 20 mV of DAC0's step from zero (43 and 45 mV at tt), where the corners lie.
 BRACKET = 0.3
+NARROW = 0.02
+DAC0_STEP = 0.044
 PRESET = 0.25
 RESOLUTION = 10e-6
 STEP = 10e-12
+# The search's trials take steps of up to 50 ps, 3.6 times fewer points; they put the trip
+# point 8 uV off at tt, so it is found again at STEP close by.
+SEARCH_STEP = 50e-12
 VCM = 1.1
 
 SAVED = ["v(clk)", "v(ck)", "v(cp)", "v(cn)", "v(d)", "v(db)", "v(qp)", "v(qn)",
@@ -162,14 +168,14 @@ class Bench:
         self.session = session
         self.count = 0
 
-    def trial(self, preset, test):
+    def trial(self, preset, test, largest_step=STEP):
         """Two cycles at the preset differential input, then one at the test value."""
         high, low = VCM + preset / 2, VCM - preset / 2
         test_high, test_low = VCM + test / 2, VCM - test / 2
         for side, (start, end) in (("p", (high, test_high)), ("n", (low, test_low))):
             self.session.command(f"alter @vx2{side}[pwl] = [ 0 {start:.9f} {CHANGE:.4e} {start:.9f} "
                                  f"{CHANGE + 20e-12:.4e} {end:.9f} ]")
-        self.session.command(f"tran {STEP:.4e} {STOP:.4e}")
+        self.session.command(f"tran {STEP:.4e} {STOP:.4e} 0 {largest_step:.4e}")
         self.count += 1
         name = f"trial{self.count}.txt"
         self.session.command(f"wrdata {name} {' '.join(SAVED)}")
@@ -178,8 +184,8 @@ class Bench:
         (self.session.folder / name).unlink()
         return table
 
-    def decision(self, preset, test):
-        table = self.trial(preset, test)
+    def decision(self, preset, test, largest_step=STEP):
+        table = self.trial(preset, test, largest_step)
         return bool(table["v(d)"][-1] > table["v(db)"][-1])
 
 
@@ -227,9 +233,12 @@ def write_deck(folder, header, netlist):
 
 def trip_points(bench):
     """Trip points after a decision of 0 and of 1, since DAC0 shifts q by its step."""
-    after_zero = delay.bisect_trip(lambda test: bench.decision(-PRESET, test), -BRACKET, BRACKET, RESOLUTION)
-    after_one = delay.bisect_trip(lambda test: bench.decision(PRESET, test), -BRACKET, BRACKET, RESOLUTION)
-    return after_zero, after_one
+    trips = []
+    for preset, centre in ((-PRESET, -DAC0_STEP), (PRESET, DAC0_STEP)):
+        trips.append(delay.trip_point(lambda test: bench.decision(preset, test, SEARCH_STEP),
+                                      lambda test: bench.decision(preset, test), centre, NARROW, BRACKET,
+                                      RESOLUTION))
+    return tuple(trips)
 
 
 def tables(bench, trip_after_zero, trip_after_one, vddd):

@@ -19,6 +19,7 @@ TONES = (127, 331, 619)
 PHASE = 0.3
 JITTER = 10e-12
 DUTIES = (0.47, 0.53)
+WORKERS = 6
 
 
 def pulse_error(parameters, measurement, signoff):
@@ -33,15 +34,19 @@ def pulse_error(parameters, measurement, signoff):
     return pulse.error_pct(response, measurement.response, start)
 
 
-def tone_records(parameters, folder, label):
-    """One 2^16-period record a tone at -4 dBFS, three model runs side by side."""
-    def one(item):
-        index, cycles = item
+def tone_records(runs, folder):
+    """One 2^16-period record a tone at -4 dBFS for each named set of parameters, all side by side."""
+    jobs = [(label, parameters, index, cycles) for label, parameters in runs.items()
+            for index, cycles in enumerate(TONES)]
+
+    def one(job):
+        label, parameters, index, cycles = job
         return model.run(parameters, RECORD, folder / f"{label}{index}", amplitude=AMPLITUDE, cycles=cycles,
                          phase=PHASE)
 
-    with ThreadPoolExecutor(max_workers=len(TONES)) as pool:
-        return list(pool.map(one, enumerate(TONES)))
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        results = list(pool.map(one, jobs))
+    return {label: results[index * len(TONES):(index + 1) * len(TONES)] for index, label in enumerate(runs)}
 
 
 def coefficient_error_pct(parameters, range_):
@@ -65,25 +70,29 @@ def run_model(parameters, signoff):
     (folder / "parameters.json").write_text(json.dumps(dataclasses.asdict(parameters)))
     print(f"coefficient_error_pct = {coefficient_error_pct(parameters, signoff.range):.2f}")
 
-    records = tone_records(parameters, folder, "tone")
-    np.save(folder / "bits.npy", np.array(records))
-    for record in records:
-        print(f"sndr_db = {sndr.sndr([record], 32):.2f}")
+    runs = {"tone": parameters}
     # Only sndr_db is judged on a mismatch sample, so the other runs are kept to the corners.
-    if mismatch_sample(signoff):
+    corner = not mismatch_sample(signoff)
+    if corner:
+        runs["ideal"] = model.ideal(signoff.range)
+        runs["jitter"] = dataclasses.replace(parameters, jitter_rms=math.hypot(parameters.jitter_rms, JITTER))
+        for duty in DUTIES:
+            runs[f"duty{round(duty * 100)}_"] = dataclasses.replace(parameters, duty=duty)
+    records = tone_records(runs, folder)
+    np.save(folder / "bits.npy", np.array(records["tone"]))
+    for record in records["tone"]:
+        print(f"sndr_db = {sndr.sndr([record], 32):.2f}")
+    if not corner:
         return
     for harmonic in (2, 3):
-        level, floor = sndr.harmonic_dbc([records[0]], TONES[0], harmonic, 32)
+        level, floor = sndr.harmonic_dbc([records["tone"][0]], TONES[0], harmonic, 32)
         print(f"hd{harmonic}_dbc = {level:.2f}")
         print(f"hd{harmonic}_floor_dbc = {floor:.2f}")
-
-    for record in tone_records(model.ideal(signoff.range), folder, "ideal"):
-        print(f"sndr_ideal_db = {sndr.sndr([record], 32):.2f}")
-    jittered = dataclasses.replace(parameters, jitter_rms=math.hypot(parameters.jitter_rms, JITTER))
-    for record in tone_records(jittered, folder, "jitter"):
-        print(f"sndr_jitter_db = {sndr.sndr([record], 32):.2f}")
+    for name, label in (("sndr_ideal_db", "ideal"), ("sndr_jitter_db", "jitter")):
+        for record in records[label]:
+            print(f"{name} = {sndr.sndr([record], 32):.2f}")
     for duty in DUTIES:
-        for record in tone_records(dataclasses.replace(parameters, duty=duty), folder, f"duty{round(duty * 100)}_"):
+        for record in records[f"duty{round(duty * 100)}_"]:
             print(f"sndr_duty_db = {sndr.sndr([record], 32):.2f}")
 
 

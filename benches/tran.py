@@ -69,7 +69,8 @@ def simulate(signoff):
         sources += noise_sources(signoff, densities, SEEDS[index], stop)
         decks[f"record{index}"] = bench.modulator_deck(signoff, pathlib.Path.cwd(), signoff.range, stop,
                                                        sources, SAVES, title=f"tran record {index}")
-    characterise.beside(signoff, lambda: bench.run_all(decks, signoff.folder, workers=len(decks), stop=stop))
+    characterise.beside(signoff, lambda: bench.run_all(decks, signoff.folder, workers=len(decks), stop=stop),
+                        densities=densities)
 
 
 def analyse(signoff):

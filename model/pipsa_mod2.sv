@@ -9,7 +9,8 @@
 
 module pipsa_mod2_model (input real vin, output logic clk, output logic dout);
 
-  localparam integer SUBSTEPS = 64;
+  // 32 sub-steps gave the SNDR of 64 within 0.5 dB at ss_cold, 200 MHz; 16 missed the ideal loop by 0.7 dB (runs/cpu.md)
+  localparam integer SUBSTEPS = 32;
   localparam integer TABLE_SIZE = 64;
   localparam integer QUEUE_SIZE = 4;
   localparam integer PARAMETER_COUNT = 30;

@@ -385,10 +385,16 @@ def gain_limit(frequencies, density, low):
     return float(frequencies[rising[0]]) if len(rising) else float(frequencies[-1])
 
 
-def front_end_noise(signoff):
-    """Input-referred noise of the Gm1 stage and the DAC bias's share as relative noise on I1."""
-    frequencies, stage, iref_noise = tran.noise_densities(signoff)
-    iref = ngspice.echoed((signoff.folder / "noise16" / "run.log").read_text(), "iref_ua") * 1e-6
+def front_end_noise(signoff, densities=None, folder=None):
+    """Input-referred noise of the Gm1 stage and the DAC bias's share as relative noise on I1.
+
+    densities and the folder of the .noise runs that gave them are the tran bench's own, or
+    None to run them here.
+    """
+    if densities is None:
+        densities, folder = tran.noise_densities(signoff), signoff.folder
+    frequencies, stage, iref_noise = densities
+    iref = ngspice.echoed((pathlib.Path(folder) / "noise16" / "run.log").read_text(), "iref_ua") * 1e-6
     if not iref > 0:
         raise MeasurementError(f"IREF of {iref} A")
     return frequencies, stage, iref_noise / iref
@@ -414,11 +420,12 @@ def nominal_elements(range_, currents):
                           i1=currents["dac1"], i2=currents["dac2"], i0=currents["dac0"], r0=sized["r0"])
 
 
-def characterise(signoff, root=None):
+def characterise(signoff, root=None, noise=True, densities=None, noise_folder=None):
     """The model's parameters at this corner from block runs, and the pulse response they were fitted to.
 
     The pulse runs go side by side with the delay session and then the short block runs, at most
-    four simulations at once.
+    four simulations at once. Without noise, the clock's jitter and the front end's .noise are
+    not run and the model has neither; densities from noise_folder stand in for the .noise runs.
     """
     root = pathlib.Path(root or pathlib.Path.cwd()).resolve()
     period = bench.period_of(signoff.range)
@@ -426,8 +433,10 @@ def characterise(signoff, root=None):
     def blocks():
         decision = run_decision(signoff, root, period)
         gm1 = run_gm1(signoff, root)
+        if not noise:
+            return decision, gm1, 0.0, (np.array([]), np.array([]), np.array([]))
         jitter = run_jitter(signoff, root)
-        return decision, gm1, jitter, front_end_noise(signoff)
+        return decision, gm1, jitter, front_end_noise(signoff, densities, noise_folder)
 
     with ThreadPoolExecutor(max_workers=2) as pool:
         pulse_future = pool.submit(run_pulse, signoff, root)
@@ -462,7 +471,7 @@ def characterise(signoff, root=None):
     gm1 = small_signal_gm(gm1_input, gm1_current)
     inside = np.flatnonzero(np.abs(gm1_input) <= GM1_MODEL_SPAN + 1e-9)
     curve = inside[thinned(len(inside))]
-    spectrum = thinned(len(frequencies))
+    spectrum = thinned(len(frequencies)) if len(frequencies) else np.array([], dtype=int)
     parameters = model.Parameters(
         period=period, duty=0.5, jitter_rms=jitter, sampling_delay=decision.sampling_delay,
         c1=elements.c1, c2=elements.c2, gm2=elements.gm2, gm3=elements.gm3, g1=elements.g1, g2=elements.g2,
@@ -497,11 +506,12 @@ def characterise(signoff, root=None):
         "pulse_sampling_delay_ps": np.mean(list(measured_sampling.values())) * 1e12,
         "resolution_ps": decision.resolution * 1e12,
         "jitter_ps": jitter * 1e12,
-        "input_noise_uv": band_rms(frequencies, input_noise, 1 / (2 ** 16 * period), band_edge) * 1e6,
-        "dac_noise_ppm": band_rms(frequencies, dac_noise, 1 / (2 ** 16 * period), band_edge) * 1e6,
         "x1_peak_v": max(peak["x1"] for peak in peaks.values()),
         "x2_peak_v": max(peak["x2"] for peak in peaks.values()),
     }
+    if noise:
+        figures["input_noise_uv"] = band_rms(frequencies, input_noise, 1 / (2 ** 16 * period), band_edge) * 1e6
+        figures["dac_noise_ppm"] = band_rms(frequencies, dac_noise, 1 / (2 ** 16 * period), band_edge) * 1e6
     for key, values in decision.delays.items():
         figures[f"{key}_min_ps"] = min(values) * 1e12
         figures[f"{key}_max_ps"] = max(values) * 1e12
@@ -510,10 +520,14 @@ def characterise(signoff, root=None):
     return parameters, measurement
 
 
-def beside(signoff, work):
-    """characterise() in the blocks folder while work() runs, its parameters left in parameters.json."""
+def beside(signoff, work, noise=True, densities=None):
+    """characterise() in the blocks folder while work() runs, its parameters left in parameters.json.
+
+    densities are the bench's own, from .noise runs in its folder.
+    """
     with ThreadPoolExecutor(max_workers=1) as pool:
-        blocks = pool.submit(characterise, dataclasses.replace(signoff, folder=signoff.folder / "blocks"))
+        blocks = pool.submit(characterise, dataclasses.replace(signoff, folder=signoff.folder / "blocks"), None,
+                             noise, densities, signoff.folder)
         work()
         parameters, _ = blocks.result()
     (signoff.folder / "parameters.json").write_text(json.dumps(dataclasses.asdict(parameters)))

@@ -7,38 +7,79 @@ import numpy as np
 from pipsa.sndr import MeasurementError, check_pair
 
 
-def bisect_trip(decide, low, high, resolution):
-    """Input at which decide() turns from False to True, to within resolution.
-
-    decide(value) returns True for a decision of 1. The bracket must hold the trip point:
-    decide(low) is False and decide(high) is True.
-    """
-    for name, value in (("low", low), ("high", high), ("resolution", resolution)):
-        if not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise MeasurementError(f"{name} is not a finite number: {value!r}")
-    if not low < high:
-        raise MeasurementError(f"empty bracket {low} to {high}")
-    if resolution <= 0:
-        raise MeasurementError(f"resolution must be positive, got {resolution}")
-
+def _boolean(decide):
     def decision(value):
         result = decide(value)
         if not isinstance(result, (bool, np.bool_)):
             raise MeasurementError(f"decision at {value} is not a boolean: {result!r}")
         return bool(result)
+    return decision
 
-    if decision(low):
-        raise MeasurementError(f"decision is already 1 at the low end {low}")
-    if not decision(high):
-        raise MeasurementError(f"decision is still 0 at the high end {high}")
 
+def _check_numbers(**values):
+    for name, value in values.items():
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise MeasurementError(f"{name} is not a finite number: {value!r}")
+
+
+def _halve(decision, low, high, resolution):
     while high - low > resolution:
         middle = 0.5 * (low + high)
         if decision(middle):
             high = middle
         else:
             low = middle
-    return 0.5 * (low + high)
+    return low, high
+
+
+def bisect_trip(decide, low, high, resolution):
+    """Input at which decide() turns from False to True, to within resolution.
+
+    decide(value) returns True for a decision of 1. The bracket must hold the trip point:
+    decide(low) is False and decide(high) is True.
+    """
+    _check_numbers(low=low, high=high, resolution=resolution)
+    if not low < high:
+        raise MeasurementError(f"empty bracket {low} to {high}")
+    if resolution <= 0:
+        raise MeasurementError(f"resolution must be positive, got {resolution}")
+    decision = _boolean(decide)
+    if decision(low):
+        raise MeasurementError(f"decision is already 1 at the low end {low}")
+    if not decision(high):
+        raise MeasurementError(f"decision is still 0 at the high end {high}")
+    return 0.5 * sum(_halve(decision, low, high, resolution))
+
+
+def trip_point(coarse, fine, centre, narrow, wide, resolution):
+    """Trip point found with a cheap decision and confirmed with the exact one.
+
+    coarse() (a longer time step) searches within narrow of the expected centre first, and out
+    to +-wide when the trip lies beyond. fine() then searches within two resolutions of the
+    coarse answer, and, where the trip is not there, within a hundred and then within +-wide.
+    """
+    _check_numbers(centre=centre, narrow=narrow, wide=wide, resolution=resolution)
+    if not (0 < resolution < narrow and -wide < centre - narrow and centre + narrow < wide):
+        raise MeasurementError(f"need 0 < resolution < narrow and the narrow bracket inside +-wide, got "
+                               f"{resolution}, {centre} +- {narrow}, {wide}")
+    cheap = _boolean(coarse)
+    low, high = centre - narrow, centre + narrow
+    if cheap(low):
+        low, high = -wide, low
+        if cheap(low):
+            raise MeasurementError(f"decision is already 1 at the low end {low}")
+    elif not cheap(high):
+        low, high = high, wide
+        if not cheap(high):
+            raise MeasurementError(f"decision is still 0 at the high end {high}")
+    middle = 0.5 * sum(_halve(cheap, low, high, resolution))
+    for width in (2 * resolution, 100 * resolution):
+        try:
+            return bisect_trip(fine, middle - width, middle + width, resolution)
+        except MeasurementError as error:
+            if "not a boolean" in str(error):
+                raise
+    return bisect_trip(fine, -wide, wide, resolution)
 
 
 def crossing(time, signal, level=0.0, direction=1, after=None, before=None, last=False):

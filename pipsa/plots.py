@@ -298,7 +298,7 @@ def datasheet(run, output):
     run = pathlib.Path(run)
     output = pathlib.Path(output)
     folders = model_folders(run)
-    typical = "tt_range_1.0"
+    typical = "tt_range_1"
     if typical not in folders:
         raise MeasurementError(f"no model run at {typical} under {run}")
     records = {name: load_bits(folder) for name, folder in folders.items()}

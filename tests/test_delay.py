@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from pipsa.delay import MeasurementError, bisect_trip, crossing, loop_delay, rise_fall, spread
+from pipsa.delay import MeasurementError, bisect_trip, crossing, loop_delay, rise_fall, spread, trip_point
 
 
 class SyntheticComparator:
@@ -43,6 +43,42 @@ def test_bisection_refuses_a_garbled_bracket(arguments):
 def test_bisection_refuses_a_decision_that_is_not_boolean():
     with pytest.raises(MeasurementError):
         bisect_trip(lambda value: None, -0.1, 0.1, 1e-5)
+
+
+@pytest.mark.parametrize("offset", [-0.21, -0.0317, 0.0, 0.00421, 0.0893])
+def test_trip_point_within_and_beyond_the_narrow_bracket(offset):
+    coarse, fine = SyntheticComparator(offset), SyntheticComparator(offset)
+    trip = trip_point(coarse, fine, -0.01, 0.02, 0.3, 10e-6)
+    assert abs(trip - offset) <= 10e-6
+    assert fine.calls <= 5
+    assert coarse.calls <= 18
+
+
+@pytest.mark.parametrize("shift", [-8e-6, 3e-5, -4e-4, -0.05])
+def test_trip_point_takes_the_exact_decision_where_the_two_differ(shift):
+    fine = SyntheticComparator(0.0123)
+    trip = trip_point(SyntheticComparator(0.0123 + shift), fine, 0.0, 0.02, 0.3, 10e-6)
+    assert abs(trip - 0.0123) <= 10e-6
+
+
+@pytest.mark.parametrize("offset", [-0.4, 0.4])
+def test_trip_point_refuses_a_trip_beyond_the_wide_bracket(offset):
+    with pytest.raises(MeasurementError):
+        trip_point(SyntheticComparator(offset), SyntheticComparator(offset), 0.0, 0.02, 0.3, 10e-6)
+
+
+@pytest.mark.parametrize("arguments", [(0.0, 0.3, 0.02, 1e-5), (0.0, 0.02, 0.3, 0.0), (0.0, float("nan"), 0.3, 1e-5),
+                                       (0.29, 0.02, 0.3, 1e-5)])
+def test_trip_point_refuses_garbled_brackets(arguments):
+    with pytest.raises(MeasurementError):
+        trip_point(SyntheticComparator(0.0), SyntheticComparator(0.0), *arguments)
+
+
+@pytest.mark.parametrize("which", ["coarse", "fine"])
+def test_trip_point_refuses_a_decision_that_is_not_boolean(which):
+    decisions = {"coarse": SyntheticComparator(0.0), "fine": SyntheticComparator(0.0), which: lambda value: 1}
+    with pytest.raises(MeasurementError):
+        trip_point(decisions["coarse"], decisions["fine"], 0.0, 0.02, 0.3, 1e-5)
 
 
 def pulse():

@@ -49,8 +49,8 @@ def test_synthetic_records_order():
     assert np.mean(one_bad) > np.mean(medium)
 
 
-@pytest.mark.parametrize("bad_name, other_name", [("tt_range_1.0", "ss_cold_range_0.0"),
-                                                  ("ss_cold_range_0.0", "tt_range_1.0")])
+@pytest.mark.parametrize("bad_name, other_name", [("tt_range_1", "ss_cold_range_0"),
+                                                  ("ss_cold_range_0", "tt_range_1")])
 def test_worst_is_lowest_record_in_both_orders(tmp_path, bad_name, other_name):
     write_model_folder(tmp_path, bad_name, ONE_BAD)
     write_model_folder(tmp_path, other_name, BOTH_MEDIUM)
@@ -60,15 +60,15 @@ def test_worst_is_lowest_record_in_both_orders(tmp_path, bad_name, other_name):
 
 
 def test_mismatch_samples_stay_out_of_the_corner_pick(tmp_path):
-    write_model_folder(tmp_path, "tt_range_1.0", CLEAN)
-    write_model_folder(tmp_path, "ff_hot_range_1.0", BOTH_MEDIUM)
-    write_model_folder(tmp_path, "tt_range_1.0_sample_3", ONE_BAD)
-    assert pick(tmp_path)[0] == "ff_hot_range_1.0"
+    write_model_folder(tmp_path, "tt_range_1", CLEAN)
+    write_model_folder(tmp_path, "ff_hot_range_1", BOTH_MEDIUM)
+    write_model_folder(tmp_path, "tt_range_1_sample_3", ONE_BAD)
+    assert pick(tmp_path)[0] == "ff_hot_range_1"
 
 
 def test_point_labels():
-    assert plots.point_label("ss_cold_range_0.0") == "ss_cold, 50 MHz"
-    assert plots.point_label("tt_range_1.0") == "tt, 200 MHz"
+    assert plots.point_label("ss_cold_range_0") == "ss_cold, 50 MHz"
+    assert plots.point_label("tt_range_1") == "tt, 200 MHz"
     assert plots.point_label("tt") == "tt"
 
 
@@ -110,7 +110,7 @@ def test_parameters_round_trip(tmp_path):
 
 def test_datasheet_without_parameters_draws_nothing(tmp_path):
     run = tmp_path / "run"
-    write_model_folder(run, "tt_range_1.0", CLEAN)
+    write_model_folder(run, "tt_range_1", CLEAN)
     with pytest.raises(MeasurementError):
         plots.datasheet(run, tmp_path / "out")
     assert not (tmp_path / "out").exists()
