@@ -18,6 +18,9 @@ PHASES = (0.0, 0.7, 1.9, 4.1)
 AMPLITUDE = 10 ** (-4 / 20)
 SAVES = ["v(dout)", "v(rdy)", "i(vdda)", "v(xdut.x1p)", "v(xdut.x1n)", "v(xdut.x2p)", "v(xdut.x2n)"]
 READY_LIMIT = 400e-9
+# The model's state when a transistor record starts is unknown, and a 2048-cycle record's SNDR
+# moves by up to 2 dB with it, so the model runs each record from eight x1 start states.
+START_STATES = tuple(50e-6 * index for index in range(8))
 
 
 def timing(signoff):
@@ -34,29 +37,59 @@ def noise_densities(signoff):
     """
     root = pathlib.Path.cwd()
     decks = {"noise16": frontend.noise_deck(signoff, root, 16), "noise8": frontend.noise_deck(signoff, root, 8)}
-    logs = bench.run_all(decks, signoff.folder, workers=2)
-    frequencies, all_one_way = frontend.read_noise(signoff.folder / "noise16" / "noise.txt")
-    split_frequencies, split = frontend.read_noise(signoff.folder / "noise8" / "noise.txt")
+    bench.run_all(decks, signoff.folder, workers=2)
+    return read_densities(signoff.folder)
+
+
+def read_densities(folder):
+    """The densities of noise_densities() from the .noise runs it left in folder."""
+    folder = pathlib.Path(folder)
+    frequencies, all_one_way = frontend.read_noise(folder / "noise16" / "noise.txt")
+    split_frequencies, split = frontend.read_noise(folder / "noise8" / "noise.txt")
     if not np.array_equal(frequencies, split_frequencies):
         raise sndr.MeasurementError("the two .noise runs differ in frequency")
-    iref = float(ngspice.echoed(logs[0], "iref_ua")) * 1e-6
+    iref = float(ngspice.echoed((folder / "noise16" / "run.log").read_text(), "iref_ua")) * 1e-6
     shared = np.sqrt(np.maximum(all_one_way ** 2 - split ** 2, 0.0))
     return frequencies, split, shared * iref / bench.FULL_SCALE
 
 
-def noise_sources(signoff, densities, seed, stop):
-    """Seeded PWL noise: one source in series with each 1 kOhm input resistor, one current at IREF."""
+def noise_values(signoff, densities, seed, stop):
+    """Seeded noise a period apart from time 0: each input resistor's source (V) and IREF's (A)."""
     frequencies, stage, iref = densities
     step = bench.period_of(signoff.range)
     count = int(math.ceil(stop / step)) + 2
-    lines = []
-    for stream, (name, density) in enumerate((("noisep", stage / math.sqrt(2)), ("noisen", stage / math.sqrt(2)))):
-        values = noise.shaped(frequencies, density, step, count, np.random.default_rng([seed, stream]))
-        node = "inp" if name == "noisep" else "inn"
-        lines.append(noise.pwl(name, f"n{node}", node, "v", 0.0, step, values))
-    values = noise.shaped(frequencies, iref, step, count, np.random.default_rng([seed, 2]))
-    lines.append(noise.pwl("noiseref", "0", "iref", "i", 0.0, step, values))
-    return lines
+    values = {}
+    for stream, name in enumerate(("noisep", "noisen")):
+        values[name] = noise.shaped(frequencies, stage / math.sqrt(2), step, count,
+                                    np.random.default_rng([seed, stream]))
+    values["noiseref"] = noise.shaped(frequencies, iref, step, count, np.random.default_rng([seed, 2]))
+    return values
+
+
+def noise_sources(signoff, densities, seed, stop):
+    """Seeded PWL noise: one source in series with each 1 kOhm input resistor, one current at IREF."""
+    step = bench.period_of(signoff.range)
+    values = noise_values(signoff, densities, seed, stop)
+    return [noise.pwl("noisep", "ninp", "inp", "v", 0.0, step, values["noisep"]),
+            noise.pwl("noisen", "ninn", "inn", "v", 0.0, step, values["noisen"]),
+            noise.pwl("noiseref", "0", "iref", "i", 0.0, step, values["noiseref"])]
+
+
+def model_noise(values, step, instants, iref):
+    """A record's noise at the model's sampling instants: v_noise at u, n_dac relative on I1.
+
+    The source in series with INP subtracts from the input; IREF's adds to the reference current.
+    n_dac is IREF's mean over the period that ends at each instant.
+    """
+    grid = step * np.arange(len(values["noisep"]))
+    instants = np.asarray(instants, dtype=float)
+    if instants[0] - step < 0 or instants[-1] > grid[-1]:
+        raise sndr.MeasurementError("the model's instants reach outside the record's noise")
+    v_noise = -(np.interp(instants, grid, values["noisep"]) - np.interp(instants, grid, values["noisen"]))
+    # mean of the piecewise-linear current over each period: the trapezoid of its two ends and middle
+    ends = np.interp(instants, grid, values["noiseref"]) + np.interp(instants - step, grid, values["noiseref"])
+    middle = np.interp(instants - step / 2, grid, values["noiseref"])
+    return v_noise, (ends / 2 + middle) / 2 / iref
 
 
 def simulate(signoff):
@@ -80,6 +113,9 @@ def analyse(signoff):
     parameters = model.load(signoff.folder / "parameters.json")
     # the bench's clock has no jitter
     parameters = dataclasses.replace(parameters, jitter_rms=0.0)
+    densities = read_densities(signoff.folder)
+    iref = float(ngspice.echoed((signoff.folder / "noise16" / "run.log").read_text(), "iref_ua")) * 1e-6
+    period = bench.period_of(signoff.range)
     for index, phase in enumerate(PHASES):
         wave = ngspice.read_wrdata(signoff.folder / f"record{index}" / "wave.txt", SAVES)
         bits, edges = bench.decisions_after_ready(wave, signoff, stop, SETTLE, RECORD, READY_LIMIT)
@@ -92,10 +128,13 @@ def analyse(signoff):
         x2_peak.append(bench.differential_peak(wave, "x2", inside))
         record_phase = phase + 2 * math.pi * frequency * start
         ideal_records.append(ideal.run(RECORD, ideal.sine(AMPLITUDE, CYCLES, RECORD, record_phase), coefficients))
-        # the model draws its own noise from the same densities, with the record's seed
-        model_records.append(model.run(dataclasses.replace(parameters, seed=SEEDS[index]), RECORD,
-                                       signoff.folder / f"model{index}", amplitude=AMPLITUDE, cycles=CYCLES,
-                                       phase=record_phase, settle=SETTLE))
+        # The model takes the record's own noise: its first kept instant is this record's first edge.
+        instants = start + parameters.sampling_delay + period * (np.arange(SETTLE + RECORD) - SETTLE)
+        noise_records = model_noise(noise_values(signoff, densities, SEEDS[index], stop), period, instants, iref)
+        for state, x1_start in enumerate(START_STATES):
+            model_records.append(model.run(parameters, RECORD, signoff.folder / f"model{index}_{state}",
+                                           amplitude=AMPLITUDE, cycles=CYCLES, phase=record_phase, settle=SETTLE,
+                                           noise_records=noise_records, x1_start=x1_start))
 
     # sndr_db counts noise and distortion, with the front end's noise injected from its .noise
     transistors = sndr.sndr(records, 32)
@@ -104,7 +143,8 @@ def analyse(signoff):
     print(f"hd3_dbc = {hd3:.2f}")
     print(f"hd3_floor_dbc = {floor:.2f}")
     print(f"sndr_ideal_db = {sndr.sndr(ideal_records, 32):.2f}")
-    # model_sndr_db: the model built from this corner's block runs, noise and distortion counted
+    # model_sndr_db: the model built from this corner's block runs, noise and distortion counted,
+    # signal and noise powers summed over the four records and eight start states
     model_figure = sndr.sndr(model_records, 32)
     print(f"model_sndr_db = {model_figure:.2f}")
     print(f"model_difference_db = {model_figure - transistors:.2f}")

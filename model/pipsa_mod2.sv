@@ -5,7 +5,8 @@
 // flip-flop. The model reads vin at each sampling instant and halfway between, and at each
 // instant integrates both stages since the last one in fixed sub-steps, with Gm1's current
 // interpolated quadratically through the three readings. A sub-step that holds a DAC edge uses
-// each level for its share of the sub-step, so edge times finer than a sub-step count.
+// each level for its share of the sub-step, so edge times finer than a sub-step count. At a DAC1
+// or DAC2 edge the switch nodes take their share of x1 or x2.
 
 module pipsa_mod2_model (input real vin, output logic clk, output logic dout);
 
@@ -13,11 +14,11 @@ module pipsa_mod2_model (input real vin, output logic clk, output logic dout);
   localparam integer SUBSTEPS = 32;
   localparam integer TABLE_SIZE = 64;
   localparam integer QUEUE_SIZE = 4;
-  localparam integer PARAMETER_COUNT = 30;
+  localparam integer PARAMETER_COUNT = 32;
 
   // parameters
   real period, duty, jitter_rms, sampling_delay;
-  real c1, c2, gm2, gm3, g1, g2, i1, i2, i0, r0, q_gain;
+  real c1, c2, gm2, gm3, g1, g2, i1, i2, i0, r0, q_gain, switch_c1, switch_c2;
   real offset, hysteresis;
   integer seed;
 
@@ -27,7 +28,7 @@ module pipsa_mod2_model (input real vin, output logic clk, output logic dout);
     "i2", "i0", "r0", "gm1_input", "gm1_current", "offset", "hysteresis", "delay_magnitudes",
     "delays.dac1_rise", "delays.dac1_fall", "delays.dac2_rise", "delays.dac2_fall",
     "delays.dac0_rise", "delays.dac0_fall", "seed", "noise_frequencies", "input_noise", "dac_noise",
-    "q_gain"};
+    "q_gain", "switch_c1", "switch_c2"};
 
   // tables: Gm1's curve, the delay magnitudes, then the delays of DAC1, DAC2 and DAC0, rising then falling
   localparam integer GM1_INPUT = 0, GM1_CURRENT = 1, MAGNITUDES = 2, DELAYS = 3;
@@ -163,6 +164,8 @@ module pipsa_mod2_model (input real vin, output logic clk, output logic dout);
         27: skip_list(file, name);
         28: skip_list(file, name);
         29: read_scalar(file, name, q_gain);
+        30: read_scalar(file, name, switch_c1);
+        31: read_scalar(file, name, switch_c2);
       endcase
       if (seen[index]) $fatal(1, "parameter %s given twice", name);
       seen[index] = 1;
@@ -176,6 +179,8 @@ module pipsa_mod2_model (input real vin, output logic clk, output logic dout);
     if (!(period > 0.0) || !(duty > 0.0 && duty < 1.0)) $fatal(1, "period %g or duty %g out of range", period, duty);
     if (!(c1 > 0.0) || !(c2 > 0.0)) $fatal(1, "C1 %g and C2 %g must be positive", c1, c2);
     if (!(q_gain > 0.0)) $fatal(1, "q gain %g must be positive", q_gain);
+    if (!(switch_c1 >= 0.0 && switch_c1 < c1) || !(switch_c2 >= 0.0 && switch_c2 < c2))
+      $fatal(1, "switch capacitances %g and %g out of range", switch_c1, switch_c2);
     if (counts[GM1_INPUT] < 2 || counts[GM1_CURRENT] != counts[GM1_INPUT])
       $fatal(1, "Gm1's curve: %0d inputs and %0d currents", counts[GM1_INPUT], counts[GM1_CURRENT]);
     for (k = 1; k < counts[GM1_INPUT]; k = k + 1)
@@ -228,6 +233,7 @@ module pipsa_mod2_model (input real vin, output logic clk, output logic dout);
   task advance(input real target);
     int k;
     real length, length_c1, length_c2, next, linear, square, i_gm1, i_gm1_change, i_gm1_curvature, dx1;
+    real level_dac1, level_dac2;
     bit edge_step;
 
     // i_gm1 = i_gm1_before + linear x + square x^2 through the three readings, x from 0 to 1,
@@ -245,6 +251,8 @@ module pipsa_mod2_model (input real vin, output logic clk, output logic dout);
       next = time_at + length;
       edge_step = next > next_edge;
       if (edge_step) begin
+        level_dac1 = level[0];
+        level_dac2 = level[1];
         dac_mean(0, time_at, next, d1);
         dac_mean(1, time_at, next, d2);
         dac_mean(2, time_at, next, d0);
@@ -266,6 +274,10 @@ module pipsa_mod2_model (input real vin, output logic clk, output logic dout);
       i_gm1_change = i_gm1_change + i_gm1_curvature;
 
       if (edge_step) begin
+        // At a DAC edge its switch nodes move from one output's voltage to the other's, which takes
+        // their capacitance times the integrator's differential voltage.
+        if (level[0] != level_dac1) x1 = x1 * (1.0 - switch_c1 / c1);
+        if (level[1] != level_dac2) x2 = x2 * (1.0 - switch_c2 / c2);
         d1 = level[0];
         d2 = level[1];
         d0 = level[2];
@@ -310,7 +322,8 @@ module pipsa_mod2_model (input real vin, output logic clk, output logic dout);
       noise_file = $fopen(noise_path, "r");
       if (noise_file == 0) $fatal(1, "cannot open the noise file %s", noise_path);
     end
-    x1 = 0.0;
+    // x1's start state, which the benches vary where a record's figure should not hang on it
+    if (!$value$plusargs("x1_start=%f", x1)) x1 = 0.0;
     x2 = 0.0;
     for (k = 0; k < 3; k = k + 1) begin
       level[k] = -1.0;

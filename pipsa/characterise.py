@@ -13,7 +13,7 @@ from benches import delay as delay_bench
 from benches import tran
 from pipsa import bench, ideal, loop, model, ngspice, pulse
 from pipsa.frontend import band_rms
-from pipsa.sndr import MeasurementError
+from pipsa.sndr import MeasurementError, check_pair
 
 # pulse runs: decisions driven into the retiming flip-flop
 # The sequencer releases the integrators on the rising CLK edge of this period, by range (the
@@ -32,6 +32,12 @@ PULSE_SAVES = ["v(rdy)", "v(xdut.ck)", "v(xdut.d)", "v(xdut.db)", "v(xdut.x1p)",
 # Gm1's transfer curve
 GM1_SPAN = 0.8
 GM1_STEP = 0.01
+
+# DAC switch charge: the outputs held this far either side of zero, edges a period apart
+SWITCH_SWING = 0.2
+SWITCH_EDGES = 6
+SWITCH_EDGE_TIME = 60e-12
+SWITCH_OUTPUTS = {"dac1": ("x1p", "x1n"), "dac2": ("x2p", "x2n")}
 
 # clock jitter estimate
 JITTER_SWEEP = "dec 20 1e3 1e11"
@@ -275,6 +281,98 @@ def run_gm1(signoff, root):
     return inputs, currents
 
 
+def dac_units(top_text, positive, negative):
+    """How many DAC units of pipsa_mod2 drive the given output pair."""
+    count = len(re.findall(rf"^xdac\w* d db {positive} {negative} vbdac vbcas vss pipsa_dac_unit\b", top_text,
+                           flags=re.MULTILINE))
+    if count == 0:
+        raise MeasurementError(f"pipsa_mod2 has no DAC unit on {positive} and {negative}")
+    return count
+
+
+def switch_deck(signoff, root, units, period):
+    """Each DAC's units with their outputs held at VCM plus and minus SWITCH_SWING/2, D toggling."""
+    root = pathlib.Path(root).resolve()
+    high = signoff.vddd
+    lines = [
+        "* DAC switch charge against the output voltage",
+        f".include {signoff.header}",
+        f".include {signoff.netlist}",
+        f".include {root / 'benches' / 'reference.spice'}",
+        f"vdda vdda 0 {signoff.vdd}",
+        f"ven en 0 {signoff.vddd}",
+        "xref iref vdda 0 bench_iref",
+        "xbias en iref vbn vcm vbdac vbcas vdda 0 pipsa_bias",
+        f"vd d 0 pulse(0 {high} {period:.4e} {SWITCH_EDGE_TIME:.3e} {SWITCH_EDGE_TIME:.3e} "
+        f"{period - SWITCH_EDGE_TIME:.4e} {2 * period:.4e})",
+        f"vdb db 0 pulse({high} 0 {period:.4e} {SWITCH_EDGE_TIME:.3e} {SWITCH_EDGE_TIME:.3e} "
+        f"{period - SWITCH_EDGE_TIME:.4e} {2 * period:.4e})",
+        "ecm cm 0 vcm 0 1",
+    ]
+    saves = []
+    for dac, count in units.items():
+        for side, swing in (("up", SWITCH_SWING), ("down", -SWITCH_SWING)):
+            name = f"{dac}{side}"
+            # each source's current is what the units draw from that output
+            lines += [f"v{name}p cm {name}pi {-swing / 2:.4f}", f"v{name}n cm {name}ni {swing / 2:.4f}"]
+            lines += [f"x{name}{index} d db {name}pi {name}ni vbdac vbcas 0 pipsa_dac_unit" for index in range(count)]
+            saves += [f"i(v{name}p)", f"i(v{name}n)"]
+    lines += [
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        f"tran 5p {(SWITCH_EDGES + 1.5) * period:.4e} 0 20p",
+        f"wrdata switch.txt {' '.join(saves)}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", saves
+
+
+def switch_capacitance(times, up, down, edges, period, swing):
+    """Capacitance that takes charge from the outputs at each DAC edge, from the charge against the swing.
+
+    up and down are the differential currents (positive side less negative) out of the outputs held
+    at +swing and -swing. Over a period centred on each edge, the output at +swing gives up more
+    charge than the one at -swing by twice the capacitance times the swing; the mean over the
+    edges is returned.
+    """
+    times, up = check_pair(times, up, 16, "switch current at +swing")
+    _, down = check_pair(times, down, 16, "switch current at -swing")
+    if not swing > 0:
+        raise MeasurementError(f"swing {swing} must be positive")
+    values = []
+    for edge in edges:
+        inside = (times >= edge - period / 2) & (times <= edge + period / 2)
+        if inside.sum() < 8 or times[0] > edge - period / 2 or times[-1] < edge + period / 2:
+            raise MeasurementError(f"too few points around the edge at {edge:.3e} s")
+        values.append((np.trapezoid(up[inside], times[inside]) - np.trapezoid(down[inside], times[inside]))
+                      / (2 * swing))
+    if len(values) < 2:
+        raise MeasurementError("fewer than two edges")
+    capacitance = float(np.mean(values))
+    if not capacitance > 0:
+        raise MeasurementError(f"switch capacitance of {capacitance:.3g} F is not positive")
+    return capacitance
+
+
+def run_switch(signoff, root, period):
+    """DAC1's and DAC2's switch capacitance, as many units as pipsa_mod2 has on each integrator."""
+    top = (pathlib.Path(root).resolve() / "netlist" / "pipsa_mod2.spice").read_text()
+    units = {dac: dac_units(top, *outputs) for dac, outputs in SWITCH_OUTPUTS.items()}
+    folder = signoff.folder / "switch"
+    deck, saves = switch_deck(signoff, root, units, period)
+    ngspice.run(deck, folder, rank=10**9)
+    table = ngspice.read_wrdata(folder / "switch.txt", saves)
+    edges = period * np.arange(1, SWITCH_EDGES + 1)
+    capacitances = {}
+    for dac in units:
+        up = table[f"i(v{dac}upp)"] - table[f"i(v{dac}upn)"]
+        down = table[f"i(v{dac}downp)"] - table[f"i(v{dac}downn)"]
+        capacitances[dac] = switch_capacitance(table["scale"], up, down, edges, period, SWITCH_SWING)
+    return capacitances
+
+
 def thinned(count, limit=MODEL_TABLE):
     """Indices of at most limit points spread evenly over count, both ends kept."""
     if count < 2:
@@ -433,16 +531,18 @@ def characterise(signoff, root=None, noise=True, densities=None, noise_folder=No
     def blocks():
         decision = run_decision(signoff, root, period)
         gm1 = run_gm1(signoff, root)
+        switch = run_switch(signoff, root, period)
         if not noise:
-            return decision, gm1, 0.0, (np.array([]), np.array([]), np.array([]))
+            return decision, gm1, switch, 0.0, (np.array([]), np.array([]), np.array([]))
         jitter = run_jitter(signoff, root)
-        return decision, gm1, jitter, front_end_noise(signoff, densities, noise_folder)
+        return decision, gm1, switch, jitter, front_end_noise(signoff, densities, noise_folder)
 
     with ThreadPoolExecutor(max_workers=2) as pool:
         pulse_future = pool.submit(run_pulse, signoff, root)
         blocks_future = pool.submit(blocks)
         waves, baseline, changed, change = pulse_future.result()
-        decision, (gm1_input, gm1_current), jitter, (frequencies, input_noise, dac_noise) = blocks_future.result()
+        decision, (gm1_input, gm1_current), switch, jitter, (frequencies, input_noise, dac_noise) = \
+            blocks_future.result()
 
     # sampled pulse response from the release on
     release = release_period(waves["baseline"], signoff, change)
@@ -476,6 +576,7 @@ def characterise(signoff, root=None, noise=True, densities=None, noise_folder=No
         period=period, duty=0.5, jitter_rms=jitter, sampling_delay=decision.sampling_delay,
         c1=elements.c1, c2=elements.c2, gm2=elements.gm2, gm3=elements.gm3, g1=elements.g1, g2=elements.g2,
         i1=elements.i1, i2=elements.i2, i0=elements.i0, r0=elements.r0, q_gain=gain,
+        switch_c1=switch["dac1"], switch_c2=switch["dac2"],
         gm1_input=[float(value) for value in gm1_input[curve]],
         gm1_current=[float(value) for value in gm1_current[curve]],
         offset=decision.offset, hysteresis=decision.hysteresis,
@@ -500,6 +601,7 @@ def characterise(signoff, root=None, noise=True, densities=None, noise_folder=No
         "excess_delay_ps": excess * 1e12,
         "rho": (np.mean([largest["dac1_rise"], largest["dac1_fall"]]) + excess - decision.sampling_delay) / period,
         "pulse_fit_error_pct": fit_error,
+        "switch_c1_ff": switch["dac1"] * 1e15, "switch_c2_ff": switch["dac2"] * 1e15,
         "gm1_us": gm1 * 1e6, "full_scale_v": elements.i1 / gm1,
         "offset_mv": decision.offset * 1e3, "hysteresis_mv": decision.hysteresis * 1e3,
         "sampling_delay_ps": decision.sampling_delay * 1e12,

@@ -38,6 +38,8 @@ class Parameters:
     i0: float
     r0: float                  # ohm
     q_gain: float              # q per unit x2, under 1 where DAC0's output resistance divides against R0
+    switch_c1: float           # F, DAC1's switch nodes, which take x1's charge at each DAC1 edge
+    switch_c2: float           # F, DAC2's, at x2
     gm1_input: list            # V, rising
     gm1_current: list          # A, i_gm1 at those inputs
     offset: float              # V at q
@@ -65,7 +67,7 @@ def ideal(range_):
     return Parameters(
         period=period, duty=0.5, jitter_rms=0.0, sampling_delay=0.0,
         c1=c1, c2=c2, gm2=gm2, gm3=sized["gm3"], g1=0.0, g2=0.0,
-        i1=i1, i2=i2, i0=i0, r0=sized["r0"], q_gain=1.0,
+        i1=i1, i2=i2, i0=i0, r0=sized["r0"], q_gain=1.0, switch_c1=0.0, switch_c2=0.0,
         gm1_input=[-2 * FULL_SCALE, 2 * FULL_SCALE], gm1_current=[-2 * FULL_SCALE * gm1, 2 * FULL_SCALE * gm1],
         offset=0.0, hysteresis=0.0,
         delay_magnitudes=[1e-4, 1e-1], delays={name: [delay, delay] for name in DELAY_NAMES},
@@ -134,8 +136,18 @@ def compile_model(folder):
     return executable
 
 
-def _noise_file(parameters, count, path):
-    """One line a period, v_noise (V at u) and n_dac (relative on I1), or None without densities."""
+def _noise_file(parameters, count, path, given=None):
+    """One line a period, v_noise (V at u) and n_dac (relative on I1), or None without densities.
+
+    given holds the two records where the caller has them, such as a transistor run's own noise.
+    """
+    if given is not None:
+        v_noise, n_dac = (np.asarray(record, dtype=float) for record in given)
+        if v_noise.shape != (count,) or n_dac.shape != (count,) or not (
+                np.all(np.isfinite(v_noise)) and np.all(np.isfinite(n_dac))):
+            raise MeasurementError(f"the given noise records are not two finite records of {count} periods")
+        np.savetxt(path, np.column_stack([v_noise, n_dac]), fmt="%.9e")
+        return path
     if len(parameters.noise_frequencies) == 0:
         return None
     generator = np.random.default_rng(parameters.seed)
@@ -150,7 +162,7 @@ def _noise_file(parameters, count, path):
     return path
 
 
-def _simulate(parameters, folder, count, arguments):
+def _simulate(parameters, folder, count, arguments, noise_records=None):
     """Runs the bench for count sampling instants and returns the lines of its output file."""
     folder = pathlib.Path(folder)
     executable = compile_model(folder)
@@ -159,7 +171,7 @@ def _simulate(parameters, folder, count, arguments):
     write(parameters, parameter_path)
     output_path.unlink(missing_ok=True)
     arguments = [f"+parameters={parameter_path}", f"+periods={count}", f"+output={output_path}"] + arguments
-    noise_path = _noise_file(parameters, count, folder / "noise.txt")
+    noise_path = _noise_file(parameters, count, folder / "noise.txt", noise_records)
     if noise_path is not None:
         arguments.append(f"+noise={noise_path}")
     try:
@@ -176,8 +188,13 @@ def _simulate(parameters, folder, count, arguments):
     return lines
 
 
-def run(parameters, periods, folder, amplitude=None, cycles=None, phase=0.0, dc=None, settle=64):
-    """Decisions (+-1) of the model for a tone (amplitude in full-scale units, cycles a record) or a DC input."""
+def run(parameters, periods, folder, amplitude=None, cycles=None, phase=0.0, dc=None, settle=64, noise_records=None,
+        x1_start=0.0):
+    """Decisions (+-1) of the model for a tone (amplitude in full-scale units, cycles a record) or a DC input.
+
+    noise_records, where given, are v_noise and n_dac at each of the settle + periods sampling
+    instants, in place of noise drawn from the parameters' densities. x1_start is x1 at time 0, V.
+    """
     if (amplitude is None) == (dc is None) or (amplitude is not None and cycles is None):
         raise MeasurementError("give either amplitude and cycles, or dc")
     if periods < 1 or settle < 0:
@@ -191,7 +208,10 @@ def run(parameters, periods, folder, amplitude=None, cycles=None, phase=0.0, dc=
         start = (settle + 1) * parameters.period + parameters.sampling_delay
         arguments = [f"+amplitude={amplitude * FULL_SCALE:.12e}", f"+frequency={frequency:.12e}",
                      f"+phase={phase:.12e}", f"+start={start:.12e}"]
-    lines = _simulate(parameters, folder, count, arguments)
+    if not math.isfinite(x1_start):
+        raise MeasurementError(f"x1_start {x1_start!r} is not finite")
+    arguments.append(f"+x1_start={x1_start:.12e}")
+    lines = _simulate(parameters, folder, count, arguments, noise_records)
     try:
         decisions = np.array([int(line) for line in lines], dtype=float)
     except ValueError as error:
@@ -201,7 +221,7 @@ def run(parameters, periods, folder, amplitude=None, cycles=None, phase=0.0, dc=
     return decisions[settle:]
 
 
-def forced(parameters, decisions, folder):
+def forced(parameters, decisions, folder, x1_start=0.0):
     """q, x1 and x2 at each sampling instant with the DACs driven by the given decisions and no input."""
     decisions = np.asarray(decisions, dtype=float)
     if decisions.ndim != 1 or len(decisions) == 0 or not np.all(np.abs(decisions) == 1):
@@ -210,7 +230,8 @@ def forced(parameters, decisions, folder):
     folder.mkdir(parents=True, exist_ok=True)
     decisions_path = folder / "decisions.txt"
     decisions_path.write_text("".join(f"{int(value)}\n" for value in decisions))
-    lines = _simulate(parameters, folder, len(decisions), [f"+decisions={decisions_path}"])
+    lines = _simulate(parameters, folder, len(decisions),
+                      [f"+decisions={decisions_path}", f"+x1_start={x1_start:.12e}"])
     try:
         values = np.array([[float(word) for word in line.split()] for line in lines])
     except ValueError as error:

@@ -124,3 +124,51 @@ def test_gain_limit_refuses_a_record_below_the_band():
     frequencies = np.geomspace(1e3, 1e7, 10)
     with pytest.raises(MeasurementError):
         characterise.gain_limit(frequencies, np.ones(10), 1e8)
+
+
+def switch_currents(capacitance, swing=0.2, period=5e-9, edges=6):
+    """Differential currents of the two held output pairs: the DAC's square wave, and each edge's charge."""
+    times = np.linspace(0.0, (edges + 1.5) * period, 20001)
+    square = 80e-6 * np.where((times // period) % 2 == 0, -1.0, 1.0)
+    spikes = sum(np.exp(-0.5 * ((times - k * period) / 20e-12) ** 2) for k in range(1, edges + 1))
+    spikes = spikes / (20e-12 * np.sqrt(2 * np.pi))
+    charge = capacitance * swing * spikes
+    return times, square + charge, square - charge, period * np.arange(1, edges + 1)
+
+
+def test_switch_capacitance_known_answer():
+    times, up, down, edges = switch_currents(10.8e-15)
+    assert characterise.switch_capacitance(times, up, down, edges, 5e-9, 0.2) == pytest.approx(10.8e-15, rel=0.01)
+
+
+def test_switch_capacitance_refuses_swapped_outputs():
+    times, up, down, edges = switch_currents(10.8e-15)
+    with pytest.raises(MeasurementError):
+        characterise.switch_capacitance(times, down, up, edges, 5e-9, 0.2)
+
+
+@pytest.mark.parametrize("garble", ["short", "nan", "edges outside", "no swing"])
+def test_switch_capacitance_refuses_a_missing_or_garbled_record(garble):
+    times, up, down, edges = switch_currents(10.8e-15)
+    swing = 0.2
+    if garble == "short":
+        times, up, down = times[:10], up[:10], down[:10]
+    elif garble == "nan":
+        up = up.copy()
+        up[500] = np.nan
+    elif garble == "edges outside":
+        edges = edges + 10e-9
+    else:
+        swing = 0.0
+    with pytest.raises(MeasurementError):
+        characterise.switch_capacitance(times, up, down, edges, 5e-9, swing)
+
+
+def test_dac_units_are_counted_on_their_outputs():
+    text = "\n".join(["xdac1a d db x1p x1n vbdac vbcas vss pipsa_dac_unit"] * 3
+                     + ["xdac2 d db x2p x2n vbdac vbcas vss pipsa_dac_unit"])
+    assert characterise.dac_units(text, "x1p", "x1n") == 3
+    assert characterise.dac_units(text, "x2p", "x2n") == 1
+    with pytest.raises(MeasurementError):
+        characterise.dac_units(text, "qp", "qn")
+    assert characterise.dac_units(TOP, "x1p", "x1n") == 16

@@ -182,6 +182,38 @@ def test_q_gain_scales_x2_at_q(nominal, folder):
     assert np.allclose(divided["q"][1:], 0.9 * divided["x2"][1:] - direct[1:], atol=1e-9)
 
 
+def test_switch_capacitance_takes_its_share_of_x1_at_a_dac1_edge(nominal, folder):
+    # no resonator, so x1 follows DAC1 alone; six decisions of -1 (the model's first level), then six of 1
+    plain = dataclasses.replace(nominal, gm3=0.0)
+    decisions = np.array([-1.0] * 6 + [1.0] * 6)
+    share = 0.01
+    before = model.forced(plain, decisions, folder)["x1"]
+    after = model.forced(dataclasses.replace(plain, switch_c1=share * plain.c1), decisions, folder)["x1"]
+    rho = plain.delays["dac1_rise"][0] / plain.period
+    at_edge = before[6] + plain.i1 * rho * plain.period / plain.c1
+    assert np.allclose(after[:7], before[:7], atol=1e-12)
+    assert np.allclose(after[7:] - before[7:], -share * at_edge, rtol=0.02)
+
+
+def test_switch_capacitance_takes_its_share_of_x2_at_a_dac2_edge(nominal, folder):
+    decisions = np.array([-1.0] * 6 + [1.0] * 6)
+    before = model.forced(nominal, decisions, folder)
+    after = model.forced(dataclasses.replace(nominal, switch_c2=0.01 * nominal.c2), decisions, folder)
+    assert np.allclose(after["x2"][:7], before["x2"][:7], atol=1e-12)
+    step = after["x2"][7] - before["x2"][7]
+    # the share of x2 near the edge, opposite in sign to x2 there
+    assert np.sign(step) == -np.sign(before["x2"][6])
+    assert 0.5 * 0.01 * abs(before["x2"][6]) < abs(step) < 2 * 0.01 * max(abs(before["x2"][6]), abs(before["x2"][7]))
+
+
+def test_x1_start_state_moves_x1(nominal, folder):
+    plain = dataclasses.replace(nominal, gm3=0.0)
+    decisions = np.array([-1.0, 1.0] * 4)
+    zero = model.forced(plain, decisions, folder)["x1"]
+    moved = model.forced(plain, decisions, folder, x1_start=0.01)["x1"]
+    assert np.allclose(moved - zero, 0.01, rtol=1e-6)
+
+
 def test_forced_refuses_other_decisions(nominal, folder):
     with pytest.raises(MeasurementError):
         model.forced(nominal, [1, 0, -1], folder)
