@@ -19,8 +19,9 @@ AMPLITUDE = 10 ** (-4 / 20)
 SAVES = ["v(dout)", "v(rdy)", "i(vdda)", "v(xdut.x1p)", "v(xdut.x1n)", "v(xdut.x2p)", "v(xdut.x2n)"]
 READY_LIMIT = 400e-9
 # The model's state when a transistor record starts is unknown, and a 2048-cycle record's SNDR
-# moves by up to 2 dB with it, so the model runs each record from eight x1 start states.
-START_STATES = tuple(50e-6 * index for index in range(8))
+# moves by up to 2 dB with it, so the model runs each record from sixteen x1 start states. States
+# 50 uV apart fell into two or three trajectories; 2 mV apart they spread (runs/model-tran.md).
+START_STATES = tuple(2e-3 * (index - 8) for index in range(16))
 
 
 def timing(signoff):
@@ -144,7 +145,7 @@ def analyse(signoff):
     print(f"hd3_floor_dbc = {floor:.2f}")
     print(f"sndr_ideal_db = {sndr.sndr(ideal_records, 32):.2f}")
     # model_sndr_db: the model built from this corner's block runs, noise and distortion counted,
-    # signal and noise powers summed over the four records and eight start states
+    # signal and noise powers summed over the four records and sixteen start states
     model_figure = sndr.sndr(model_records, 32)
     print(f"model_sndr_db = {model_figure:.2f}")
     print(f"model_difference_db = {model_figure - transistors:.2f}")

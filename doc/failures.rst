@@ -534,3 +534,31 @@ The sinc3 decimator missed setup by 2.5 ns at the slow corner.
    cells, 0.75 ns a carry at ss, 100 C, 1.60 V. With the adder map
    emptied, ABC builds the adders from gates and the routed setup slack is
    +0.53 ns at the slow corner.
+
+The model read 2.22 dB better than the transistors on tran's four records.
+   Clean-clone CI run of 7de9a68, tt, 200 MHz: 59.30 dB against 57.08 dB,
+   against the project's row model_tran of 1 dB. Record 3 run again on
+   the transistors without its injected noise gave 56.63 dB against the
+   model's 59.94 dB, so the gap was not the noise. Replaying that record's
+   decisions and input into the model and regressing the difference in x1
+   on candidate terms pointed at a loss of about 0.7% of x1 at each DAC1
+   edge. Each DAC unit's switch pair is in triode with its gates at VDDD,
+   so the node under the pair sits at the conducting output's voltage; at
+   an edge it moves to the other output's, and its capacitance takes
+   charge in proportion to x1. x1 carries the signal at about half the
+   input's amplitude, and the edge density follows the signal, so the
+   loss shows as HD3 (-60.6 dBc on the transistors, -77 dBc on the model).
+   A DC sweep of a unit against its output voltage was flat (0.003%), so
+   the unit's output resistance is not the cause. The model bench now
+   measures the switch nodes' capacitance in a block run (16 DAC1 units
+   and DAC2's unit, outputs held 0.2 V apart, D toggling): 10.8 fF for
+   DAC1, 0.67 fF for DAC2 at tt. The model takes that share of x1 or x2
+   at each edge. Record 3 without noise then reads 56.15 dB against the
+   transistors' 56.63 dB. Fed with each record's own noise, the model's
+   figure still moves by up to 2 dB with its start state: from eight
+   states 50 uV apart it read 58.13 dB, 1.05 dB over the transistors, as
+   those states fell into two or three trajectories. tran now runs each
+   record from sixteen x1 start states 2 mV apart and sums the powers
+   (``runs/model-tran.md``). The pulse-response fit now takes the switch
+   nodes as measured; before, it read their loss as leakage and the model
+   counted it twice.

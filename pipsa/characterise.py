@@ -557,8 +557,10 @@ def characterise(signoff, root=None, noise=True, densities=None, noise_folder=No
     # elements fitted at the delay table's resolved edges
     largest = {key: values[-1] for key, values in decision.delays.items()}
     timing = pulse.Timing(period=period, sampling=decision.sampling_delay, edges=largest)
-    elements, excess, fit_error = pulse.fit(response, *released, timing,
-                                            nominal_elements(signoff.range, decision.currents))
+    # the switch nodes are measured, so the fit leaves them as they are and finds the leakage without them
+    guess = dataclasses.replace(nominal_elements(signoff.range, decision.currents),
+                                switch_c1=switch["dac1"], switch_c2=switch["dac2"])
+    elements, excess, fit_error = pulse.fit(response, *released, timing, guess)
 
     # The DAC charge lands later in the loop than the delay bench's current crossing says, so
     # the model's tables carry the fitted excess on every entry.
@@ -576,7 +578,7 @@ def characterise(signoff, root=None, noise=True, densities=None, noise_folder=No
         period=period, duty=0.5, jitter_rms=jitter, sampling_delay=decision.sampling_delay,
         c1=elements.c1, c2=elements.c2, gm2=elements.gm2, gm3=elements.gm3, g1=elements.g1, g2=elements.g2,
         i1=elements.i1, i2=elements.i2, i0=elements.i0, r0=elements.r0, q_gain=gain,
-        switch_c1=switch["dac1"], switch_c2=switch["dac2"],
+        switch_c1=elements.switch_c1, switch_c2=elements.switch_c2,
         gm1_input=[float(value) for value in gm1_input[curve]],
         gm1_current=[float(value) for value in gm1_current[curve]],
         offset=decision.offset, hysteresis=decision.hysteresis,

@@ -33,6 +33,9 @@ class Elements:
     r0: float
     # q's share of x2: R0 against DAC0's output resistance and the comparator's input at q
     q_gain: float = 1.0
+    # DAC1's and DAC2's switch nodes, which take their share of x1 and x2 at each edge; measured, not fitted
+    switch_c1: float = 0.0
+    switch_c2: float = 0.0
 
 
 @dataclass
@@ -112,6 +115,11 @@ def sampled(elements, timing, decisions, previous=-1):
             result["x2"][value] = state[1]
             result["q"][value] = e.q_gain * state[1] - e.r0 * e.i0 * levels[2]
         else:
+            # every edge event changes its DAC's level
+            if kind == 0:
+                state = state * np.array([1.0 - e.switch_c1 / e.c1, 1.0])
+            elif kind == 1:
+                state = state * np.array([1.0, 1.0 - e.switch_c2 / e.c2])
             levels[kind] = value
     return result
 

@@ -133,3 +133,22 @@ def test_fit_recovers_a_gain_of_q_from_x2():
     assert elements.q_gain == pytest.approx(0.96, abs=1e-3)
     assert elements.r0 == pytest.approx(TRUE.r0, rel=0.01)
     assert error < 0.1
+
+
+def test_fit_recovers_the_leakage_beside_known_switch_nodes():
+    true = dataclasses.replace(TRUE, switch_c1=10.8e-15, switch_c2=0.67e-15)
+    guess = dataclasses.replace(GUESS, switch_c1=true.switch_c1, switch_c2=true.switch_c2)
+    elements, _, error = pulse.fit(measured(true), *patterns(), TIMING, guess)
+    assert elements.g1 == pytest.approx(true.g1, rel=0.02)
+    assert elements.c1 == pytest.approx(true.c1, rel=0.01)
+    assert error < 0.01
+
+
+def test_switch_nodes_take_their_share_at_each_edge():
+    plain = dataclasses.replace(TRUE, gm3=0.0, g1=0.0)
+    decisions = np.array([-1] * 6 + [1] * 6)
+    before = pulse.sampled(plain, TIMING, decisions)["x1"]
+    after = pulse.sampled(dataclasses.replace(plain, switch_c1=0.01 * plain.c1), TIMING, decisions)["x1"]
+    at_edge = before[6] + plain.i1 * (TIMING.edges["dac1_rise"] - TIMING.sampling) / plain.c1
+    assert np.allclose(after[:7], before[:7])
+    assert np.allclose(after[7:] - before[7:], -0.01 * at_edge, rtol=0.01)

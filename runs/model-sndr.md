@@ -45,3 +45,65 @@ not 50 uS, and C1 was already sized 1.4% under the solved a1.
 
 The change is in `netlist/pipsa_gm2.spice`. The figures at every corner and
 range after it are in the README's results table, from the whole CI run.
+
+## The switch nodes' charge, and what limits the lowest tone at ss_cold
+
+The clean-clone CI run of 7de9a68 read the model 2.22 dB above the
+transistors on tran's four records (doc/failures.rst, "The model read 2.22
+dB better"). The model now takes the DAC switch nodes' share of x1 and x2 at
+each edge, from a block run of its own: 10.78 fF for DAC1's 16 units and
+0.674 fF for DAC2's unit at tt. The pulse-response fit takes them as
+measured, so the leakage it finds is the rest: G1 6.26 uS at tt against
+7.40 uS when the fit took the switch nodes' loss as leakage. The model
+bench at tt, 200 MHz (`signoff sim signoff/pipsa.toml model --corner tt
+--at range=1 --samples 0`, this day, on the committed netlists) gives
+sndr_db 58.02, 56.48 and 57.89 dB against 58.32, 57.36 and 57.63 dB before,
+and 56.08, 55.06 and 55.25 dB at ss_cold, 200 MHz.
+
+The figures below are from the model alone (`model.run`, 2^16 periods,
+-4 dBFS, the three tones, noise and distortion counted in band), on the
+block runs of the CI run of 7de9a68 at ss_cold, 200 MHz, with those switch
+capacitances added to its parameters (so its G1 still holds the switch
+nodes' loss as well). Each line takes one impairment out, to rank them.
+
+| Model at ss_cold, 200 MHz | 127, 331, 619 cycles | lowest |
+|---|---|---|
+| as built | 55.80, 54.25, 55.09 | 54.25 |
+| switch nodes left out | 55.26, 54.84, 55.86 | 54.84 |
+| switch nodes at half | 55.32, 54.88, 56.55 | 54.88 |
+| front-end noise left out | 55.21, 55.11, 55.72 | 55.11 |
+| loop solved again at rho 0.605 (C1 and R0 scaled) | 55.49, 55.31, 57.20 | 55.31 |
+| both of the last two changes to the circuit | 56.23, 55.52, 57.66 | 55.52 |
+
+An earlier run of the same kind, before the switch nodes were modelled,
+put tt's delay tables into ss_cold's parameters: the lowest tone rose from
+54.84 to 56.68 dB. ss_cold's DAC charge lands 166 ps after the delay
+bench's current crossing against 84 ps at tt, so its loop delay is 0.632
+of a period against the 0.580 that the loop is solved for. That delay is
+the largest single loss at ss_cold, then the front end's noise, then the
+switch nodes.
+
+## Third attempt: the loop solved at the delay fitted at the corners
+
+With the loop solved at rho 0.605, between tt's fitted 0.597 and
+ss_cold's 0.632 (C1 up by the new a1's ratio and R0 by what is left of
+a0's), the model gives the figures below on the CI run's block runs
+(before the switch nodes were modelled; lowest of three tones).
+
+| Corner | rho 0.5803 (as built) | rho 0.597 | rho 0.610 |
+|---|---|---|---|
+| tt, 200 MHz | 57.36 | 56.81 | 57.17 |
+| ss_cold, 200 MHz | 54.84 | 55.85 | 55.45 |
+| ff_hot, 200 MHz | 56.35 | 56.78 | 57.01 |
+| tt, 50 MHz | 57.96 | 58.22 | 58.47 |
+| ss_cold, 50 MHz | 58.30 | 58.44 | 58.62 |
+| ff_hot, 50 MHz | 56.85 | 56.55 | 57.33 |
+| tt, 200 MHz, mismatch sample 8 | 54.82 | 54.88 | 54.57 |
+
+At most 1 dB gained at ss_cold, and with the switch nodes modelled 55.31 dB
+(table above), under 56 dB; the circuit was left as it is. The row stays
+unmet at 200 MHz: meeting it at ss_cold needs the loop delay held at the
+corners (the DAC's settling, which the drawn DAC array with its trunk is
+to set), the front end's noise under its row, and less switch-node charge
+(smaller switch nodes, or cascodes between the switches and the
+integrator so that the nodes stop following x1).
