@@ -194,7 +194,11 @@ outputs held, and an ideal-loop study of each error beside the CI run.
      - The model's loop elements (C1, C2, Gm2, Gm3, leakage, R0 and q's
        gain from x2) are fitted from the sampled pulse response of
        pipsa_mod2 as built, comparator path opened, at the latched trim
-       code; the tran bench runs the model on its four stimuli.
+       code; the DAC switch nodes' capacitance, which takes charge from
+       x1 and x2 at each edge, is measured in a block run of its own; the
+       tran bench runs the model on its four stimuli and their own noise.
+       Clean-clone CI run of 47a75ac: model_tran 0.21 dB, model_pulse at
+       most 1.32%.
      - the project's rows model_pulse (2%), model_tran (1 dB) and
        loop_coefficients; the planted fault r0_digits_swapped.
    * - The difference between rising and falling DAC edges is distortion

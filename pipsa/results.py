@@ -12,7 +12,8 @@ from pipsa.sndr import MeasurementError
 BEGIN = "<!-- results: written by python3 -m pipsa.results from a sign-off run; edit the generator, not the table -->"
 END = "<!-- end of results -->"
 
-SOURCES = {"schematic": "schematic", "layout": "extracted"}
+# "configured" is what sign-off names the logic rows, which no netlist of the kit bears on
+SOURCES = {"schematic": "schematic", "layout": "extracted", "configured": "logic"}
 
 
 def read_configuration(path):

@@ -98,3 +98,10 @@ def test_missing_files_fail(tmp_path):
         results.table(configuration, folder)
     with pytest.raises(MeasurementError):
         results.table(tmp_path / "none.toml", folder)
+
+
+def test_logic_rows_read_as_logic(tmp_path):
+    values = VALUES.replace("loop_rc,tt range=0,-0.8,%,schematic", "loop_rc,tt range=0,-0.8,%,configured")
+    values = values.replace("loop_rc,tt range=1,1.1,%,schematic", "loop_rc,tt range=1,1.1,%,configured")
+    _, lines = results.table(*project(tmp_path, values=values))
+    assert lines[1][3] == "logic"

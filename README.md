@@ -84,38 +84,42 @@ at 200 MHz, 763 Hz at 50 MHz) to f_B, with DAC1 steered all one way.
 
 <!-- results: written by python3 -m pipsa.results from a sign-off run; edit the generator, not the table -->
 
-From the whole CI run of commit ae7cfc7 on a clean clone, 2026-12-24 (modulator), and the signoff run of each drawn cell's configuration in the same CI run.
+From the whole CI run of commit 47a75ac on a clean clone, 2026-12-24 (modulator), and the signoff run of each drawn cell's configuration in the same CI run.
 
 `signoff/pipsa.toml`:
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Sign-off |
 |---|---|---|---|---|---|---|
-| sndr | at least 56 dB | not run | not run | not run | none | not measured |
-| delay_spread | at most 25 ps | 4 to 5.76 (3 values) | 5.16 to 6 (3 values) | 2.65 to 10.87 (3 values) | schematic | met on the schematic |
+| sndr | at least 56 dB | 56.48 to 59.58 (6 values) | 55.06 to 59.49 (6 values) | 53.46 to 59.15 (6 values) | schematic; model fed with this corner's block runs | missed on the schematic |
+| delay_spread | at most 25 ps | 4 to 5.75 (3 values) | 5.15 to 5.97 (3 values) | 2.65 to 10.88 (3 values) | schematic | met on the schematic |
 | startup | at most 500 ns | 452.5 | 452.5 | 452.5 | schematic | met on the schematic |
 | cmfb_pm | at least 55 deg | 72.18 to 75.77 (4 values) | 73.26 to 77.11 (4 values) | 69.64 to 73.47 (4 values) | schematic | met on the schematic |
 | power | at most 1.3 mW | 1.084 | not run | not run | schematic | met on the schematic |
 | powerdown | at most 2 uA | not run | not run | 1.231 | schematic | met on the schematic |
-| sndr_typical | at least 62 dB | not run | not run | not run | none | not measured (stretch) |
-| sndr_jitter | at least 56 dB | not run | not run | not run | none | not measured (stretch) |
-| tran_sndr | at least 56 dB | 56.63 | not run | not run | schematic | met on the schematic |
-| tran_dc | at most 6 %FS | 2.187 | 2.969 | 2.187 | schematic | met on the schematic |
-| model_agreement | at most 3 %FS | not run | not run | not run | none | not measured |
+| sndr_typical | at least 62 dB | 56.48 to 59.58 (6 values) | not run | not run | schematic; model fed with this corner's block runs | missed on the schematic (stretch) |
+| sndr_jitter | at least 56 dB | 53.84 to 59.87 (6 values) | 53.35 to 59.42 (6 values) | 52.2 to 58.86 (6 values) | schematic; model fed with this corner's block runs | missed on the schematic (stretch) |
+| tran_sndr | at least 56 dB | 57.08 | not run | not run | schematic | met on the schematic |
+| tran_dc | at most 6 %FS | 2.187 to 2.969 (2 values) | 2.969 | 1.406 to 2.187 (2 values) | schematic | met on the schematic |
+| model_agreement | at most 3 %FS | 0.781 | 0.781 to 1.562 (2 values) | 0.781 | schematic; model against transistors | met on the schematic |
 | bias_start | at most 500 ns | 0 to 34.47 (2 values) | 0 to 39.74 (2 values) | 0 to 29.83 (2 values) | schematic | met on the schematic |
-| delay_spread_mismatch | at most 25 ps | 0.92 to 16.95 (24 values) | not run | not run | schematic, 8 mismatch samples at tt | met on the schematic |
-| sndr_mismatch | at least 56 dB | not run | not run | not run | none, 8 mismatch samples at tt | not measured |
-| decim_bench | at most 0 words | not run | not run | not run | none | not measured |
-| decim_reset | at most 0 bits | not run | not run | not run | none | not measured |
-| decim_setup | at least 0 ns | not run | not run | not run | none | not measured |
-| decim_hold | at least 0 ns | not run | not run | not run | none | not measured |
-| decim_route | at most 0 violations | not run | not run | not run | none | not measured |
+| delay_spread_mismatch | at most 25 ps | 0.92 to 17.08 (24 values) | not run | not run | schematic, 8 mismatch samples at tt | met on the schematic |
+| sndr_mismatch | at least 56 dB | 53.74 to 59.24 (24 values) | not run | not run | schematic, 8 mismatch samples at tt; model fed with this corner's block runs | missed on the schematic |
+| decim_bench | at most 0 words | 0 | not run | not run | logic | met |
+| decim_reset | at most 0 bits | 0 | not run | not run | logic | met |
+| decim_setup | at least 0 ns | 0.5267 | not run | not run | logic | met |
+| decim_hold | at least 0 ns | 0.1547 | not run | not run | logic | met |
+| decim_route | at most 0 violations | 0 | not run | not run | logic | met |
 | rccal_error | within 3 % | -0.0003916 to -0.000126 (2 values) | -0.6349 to -0.02752 (2 values) | 0.3071 to 0.6656 (2 values) | schematic | met on the schematic |
-| dac1_rise_fall | at most 10 ps | 3.65 | 4.68 | 2.54 | schematic | met on the schematic |
+| dac1_rise_fall | at most 10 ps | 3.65 | 4.67 | 2.54 | schematic | met on the schematic |
 | dac1_rise_fall_mismatch | at most 10 ps | 0.55 to 6.83 (8 values) | not run | not run | schematic, 8 mismatch samples at tt | met on the schematic |
 | rccal_error_mismatch | within 3 % | -0.2383 to 0.5688 (16 values) | not run | not run | schematic, 8 mismatch samples at tt | met on the schematic |
-| loop_rc | within 3 % | 0.108 to 1.04 (4 values) | -0.651 to 1.281 (4 values) | 0.048 to 1.43 (4 values) | schematic | met on the schematic |
+| loop_rc | within 3 % | 0.106 to 1.02 (4 values) | -0.653 to 1.259 (4 values) | 0.046 to 1.412 (4 values) | schematic | met on the schematic |
 | frontend_noise | at most 100 uV | 68.7 to 106.7 (2 values) | 65.4 to 100.6 (2 values) | 70 to 108.6 (2 values) | schematic | missed on the schematic |
-| frontend_hd3 | at most -66 dBc | -92.86 to -86.52 (2 values) | -73.46 to -73.03 (2 values) | -70.53 | schematic | met on the schematic |
+| frontend_hd3 | at most -66 dBc | -92.86 to -86.42 (2 values) | -73.46 to -73.02 (2 values) | -70.54 to -70.53 (2 values) | schematic | met on the schematic |
+| model_pulse | at most 2 % | 0.181 to 0.898 (2 values) | 0.803 to 1.323 (2 values) | 0.193 to 1.195 (2 values) | schematic; model fed with this corner's block runs | met on the schematic |
+| model_tran | within 1 dB | 0.21 | not run | not run | schematic; model against transistors | met on the schematic |
+| sndr_duty | at least 56 dB | 55.3 to 60 (12 values) | 53.67 to 59.43 (12 values) | 53.68 to 59.33 (12 values) | schematic; model fed with this corner's block runs | missed on the schematic |
+| loop_coefficients | at most 5 % | 1.9 | not run | not run | schematic; fitted from the transistors' pulse response | met on the schematic |
 
 `signoff/pipsa_comparator.toml`:
 
@@ -187,6 +191,6 @@ failed stands in `signoff/pending`.
 | `make layout` | draws the comparator, flip-flop and DAC unit into `build/gds/CELL.gds` |
 | `make pictures` | redraws `doc/layout_CELL.png` from those GDS files with KLayout |
 | `make signoff` | `signoff run signoff/pipsa.toml`, every bench at every corner |
-| `bash .ci/run` | what CI runs: `make test`, `make layout`, then `signoff run` on the modulator and on each drawn cell, then prints `signoff/pending`; 57 to 74 minutes on this project's 8-core machine in four clean-clone runs (`runs/ci-benches.md`) |
+| `bash .ci/run` | what CI runs: `make test`, `make layout`, then `signoff run` on the modulator and on each drawn cell, then prints `signoff/pending`; 92 minutes on this project's 8-core machine in the last clean-clone run, over the 80 that CI is to stay under (`runs/ci-benches.md`) |
 
 The test command of the project is `make test`.

@@ -94,13 +94,72 @@ model_tran) come from the real-number model (`model/pipsa_mod2.sv`) fed with
 block runs made by the same bench at the same corner: the loop's sampled
 pulse response on the whole modulator (schematic blocks, with the extracted
 comparator, flip-flop and DAC unit), the delay tables of the extracted core,
-Gm1's transfer curve, the front end's .noise and an estimate of the clock
-buffer's jitter from .noise. Sign-off labels them "schematic" because the
+Gm1's transfer curve, the capacitance of the DAC switch nodes (which take
+charge from x1 and x2 at each DAC edge, in proportion to the integrator's
+voltage), the front end's .noise and an estimate of the clock buffer's
+jitter from .noise. Sign-off labels them "schematic" because the
 modulator is not a drawn cell. Every SNDR counts noise and distortion in
 band (up to f_B). The front end's noise in the model and in tran is an
 estimate from .noise, not a periodic noise analysis.
 
 <!-- results: written by python3 -m pipsa.results from a sign-off run; edit the generator, not the table -->
+
+From the whole CI run of commit 47a75ac on a clean clone, 2026-12-24 (modulator), and the signoff run of each drawn cell's configuration in the same CI run.
+
+`signoff/pipsa.toml`:
+
+| Row | Limit | tt | ss_cold | ff_hot | Source | Sign-off |
+|---|---|---|---|---|---|---|
+| sndr | at least 56 dB | 56.48 to 59.58 (6 values) | 55.06 to 59.49 (6 values) | 53.46 to 59.15 (6 values) | schematic; model fed with this corner's block runs | missed on the schematic |
+| delay_spread | at most 25 ps | 4 to 5.75 (3 values) | 5.15 to 5.97 (3 values) | 2.65 to 10.88 (3 values) | schematic | met on the schematic |
+| startup | at most 500 ns | 452.5 | 452.5 | 452.5 | schematic | met on the schematic |
+| cmfb_pm | at least 55 deg | 72.18 to 75.77 (4 values) | 73.26 to 77.11 (4 values) | 69.64 to 73.47 (4 values) | schematic | met on the schematic |
+| power | at most 1.3 mW | 1.084 | not run | not run | schematic | met on the schematic |
+| powerdown | at most 2 uA | not run | not run | 1.231 | schematic | met on the schematic |
+| sndr_typical | at least 62 dB | 56.48 to 59.58 (6 values) | not run | not run | schematic; model fed with this corner's block runs | missed on the schematic (stretch) |
+| sndr_jitter | at least 56 dB | 53.84 to 59.87 (6 values) | 53.35 to 59.42 (6 values) | 52.2 to 58.86 (6 values) | schematic; model fed with this corner's block runs | missed on the schematic (stretch) |
+| tran_sndr | at least 56 dB | 57.08 | not run | not run | schematic | met on the schematic |
+| tran_dc | at most 6 %FS | 2.187 to 2.969 (2 values) | 2.969 | 1.406 to 2.187 (2 values) | schematic | met on the schematic |
+| model_agreement | at most 3 %FS | 0.781 | 0.781 to 1.562 (2 values) | 0.781 | schematic; model against transistors | met on the schematic |
+| bias_start | at most 500 ns | 0 to 34.47 (2 values) | 0 to 39.74 (2 values) | 0 to 29.83 (2 values) | schematic | met on the schematic |
+| delay_spread_mismatch | at most 25 ps | 0.92 to 17.08 (24 values) | not run | not run | schematic, 8 mismatch samples at tt | met on the schematic |
+| sndr_mismatch | at least 56 dB | 53.74 to 59.24 (24 values) | not run | not run | schematic, 8 mismatch samples at tt; model fed with this corner's block runs | missed on the schematic |
+| decim_bench | at most 0 words | 0 | not run | not run | logic | met |
+| decim_reset | at most 0 bits | 0 | not run | not run | logic | met |
+| decim_setup | at least 0 ns | 0.5267 | not run | not run | logic | met |
+| decim_hold | at least 0 ns | 0.1547 | not run | not run | logic | met |
+| decim_route | at most 0 violations | 0 | not run | not run | logic | met |
+| rccal_error | within 3 % | -0.0003916 to -0.000126 (2 values) | -0.6349 to -0.02752 (2 values) | 0.3071 to 0.6656 (2 values) | schematic | met on the schematic |
+| dac1_rise_fall | at most 10 ps | 3.65 | 4.67 | 2.54 | schematic | met on the schematic |
+| dac1_rise_fall_mismatch | at most 10 ps | 0.55 to 6.83 (8 values) | not run | not run | schematic, 8 mismatch samples at tt | met on the schematic |
+| rccal_error_mismatch | within 3 % | -0.2383 to 0.5688 (16 values) | not run | not run | schematic, 8 mismatch samples at tt | met on the schematic |
+| loop_rc | within 3 % | 0.106 to 1.02 (4 values) | -0.653 to 1.259 (4 values) | 0.046 to 1.412 (4 values) | schematic | met on the schematic |
+| frontend_noise | at most 100 uV | 68.7 to 106.7 (2 values) | 65.4 to 100.6 (2 values) | 70 to 108.6 (2 values) | schematic | missed on the schematic |
+| frontend_hd3 | at most -66 dBc | -92.86 to -86.42 (2 values) | -73.46 to -73.02 (2 values) | -70.54 to -70.53 (2 values) | schematic | met on the schematic |
+| model_pulse | at most 2 % | 0.181 to 0.898 (2 values) | 0.803 to 1.323 (2 values) | 0.193 to 1.195 (2 values) | schematic; model fed with this corner's block runs | met on the schematic |
+| model_tran | within 1 dB | 0.21 | not run | not run | schematic; model against transistors | met on the schematic |
+| sndr_duty | at least 56 dB | 55.3 to 60 (12 values) | 53.67 to 59.43 (12 values) | 53.68 to 59.33 (12 values) | schematic; model fed with this corner's block runs | missed on the schematic |
+| loop_coefficients | at most 5 % | 1.9 | not run | not run | schematic; fitted from the transistors' pulse response | met on the schematic |
+
+`signoff/pipsa_comparator.toml`:
+
+| Row | Limit | tt | ss_cold | ff_hot | Source | Sign-off |
+|---|---|---|---|---|---|---|
+| resolution | at most 2200 ps | 867 | 1454 | 700.7 | extracted | met |
+
+`signoff/pipsa_retime.toml`:
+
+| Row | Limit | tt | ss_cold | ff_hot | Source | Sign-off |
+|---|---|---|---|---|---|---|
+| tff | 200 to 400 ps | 298.9 to 302.1 (2 values) | 368.9 to 373 (2 values) | 250.6 to 253.2 (2 values) | extracted | met |
+| rise_fall | at most 10 ps | 3.21 | 4.13 | 2.57 | extracted | met |
+
+`signoff/pipsa_dac_unit.toml`:
+
+| Row | Limit | tt | ss_cold | ff_hot | Source | Sign-off |
+|---|---|---|---|---|---|---|
+| rise_fall | at most 10 ps | 0.094 | 0.064 | 0.114 | extracted | met |
+
 <!-- end of results -->
 
 Rows not met, and parts not built, stand in `signoff/pending` with their
@@ -118,8 +177,9 @@ figures and reasons.
 
 ![Start-up at tt](startup.png)
 
-`make plots RUN=build/signoff/pipsa` draws them again from a sign-off run
-folder. The spectra and the amplitude sweep come from the model; the delay
+These are from the whole CI run of commit 47a75ac on a clean clone
+(2026-12-24); `make plots RUN=build/signoff/pipsa` draws them again from a
+sign-off run folder. The spectra and the amplitude sweep come from the model; the delay
 curve from the delay tables of the extracted core at tt; the start-up trace
 from the startup bench on transistors.
 

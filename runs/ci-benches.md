@@ -1,5 +1,45 @@
 # CPU time of every bench in a whole CI run
 
+## Run of commit 47a75ac
+
+A clean clone of commit 47a75ac in a folder from `mktemp -d`, run with
+`.ci/run` and an empty HOME on this project's 8-core, 23 GB machine,
+started at 18:45 on 2026-12-24. It ended with SIGNOFF OPEN for the
+modulator (every failure on the pending list), SIGNOFF PASS for the three
+drawn cells, and exit 0, after 92.0 minutes of wall time and 648 CPU
+minutes (bash's `time`), against 109 minutes and 776 CPU minutes for the
+run of 7de9a68. signoff gave the modulator's spec check 4674 s and its fault
+check 732 s; the 312 tests took 56 s. That is over the 80 minutes that CI
+is to stay under, and `signoff/pending` says so.
+
+CPU is what each command bench printed (`cpu_s`: its finished child
+processes, ngspice and Icarus) or ngspice's analysis time in a deck's log.
+Wall is from the run folder's first file to its last, so it includes the
+wait for the machine's simulation slots.
+
+| Bench | Runs | CPU per run | Wall per run |
+|---|---|---|---|
+| tran | tt, four 2048-cycle records and the model | 9980 s | 3478 s |
+| agree | three corners, both ranges; five inputs each | 1961 to 2690 s, 14262 s in all | 3099 to 3708 s |
+| model | three corners, both ranges, and eight mismatch samples at tt, 200 MHz | 423 to 697 s, 7621 s in all | 315 to 685 s |
+| delay | three corners and eight mismatch samples | 125 to 274 s, 2198 s in all | 126 to 481 s |
+| startup | three corners | 423 to 537 s (analysis time) | 428 to 542 s |
+| flow | once | 264 s | 232 s |
+| powerdown | ff_hot | 126 s (analysis time) | 136 s |
+| frontend | three corners, both ranges | 59 to 93 s | 77 to 106 s |
+| loop_rc | three corners, both ranges | 56 to 72 s | 59 to 76 s |
+| bias | three corners | 48 s (analysis time) | 49 s |
+| rccal, cmfb, decim | | short | under 1 minute each |
+
+tran started 9 minutes after the spec check (14 before), since the model
+bench that runs ahead of it now takes 5 to 11 minutes. After the long
+records, the spec check still waited for agree's block runs, which rank
+behind them for a slot, and then ran the model's mismatch samples, the RC
+calibration, the flow and the front end. agree and tran are about 39% and
+27% of the benches' CPU.
+
+## Run of commit e9ee5e3
+
 A clean clone of commit e9ee5e3 beside the project, run with `.ci/run` and an
 empty HOME on this project's 8-core, 23 GB machine on 2026-12-23. The run
 ended with SIGNOFF OPEN (every failure on the pending list) and exit 0 after

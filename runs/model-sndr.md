@@ -1,4 +1,4 @@
-# Model bench: first runs and the Gm2 change
+# Model bench: first runs and three attempts at the sndr row
 
 Runs of the model bench (`signoff sim signoff/pipsa.toml model --corner C --at
 range=R --samples 0`) on 2026-12-24, on the committed netlists of the day:
@@ -31,7 +31,7 @@ ff_hot and 0.985 at tt, which the model now takes as `q_gain`.
 a1 sat 5% under its solved value at tt because Gm2 in the loop is 51.8 uS,
 not 50 uS, and C1 was already sized 1.4% under the solved a1.
 
-## Gm2's degeneration at l=182 (about 4% more resistance)
+## Attempt 1, circuit: Gm2's degeneration at l=182 (about 4% more resistance)
 
 | Figure | tt, 200 MHz |
 |---|---|
@@ -83,7 +83,7 @@ of a period against the 0.580 that the loop is solved for. That delay is
 the largest single loss at ss_cold, then the front end's noise, then the
 switch nodes.
 
-## Third attempt: the loop solved at the delay fitted at the corners
+## Attempt 2, on the model: the loop solved at the delay fitted at the corners
 
 With the loop solved at rho 0.605, between tt's fitted 0.597 and
 ss_cold's 0.632 (C1 up by the new a1's ratio and R0 by what is left of
@@ -107,3 +107,20 @@ corners (the DAC's settling, which the drawn DAC array with its trunk is
 to set), the front end's noise under its row, and less switch-node charge
 (smaller switch nodes, or cascodes between the switches and the
 integrator so that the nodes stop following x1).
+
+## Attempt 3, on the model: smaller switch nodes
+
+Halving both DACs' switch-node capacitance (switches and cascode drain of
+half the size) raises the lowest tone at ss_cold, 200 MHz from 54.25 to
+54.88 dB (table above), and with the loop solved at rho 0.605 as well to
+55.52 dB. Halving it on the drawn DAC unit would also take its pair's
+matching, which holds dac1_rise_fall_mismatch (6.83 ps of 10 ps), so the
+unit was left as it is.
+
+## Where the row stands
+
+Each of the three levers gains at most about 1 dB at ss_cold, 200 MHz,
+and two of them together 1.3 dB, short of 56 dB. The rest sits in the
+loop delay's spread over the corners and in the front end's noise, which
+the trim, front-end and DAC-array work is to take on. The row stays on
+`signoff/pending` with its figures from the last whole CI run.
