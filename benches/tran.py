@@ -42,6 +42,11 @@ def noise_densities(signoff):
     return read_densities(signoff.folder)
 
 
+def reference_current(folder):
+    """IREF, A, as the .noise run with DAC1 all one way printed it in folder."""
+    return float(ngspice.echoed((pathlib.Path(folder) / "noise16" / "run.log").read_text(), "iref_ua")) * 1e-6
+
+
 def read_densities(folder):
     """The densities of noise_densities() from the .noise runs it left in folder."""
     folder = pathlib.Path(folder)
@@ -49,7 +54,7 @@ def read_densities(folder):
     split_frequencies, split = frontend.read_noise(folder / "noise8" / "noise.txt")
     if not np.array_equal(frequencies, split_frequencies):
         raise sndr.MeasurementError("the two .noise runs differ in frequency")
-    iref = float(ngspice.echoed((folder / "noise16" / "run.log").read_text(), "iref_ua")) * 1e-6
+    iref = reference_current(folder)
     shared = np.sqrt(np.maximum(all_one_way ** 2 - split ** 2, 0.0))
     return frequencies, split, shared * iref / bench.FULL_SCALE
 
@@ -115,7 +120,7 @@ def analyse(signoff):
     # the bench's clock has no jitter
     parameters = dataclasses.replace(parameters, jitter_rms=0.0)
     densities = read_densities(signoff.folder)
-    iref = float(ngspice.echoed((signoff.folder / "noise16" / "run.log").read_text(), "iref_ua")) * 1e-6
+    iref = reference_current(signoff.folder)
     period = bench.period_of(signoff.range)
     for index, phase in enumerate(PHASES):
         wave = ngspice.read_wrdata(signoff.folder / f"record{index}" / "wave.txt", SAVES)

@@ -492,7 +492,7 @@ def front_end_noise(signoff, densities=None, folder=None):
     if densities is None:
         densities, folder = tran.noise_densities(signoff), signoff.folder
     frequencies, stage, iref_noise = densities
-    iref = ngspice.echoed((pathlib.Path(folder) / "noise16" / "run.log").read_text(), "iref_ua") * 1e-6
+    iref = tran.reference_current(folder)
     if not iref > 0:
         raise MeasurementError(f"IREF of {iref} A")
     return frequencies, stage, iref_noise / iref

@@ -7,6 +7,10 @@ import numpy as np
 from pipsa.sndr import MeasurementError, check_pair
 
 
+class OutsideBracket(MeasurementError):
+    """The decision does not turn within the bracket given."""
+
+
 def _boolean(decide):
     def decision(value):
         result = decide(value)
@@ -45,9 +49,9 @@ def bisect_trip(decide, low, high, resolution):
         raise MeasurementError(f"resolution must be positive, got {resolution}")
     decision = _boolean(decide)
     if decision(low):
-        raise MeasurementError(f"decision is already 1 at the low end {low}")
+        raise OutsideBracket(f"decision is already 1 at the low end {low}")
     if not decision(high):
-        raise MeasurementError(f"decision is still 0 at the high end {high}")
+        raise OutsideBracket(f"decision is still 0 at the high end {high}")
     return 0.5 * sum(_halve(decision, low, high, resolution))
 
 
@@ -76,9 +80,8 @@ def trip_point(coarse, fine, centre, narrow, wide, resolution):
     for width in (2 * resolution, 100 * resolution):
         try:
             return bisect_trip(fine, middle - width, middle + width, resolution)
-        except MeasurementError as error:
-            if "not a boolean" in str(error):
-                raise
+        except OutsideBracket:
+            pass
     return bisect_trip(fine, -wide, wide, resolution)
 
 
