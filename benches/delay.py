@@ -231,22 +231,22 @@ def write_deck(folder, header, netlist):
     return deck
 
 
-def trip_points(bench):
+def trip_points(bench, step=STEP):
     """Trip points after a decision of 0 and of 1, since DAC0 shifts q by its step."""
     trips = []
     for preset, centre in ((-PRESET, -DAC0_STEP), (PRESET, DAC0_STEP)):
         trips.append(delay.trip_point(lambda test: bench.decision(preset, test, SEARCH_STEP),
-                                      lambda test: bench.decision(preset, test), centre, NARROW, BRACKET,
+                                      lambda test: bench.decision(preset, test, step), centre, NARROW, BRACKET,
                                       RESOLUTION))
     return tuple(trips)
 
 
-def tables(bench, trip_after_zero, trip_after_one, vddd):
+def tables(bench, trip_after_zero, trip_after_one, vddd, step=STEP):
     """Measured rising and falling decisions at each magnitude from the trip points."""
     rising, falling = {}, {}
     for magnitude in MAGNITUDES:
-        up = bench.trial(-PRESET, trip_after_zero + magnitude)
-        down = bench.trial(PRESET, trip_after_one - magnitude)
+        up = bench.trial(-PRESET, trip_after_zero + magnitude, step)
+        down = bench.trial(PRESET, trip_after_one - magnitude, step)
         if not (up["v(d)"][-1] > up["v(db)"][-1] and down["v(d)"][-1] < down["v(db)"][-1]):
             raise delay.MeasurementError(f"wrong decision at {magnitude * 1e3} mV from the trip point")
         rising[magnitude] = measure(up, vddd, 1)

@@ -10,6 +10,8 @@ from pipsa.sndr import MeasurementError
 ENABLE_AT = 10.05e-9
 INPUT = 0.3
 PERIOD = 5e-9
+# the bias's final value: the last 100 ns of the 1 us record
+FINAL_FROM = 0.9e-6
 
 
 def main():
@@ -17,7 +19,7 @@ def main():
     vddd = float(os.environ.get("SIGNOFF_VDDD", os.environ.get("SIGNOFF_VDD", "1.8")))
     wave = ngspice.read_wrdata(folder / "wave.txt", ["v(dout)", "v(rdy)", "i(vprobe)"] + [f"v(xdut.t{bit})" for bit in range(4)])
     times = wave["scale"]
-    bias = startup.settle_time(times, -wave["i(vprobe)"], ENABLE_AT, final_from=1.0e-6)
+    bias = startup.settle_time(times, -wave["i(vprobe)"], ENABLE_AT, final_from=FINAL_FROM)
     ready = bench.rise_after(times, wave["v(rdy)"], vddd / 2, ENABLE_AT)
     edges = bench.rising_edges(1, times[-1] - PERIOD)
     edges = edges[edges > ready]

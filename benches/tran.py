@@ -17,7 +17,8 @@ SEEDS = (101, 102, 103, 104)
 PHASES = (0.0, 0.7, 1.9, 4.1)
 AMPLITUDE = 10 ** (-4 / 20)
 SAVES = ["v(dout)", "v(rdy)", "i(vdda)", "v(xdut.x1p)", "v(xdut.x1n)", "v(xdut.x2p)", "v(xdut.x2n)"]
-READY_LIMIT = 400e-9
+# RDY rises 133 ns after enable at every corner
+READY_LIMIT = 200e-9
 # The model's state when a transistor record starts is unknown, and a 2048-cycle record's SNDR
 # moves by up to 2 dB with it, so the model runs each record from sixteen x1 start states. States
 # 50 uV apart fell into two or three trajectories; 2 mV apart they spread (runs/model-tran.md).

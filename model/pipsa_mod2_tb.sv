@@ -1,6 +1,6 @@
 `timescale 1ns / 1fs
 
-// Bench of the loop model: a DC or sine input, or the DACs forced from a file of decisions
+// Bench of the loop model: a DC, stepped or sine input, or the DACs forced from a file of decisions
 module pipsa_mod2_tb;
 
   real vin;
@@ -8,8 +8,8 @@ module pipsa_mod2_tb;
 
   pipsa_mod2_model model (.vin(vin), .clk(clk), .dout(dout));
 
-  string output_path, decisions_path;
-  integer periods, output_file, decisions_file, written;
+  string output_path, decisions_path, levels_path;
+  integer periods, output_file, decisions_file, levels_file, written, held;
   real dc, amplitude, frequency, phase, start, reading;
   bit forced;
 
@@ -39,10 +39,21 @@ module pipsa_mod2_tb;
     else if ($value$plusargs("dc=%f", dc)) begin
       vin = dc;
     end
+    else if ($value$plusargs("levels=%s", levels_path)) begin
+      // one input level a period, read a quarter period ahead of the period's halfway reading
+      levels_file = $fopen(levels_path, "r");
+      if (levels_file == 0) $fatal(1, "cannot open the levels %s", levels_path);
+      wait (model.period > 0.0);
+      for (held = 0; ; held = held + 1) begin
+        #(((held + 0.25) * model.period + model.sampling_delay) * 1e9 - $realtime);
+        if ($fscanf(levels_file, "%f", dc) != 1) $fatal(1, "level %0d of %s is missing", held, levels_path);
+        vin = dc;
+      end
+    end
     else begin
       if (!($value$plusargs("amplitude=%f", amplitude) && $value$plusargs("frequency=%f", frequency)
             && $value$plusargs("phase=%f", phase) && $value$plusargs("start=%f", start)))
-        $fatal(1, "no +dc=VOLTS, and the tone lacks one of +amplitude, +frequency, +phase, +start");
+        $fatal(1, "no +dc=VOLTS or +levels=PATH, and the tone lacks one of +amplitude, +frequency, +phase, +start");
 
       // The model reads vin at each sampling instant and halfway between, so the bench sets it a quarter period ahead.
       wait (model.period > 0.0);

@@ -90,7 +90,8 @@ def modulator_deck(signoff, root, range_, stop, sources, saves, title="whole mod
         "set num_threads=1",
         "set wr_singlescale",
         f"save {' '.join(saves)}",
-        f"tran {period / 20:.4e} {stop:.4e}",
+        # largest step a fifth of a period: 18% less CPU at 50 MHz, 4% at 200 MHz (runs/cpu.md)
+        f"tran {period / 20:.4e} {stop:.4e} 0 {period / 5:.4e}",
         f"wrdata wave.txt {' '.join(saves)}",
         ".endc",
         ".end",

@@ -42,6 +42,10 @@ SWITCH_OUTPUTS = {"dac1": ("x1p", "x1n"), "dac2": ("x2p", "x2n")}
 # clock jitter estimate
 JITTER_SWEEP = "dec 20 1e3 1e11"
 
+# The model's delay tables take steps of up to 20 ps, half the CPU of the delay bench's 10 ps;
+# at tt the spread came out 5.72 ps against 5.75 ps (runs/cpu.md).
+TABLE_STEP = 20e-12
+
 SEED = 1
 # The model reads tables of at most 64 points.
 MODEL_TABLE = 64
@@ -201,8 +205,8 @@ def run_decision(signoff, root, period):
     session = delay_bench.Session(deck, folder)
     try:
         runner = delay_bench.Bench(session)
-        after_zero, after_one = delay_bench.trip_points(runner)
-        rising, falling = delay_bench.tables(runner, after_zero, after_one, signoff.vddd)
+        after_zero, after_one = delay_bench.trip_points(runner, TABLE_STEP)
+        rising, falling = delay_bench.tables(runner, after_zero, after_one, signoff.vddd, TABLE_STEP)
     finally:
         session.close()
     magnitudes = list(delay_bench.MAGNITUDES)
@@ -419,10 +423,15 @@ def jitter_deck(signoff, root):
         "set wr_singlescale",
         f"tran 1p {1e-9 + 1.5 * period:.4e}",
         "wrdata edge.txt v(clk) v(ck)",
-        f"dc vclk 0 {signoff.vddd} 0.001",
+        # the switching point in three sweeps, the last at 10 uV: a ninth of the points of two
+        f"dc vclk 0 {signoff.vddd} 0.01",
         f"meas dc coarse when v(ck)={half}",
-        "let low = coarse - 0.01",
-        "let high = coarse + 0.01",
+        "let low = coarse - 0.02",
+        "let high = coarse + 0.02",
+        "dc vclk $&low $&high 2e-4",
+        f"meas dc middle when v(ck)={half}",
+        "let low = middle - 2e-4",
+        "let high = middle + 2e-4",
         "dc vclk $&low $&high 1e-5",
         f"meas dc trip when v(ck)={half}",
         'echo "switching_point = $&trip"',

@@ -189,19 +189,28 @@ def _simulate(parameters, folder, count, arguments, noise_records=None):
 
 
 def run(parameters, periods, folder, amplitude=None, cycles=None, phase=0.0, dc=None, settle=64, noise_records=None,
-        x1_start=0.0):
-    """Decisions (+-1) of the model for a tone (amplitude in full-scale units, cycles a record) or a DC input.
+        x1_start=0.0, levels=None):
+    """Decisions (+-1) of the model for a tone (amplitude in full-scale units, cycles a record), a DC
+    input, or levels, one full-scale input a period over the settle + periods sampling periods.
 
     noise_records, where given, are v_noise and n_dac at each of the settle + periods sampling
     instants, in place of noise drawn from the parameters' densities. x1_start is x1 at time 0, V.
     """
-    if (amplitude is None) == (dc is None) or (amplitude is not None and cycles is None):
-        raise MeasurementError("give either amplitude and cycles, or dc")
+    if sum(given is not None for given in (amplitude, dc, levels)) != 1 or (amplitude is not None and cycles is None):
+        raise MeasurementError("give one of amplitude and cycles, dc, or levels")
     if periods < 1 or settle < 0:
         raise MeasurementError(f"{periods} periods after {settle} to settle")
     count = settle + periods
     if dc is not None:
         arguments = [f"+dc={dc * FULL_SCALE:.12e}"]
+    elif levels is not None:
+        levels = np.asarray(levels, dtype=float)
+        if levels.shape != (count,) or not np.all(np.isfinite(levels)):
+            raise MeasurementError(f"levels must be {count} finite values, one a period")
+        folder = pathlib.Path(folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        np.savetxt(folder / "levels.txt", levels * FULL_SCALE, fmt="%.12e")
+        arguments = [f"+levels={folder / 'levels.txt'}"]
     else:
         frequency = cycles / (periods * parameters.period)
         # the first kept decision samples the tone at the given phase
@@ -226,6 +235,8 @@ def forced(parameters, decisions, folder, x1_start=0.0):
     decisions = np.asarray(decisions, dtype=float)
     if decisions.ndim != 1 or len(decisions) == 0 or not np.all(np.abs(decisions) == 1):
         raise MeasurementError("forced decisions must be a non-empty list of +-1")
+    if not math.isfinite(x1_start):
+        raise MeasurementError(f"x1_start {x1_start!r} is not finite")
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     decisions_path = folder / "decisions.txt"

@@ -267,6 +267,43 @@ def test_dc_input_sets_the_mean(nominal, folder):
     assert np.mean(model.run(nominal, 4096, folder, dc=-0.3)) == pytest.approx(-0.3, abs=0.01)
 
 
+def test_levels_held_at_one_value_give_the_dc_decisions(nominal, folder):
+    dc = model.run(nominal, 512, folder, dc=0.3, settle=0)
+    held = model.run(nominal, 512, folder, levels=np.full(512, 0.3), settle=0)
+    assert np.array_equal(held, dc)
+
+
+def test_levels_step_the_mean_in_both_orders(nominal, folder):
+    for first, second in ((-0.5, 0.4), (0.4, -0.5)):
+        decisions = model.run(nominal, 2048, folder, levels=np.repeat([first, second], 1024), settle=0)
+        assert np.mean(decisions[64:1024]) == pytest.approx(first, abs=0.01)
+        assert np.mean(decisions[1088:]) == pytest.approx(second, abs=0.01)
+
+
+@pytest.mark.parametrize("levels", [np.zeros(63), np.zeros(65), np.array([0.1] * 63 + [float("nan")])],
+                         ids=["short", "long", "not finite"])
+def test_bad_levels_raise(nominal, tmp_path, levels):
+    with pytest.raises(MeasurementError):
+        model.run(nominal, 64, tmp_path, levels=levels, settle=0)
+
+
+def test_a_short_levels_file_stops_the_model(nominal, tmp_path, monkeypatch):
+    saved = np.savetxt
+    monkeypatch.setattr(np, "savetxt", lambda path, values, **options: saved(path, values[:10], **options))
+    with pytest.raises(SimulationError):
+        model.run(nominal, 64, tmp_path, levels=np.zeros(64), settle=0)
+
+
+def test_one_input_only(nominal, tmp_path):
+    with pytest.raises(MeasurementError):
+        model.run(nominal, 64, tmp_path, dc=0.1, levels=np.zeros(64), settle=0)
+
+
+def test_forced_refuses_a_start_state_that_is_not_finite(nominal, folder):
+    with pytest.raises(MeasurementError):
+        model.forced(nominal, [1, -1], folder, x1_start=float("inf"))
+
+
 def test_load_round_trip_and_bad_files(nominal, tmp_path):
     path = tmp_path / "parameters.json"
     path.write_text(json.dumps(dataclasses.asdict(nominal)))

@@ -54,3 +54,32 @@ to its block runs in place of running them twice, and the model bench runs
 its fifteen model records six at a time in place of three. The model bench
 at tt, 200 MHz, alone: 3.9 minutes of wall time from its first file to its
 last, against 13 minutes under load in the CI run.
+
+# Cutting the CPU of a whole CI run, second pass
+
+The clean-clone run of 47a75ac took 92 minutes and 648 CPU minutes, and the
+run of b759c32 87 minutes, against the 80 that CI is allowed. The machine was
+full through the spec check, so only less CPU makes it shorter. Measured on
+2026-12-24 on the same machine, one ngspice thread each; "alone" means no
+other simulation ran, "four side by side" means four copies at once.
+
+| Item | Figure | Taken |
+|---|---|---|
+| Kit loading under signoff's start-up file (`ng_nomodcheck`, `ngbehavior=hsa`) | 3.5 s a deck; without the file 22 s, but `hsa` is the kit's device mode, so the file stays | as it is |
+| agree deck, 200 MHz, 600 ns, four side by side: largest step 0.25 ns (a twentieth of a period); 1 ns | 7495 points, 108.3 s; 7152 points, 104.4 s | yes, 4% |
+| agree deck, 50 MHz, 2.4 us, four side by side: largest step 1 ns; 4 ns | 9150 points, 128.1 s; 8221 points, 105.3 s | yes, 18% |
+| the same decks: x1 and x2 before the first decision that differs | within 1.0 mV (200 MHz) and 0.25 mV (50 MHz), the size that any tolerance change gives | |
+| `chgtol=1e-13` in the 200 MHz deck, eight side by side | 26% less CPU, but x1 88 mV off before the first differing decision | no |
+| `reltol` 1.5e-3 or 2e-3, `trtol=10`, `abstol`, `vntol` | 0 to 14% less CPU; the loop's trajectory moves as with the step | no |
+| Delay trials at 25 ps and 20 ps steps in place of 10 ps (delay bench at tt and its eight samples) | spread 4.92 and 5.72 ps against 5.75 ps; DAC1 rise against fall 3.32 and 3.96 ps against 3.65 ps | 20 ps for the model's delay tables only; the delay bench keeps 10 ps |
+| Clock-jitter block run: the switching point from sweeps at 1 mV then 10 uV (3802 points); at 10 mV, 0.2 mV, then 10 uV (423 points) | 41 s and 8.6 s alone; the same switching point (0.789327 V) and the same noise density | yes |
+| Model bench at tt, 50 MHz, with the three changes above | every figure within the run-to-run spread of the CI run of 47a75ac (`pulse_error_pct` 0.147 against 0.181, SNDR 60.09, 57.78, 59.69 dB against 59.46, 57.32, 59.58 dB); 452 CPU-s against 619 under load | |
+| agree at tt, 50 MHz: five records against one record of the five inputs in turn, 32 periods to settle | the same means; `tran_error_pct` 2.187 and `model_error_pct` 0.781 against 2.969 and 0.781; 1574 CPU-s against 1818 | yes |
+| the same record, windows from 8, 16 and 32 periods after each step | means within one decision (2/256) of each other, on transistors and on the model | 16 periods |
+| agree's record: five of 319 periods against one of 1401 | 12% fewer periods | yes |
+| startup deck at tt: 1.2 us at 0.25 ns against 1.0 us at up to 1 ns, the bias's final value from 0.9 us | startup_ns 452.5 both; bias settled at 115.3 against 114.4 ns; 183 s alone | yes |
+| tran: RDY awaited until 200 ns in place of 400 ns | RDY rises 133 ns after enable at every corner; 40 periods fewer a record | yes |
+
+Under the faulted flip-flop (retime_on_comparator_edge_startup) the 1.2 us
+record settled at 927.5 ns at ss_cold with its last bad window ending at
+922.5 ns, inside the 1.0 us record, so that fault still fails the row.
