@@ -9,7 +9,7 @@ import numpy as np
 
 from pipsa import delay
 from pipsa.bench import children_cpu_seconds
-from pipsa.ngspice import SimulationError, machine_slot, read_wrdata
+from pipsa.ngspice import SESSION_RANK, SimulationError, machine_slot, read_wrdata
 
 PERIOD = 5e-9
 FIRST_EDGE = 2.5e-9
@@ -126,7 +126,7 @@ class Session:
     def __init__(self, deck, folder):
         self.folder = folder
         # short sessions go before every long record, so that the bench's own limit holds
-        self.slot = machine_slot(rank=10**9)
+        self.slot = machine_slot(rank=SESSION_RANK)
         self.slot.__enter__()
         self.process = subprocess.Popen(["ngspice", "-p", deck.name], cwd=folder, stdin=subprocess.PIPE,
                                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)

@@ -30,8 +30,7 @@ rprobe vdda vprobe 10k
 .control
 set wr_singlescale
 save v(dout) v(rdy) i(vprobe) v(xdut.t0) v(xdut.t1) v(xdut.t2) v(xdut.t3)
-* largest step a fifth of a period, as in the other whole-modulator decks
-tran 0.25n 1.0u 0 1n
+tran 0.25n 1.0u
 wrdata wave.txt v(dout) v(rdy) i(vprobe) v(xdut.t0) v(xdut.t1) v(xdut.t2) v(xdut.t3)
 
 * CPU seconds of the analyses, for the run records

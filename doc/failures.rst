@@ -562,3 +562,21 @@ The model read 2.22 dB better than the transistors on tran's four records.
    (``runs/model-tran.md``). The pulse-response fit now takes the switch
    nodes as measured; before, it read their loss as leakage and the model
    counted it twice.
+
+A delay bench ran out of its 20 minutes behind eight long records.
+   Clean-clone CI run of 4a1a0f6: agree's five inputs had become one record
+   of 1401 periods at each corner and range, so four tran records and four
+   agree records of half an hour each held all eight of the machine's
+   simulation slots. The delay bench's session at mismatch sample 2 waited
+   about 17 minutes for a slot and was stopped after 18 of its trials. Long
+   records (5 us simulated and more) now leave the last slot to shorter
+   runs, which take it even while a long record waits (``pipsa/ngspice.py``).
+
+A larger time step at 200 MHz moved the pulse fit's small elements.
+   The same run took a largest step of a fifth of a period in every
+   whole-modulator deck, and the model's delay tables at 20 ps. At 50 MHz
+   the fitted a1 and a0 stayed within 0.1% and the pulse error fell; at
+   200 MHz Gm3 moved by 17%, G1 by 63% at tt and to a negative value at
+   ss_cold, and tran_sndr, whose records take the step alone, read
+   56.04 dB against 57.08 dB. At 200 MHz the decks keep a twentieth of a
+   period (``bench.largest_step``).

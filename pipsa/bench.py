@@ -64,6 +64,17 @@ def input_sources(dc=None, amplitude=None, frequency=None, phase=0.0):
     return sources + ["rinp sinp inp 1k", "rinn sinn inn 1k"]
 
 
+def largest_step(range_):
+    """The whole-modulator decks' largest time step, s.
+
+    A fifth of a period at 50 MHz cut its CPU by 18% with a1 and a0 unchanged; at 200 MHz it saved
+    4% but moved the pulse fit's Gm3 and leakages by 15 to 60%, so there it stays a twentieth
+    (runs/cpu.md).
+    """
+    period = period_of(range_)
+    return period / 5 if range_ == 0 else period / 20
+
+
 def modulator_deck(signoff, root, range_, stop, sources, saves, title="whole modulator"):
     """A deck of the whole modulator with the bench's reference, clock and supplies."""
     period = period_of(range_)
@@ -90,8 +101,7 @@ def modulator_deck(signoff, root, range_, stop, sources, saves, title="whole mod
         "set num_threads=1",
         "set wr_singlescale",
         f"save {' '.join(saves)}",
-        # largest step a fifth of a period: 18% less CPU at 50 MHz, 4% at 200 MHz (runs/cpu.md)
-        f"tran {period / 20:.4e} {stop:.4e} 0 {period / 5:.4e}",
+        f"tran {period / 20:.4e} {stop:.4e} 0 {largest_step(range_):.4e}",
         f"wrdata wave.txt {' '.join(saves)}",
         ".endc",
         ".end",

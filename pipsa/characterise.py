@@ -277,7 +277,7 @@ def gm1_deck(signoff, root):
 def run_gm1(signoff, root):
     """Gm1's differential output current into x1 against its differential input."""
     folder = signoff.folder / "gm1"
-    ngspice.run(gm1_deck(signoff, root), folder, rank=10**9)
+    ngspice.run(gm1_deck(signoff, root), folder, rank=ngspice.SESSION_RANK)
     table = ngspice.read_wrdata(folder / "gm1.txt", ["current"])
     inputs, currents = table["scale"], table["current"]
     if len(inputs) < 2 * round(GM1_SPAN / GM1_STEP) or inputs[0] > -GM1_SPAN * 0.99 or inputs[-1] < GM1_SPAN * 0.99:
@@ -366,7 +366,7 @@ def run_switch(signoff, root, period):
     units = {dac: dac_units(top, *outputs) for dac, outputs in SWITCH_OUTPUTS.items()}
     folder = signoff.folder / "switch"
     deck, saves = switch_deck(signoff, root, units, period)
-    ngspice.run(deck, folder, rank=10**9)
+    ngspice.run(deck, folder, rank=ngspice.SESSION_RANK)
     table = ngspice.read_wrdata(folder / "switch.txt", saves)
     edges = period * np.arange(1, SWITCH_EDGES + 1)
     capacitances = {}
@@ -456,7 +456,7 @@ def run_jitter(signoff, root):
     """
     period = bench.period_of(signoff.range)
     folder = signoff.folder / "jitter"
-    log = ngspice.run(jitter_deck(signoff, root), folder, rank=10**9)
+    log = ngspice.run(jitter_deck(signoff, root), folder, rank=ngspice.SESSION_RANK)
     trip = ngspice.echoed(log, "switching_point")
     edge = ngspice.read_wrdata(folder / "edge.txt", ["v(clk)", "v(ck)"])
     times = edge["scale"]

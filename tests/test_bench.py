@@ -125,3 +125,8 @@ def test_children_cpu_counts_a_finished_child():
                    check=True)
     spent = bench.children_cpu_seconds() - before
     assert 0.25 < spent < 1.5
+
+
+def test_largest_step_is_a_fifth_of_a_period_at_50_mhz_only():
+    assert bench.largest_step(0) == pytest.approx(4e-9)
+    assert bench.largest_step(1) == pytest.approx(0.25e-9)

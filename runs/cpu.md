@@ -66,7 +66,7 @@ other simulation ran, "four side by side" means four copies at once.
 | Item | Figure | Taken |
 |---|---|---|
 | Kit loading under signoff's start-up file (`ng_nomodcheck`, `ngbehavior=hsa`) | 3.5 s a deck; without the file 22 s, but `hsa` is the kit's device mode, so the file stays | as it is |
-| agree deck, 200 MHz, 600 ns, four side by side: largest step 0.25 ns (a twentieth of a period); 1 ns | 7495 points, 108.3 s; 7152 points, 104.4 s | yes, 4% |
+| agree deck, 200 MHz, 600 ns, four side by side: largest step 0.25 ns (a twentieth of a period); 1 ns | 7495 points, 108.3 s; 7152 points, 104.4 s | taken, then undone: see below |
 | agree deck, 50 MHz, 2.4 us, four side by side: largest step 1 ns; 4 ns | 9150 points, 128.1 s; 8221 points, 105.3 s | yes, 18% |
 | the same decks: x1 and x2 before the first decision that differs | within 1.0 mV (200 MHz) and 0.25 mV (50 MHz), the size that any tolerance change gives | |
 | `chgtol=1e-13` in the 200 MHz deck, eight side by side | 26% less CPU, but x1 88 mV off before the first differing decision | no |
@@ -77,9 +77,26 @@ other simulation ran, "four side by side" means four copies at once.
 | agree at tt, 50 MHz: five records against one record of the five inputs in turn, 32 periods to settle | the same means; `tran_error_pct` 2.187 and `model_error_pct` 0.781 against 2.969 and 0.781; 1574 CPU-s against 1818 | yes |
 | the same record, windows from 8, 16 and 32 periods after each step | means within one decision (2/256) of each other, on transistors and on the model | 16 periods |
 | agree's record: five of 319 periods against one of 1401 | 12% fewer periods | yes |
-| startup deck at tt: 1.2 us at 0.25 ns against 1.0 us at up to 1 ns, the bias's final value from 0.9 us | startup_ns 452.5 both; bias settled at 115.3 against 114.4 ns; 183 s alone | yes |
+| startup deck at tt: 1.2 us against 1.0 us (at up to 1 ns), the bias's final value from 0.9 us | startup_ns 452.5 both; bias settled at 115.3 against 114.4 ns; 183 s alone | 1.0 us, at up to 0.25 ns as before |
 | tran: RDY awaited until 200 ns in place of 400 ns | RDY rises 133 ns after enable at every corner; 40 periods fewer a record | yes |
 
 Under the faulted flip-flop (retime_on_comparator_edge_startup) the 1.2 us
 record settled at 927.5 ns at ss_cold with its last bad window ending at
 922.5 ns, inside the 1.0 us record, so that fault still fails the row.
+
+The clean-clone CI run of 4a1a0f6, which took all of these, ran 78.4 minutes
+and 534 CPU minutes (bash's `time`), against 92 minutes and 648 CPU minutes
+for 47a75ac: the spec check took 4008 s and the fault check 578 s. It failed
+on a time-out (doc/failures.rst): agree's six records and tran's four, each
+about half an hour, held every simulation slot, and a delay session waited
+17 minutes for one. Records of 5 us simulated and more now leave the last
+slot to shorter runs.
+
+In that run, with the largest step of a fifth of a period and the model's
+delay tables at 20 ps, the pulse fit's small elements moved at 200 MHz
+(tran's and the model bench's block runs at tt): Gm3 6.53 to 5.44 uS, G1
+6.26 to 10.22 uS, G2 1.39 to 1.18 uS, and at ss_cold G1 went to -4.0 uS;
+a1 and a0 moved by 0.8% and 0.6%. tran_sndr, whose records take the step
+but no delay table, read 56.04 dB against 57.08 dB. At 50 MHz a1 and a0
+stayed within 0.1%. The 200 MHz decks, startup's among them, keep a
+twentieth of a period.
