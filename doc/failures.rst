@@ -568,9 +568,12 @@ A delay bench ran out of its 20 minutes behind eight long records.
    of 1401 periods at each corner and range, so four tran records and four
    agree records of half an hour each held all eight of the machine's
    simulation slots. The delay bench's session at mismatch sample 2 waited
-   about 17 minutes for a slot and was stopped after 18 of its trials. Long
-   records (5 us simulated and more) now leave the last slot to shorter
-   runs, which take it even while a long record waits (``pipsa/ngspice.py``).
+   about 17 minutes for a slot and was stopped after 18 of its trials. A
+   first fix left the last slot to runs shorter than 5 us; in the next run
+   that slot stood idle while three of agree's records waited, so it was
+   taken out again. The time-outs of the benches that wait for those slots
+   are now at least 45 minutes of wall time, since a bench of a few CPU
+   minutes may wait half an hour for a slot.
 
 A larger time step at 200 MHz moved the pulse fit's small elements.
    The same run took a largest step of a fifth of a period in every

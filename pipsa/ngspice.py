@@ -30,43 +30,29 @@ def slot_count():
     return max(1, min(os.cpu_count() or 1, memory // SLOT_MEMORY))
 
 
-# Ranks are simulated spans in ns; block runs and pipe sessions take SESSION_RANK, ahead of all.
-# Records of LONG_RANK and more leave the last slot to shorter runs, so that a bench with a short
-# time limit never waits behind eight records of half an hour.
+# block runs and pipe sessions, ahead of every record ranked by its simulated span in ns
 SESSION_RANK = 10**9
-LONG_RANK = 5000
-
-
-def is_long(rank):
-    return LONG_RANK <= rank < SESSION_RANK
 
 
 @contextlib.contextmanager
 def machine_slot(rank=0, count=None, folder=None, poll=1.0):
     """Hold one of the machine's simulation slots, shared by every bench process through lock files.
 
-    While a run of a higher rank waits, no lower one takes a slot that the waiter could take; the
-    benches rank their records by simulated span, so the longest start first.
+    While a run of a higher rank waits, no lower one takes a slot; the benches rank their
+    records by simulated span, so the longest start first.
     """
     folder = pathlib.Path(folder or SLOT_FOLDER)
     folder.mkdir(parents=True, exist_ok=True)
     count = count or slot_count()
-    reserved = count - 1 if count > 1 else None
-    usable = range(count - 1) if reserved is not None and is_long(rank) else range(count)
     ticket, ticket_path = _ticket(folder, rank)
     try:
         while True:
-            slot = None
-            # the reserved slot first, which no long record waits for
-            if reserved is not None and not is_long(rank) and not _higher_waiting(folder, rank, short=True):
-                slot = _free_slot(folder, [reserved])
-                if slot and _higher_waiting(folder, rank, short=True):
-                    slot = _hand_back(slot)
-            if slot is None and not _higher_waiting(folder, rank):
-                slot = _free_slot(folder, usable)
+            slot = None if _higher_waiting(folder, rank) else _free_slot(folder, count)
+            if slot and _higher_waiting(folder, rank):
                 # A higher rank registered between the check and the take: hand the slot back.
-                if slot and _higher_waiting(folder, rank):
-                    slot = _hand_back(slot)
+                fcntl.flock(slot[1], fcntl.LOCK_UN)
+                slot[1].close()
+                slot = None
             if slot:
                 break
             time.sleep(poll)
@@ -81,12 +67,6 @@ def machine_slot(rank=0, count=None, folder=None, poll=1.0):
         handle.close()
 
 
-def _hand_back(slot):
-    fcntl.flock(slot[1], fcntl.LOCK_UN)
-    slot[1].close()
-    return None
-
-
 def _ticket(folder, rank):
     """A waiting run's file, locked before it gets its name, so that an unlocked one is stale."""
     name = f"{rank:012d}-{os.getpid()}-{threading.get_ident()}"
@@ -97,11 +77,9 @@ def _ticket(folder, rank):
     return handle, path
 
 
-def _higher_waiting(folder, rank, short=False):
-    """True while a run of a higher rank waits; with short, only a run that is not a long record."""
+def _higher_waiting(folder, rank):
     for path in folder.glob("wait-*"):
-        waiting = int(path.name.split("-")[1])
-        if waiting <= rank or (short and is_long(waiting)):
+        if int(path.name.split("-")[1]) <= rank:
             continue
         try:
             handle = open(path)
@@ -119,8 +97,8 @@ def _higher_waiting(folder, rank, short=False):
     return False
 
 
-def _free_slot(folder, indices):
-    for index in indices:
+def _free_slot(folder, count):
+    for index in range(count):
         handle = open(folder / f"slot{index}", "a")
         try:
             fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)

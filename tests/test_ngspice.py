@@ -63,34 +63,6 @@ def test_higher_rank_goes_first_in_either_order(tmp_path):
     assert order_of_waiters(tmp_path / "b", [5000, 5]) == [5000, 5]
 
 
-def test_long_records_leave_the_last_slot_to_shorter_runs(tmp_path):
-    long = ngspice.LONG_RANK + 1000
-    taken = threading.Event()
-
-    def second_long():
-        with ngspice.machine_slot(rank=long, count=2, folder=tmp_path, poll=0.01):
-            taken.set()
-
-    with ngspice.machine_slot(rank=long, count=2, folder=tmp_path, poll=0.01) as first:
-        assert first == 0
-        waiter = threading.Thread(target=second_long)
-        waiter.start()
-        wait_for_tickets(tmp_path, 1)
-        assert not taken.wait(0.3)
-        # a shorter run takes the last slot although a higher rank waits
-        with ngspice.machine_slot(rank=100, count=2, folder=tmp_path, poll=0.01) as short:
-            assert short == 1
-        assert not taken.wait(0.3)
-    assert taken.wait(10)
-    waiter.join()
-
-
-def test_sessions_and_short_records_are_not_long():
-    assert ngspice.is_long(ngspice.LONG_RANK)
-    assert not ngspice.is_long(ngspice.LONG_RANK - 1)
-    assert not ngspice.is_long(ngspice.SESSION_RANK)
-
-
 def test_ticket_of_a_dead_run_is_ignored_and_removed(tmp_path):
     stale = tmp_path / "wait-000000009999-1-1"
     stale.write_text("")

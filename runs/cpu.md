@@ -89,8 +89,11 @@ and 534 CPU minutes (bash's `time`), against 92 minutes and 648 CPU minutes
 for 47a75ac: the spec check took 4008 s and the fault check 578 s. It failed
 on a time-out (doc/failures.rst): agree's six records and tran's four, each
 about half an hour, held every simulation slot, and a delay session waited
-17 minutes for one. Records of 5 us simulated and more now leave the last
-slot to shorter runs.
+17 minutes for one. Records of 5 us simulated and more were made to leave the last
+slot to shorter runs. That reserve was tried in a clean-clone run of d4baf0b,
+stopped after 46 minutes: the reserved slot stood idle while three of agree's
+records waited for a slot, so it was taken out, and the benches that wait
+for slots got time-outs of at least 45 minutes instead.
 
 In that run, with the largest step of a fifth of a period and the model's
 delay tables at 20 ps, the pulse fit's small elements moved at 200 MHz
