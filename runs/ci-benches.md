@@ -1,5 +1,55 @@
 # CPU time of every bench in a whole CI run
 
+## Run of commit 4a1a0f6
+
+A clean clone of commit 4a1a0f6 in a folder from `mktemp -d`, run with
+`.ci/run` and an empty HOME on this project's 8-core machine, started at
+23:41 on 2026-12-24 with nothing else simulating. It took 78.4 minutes of
+wall time and 534 CPU minutes (bash's `time`), against 92.0 minutes and 648
+CPU minutes for 47a75ac; signoff gave the spec check 4008 s and the fault
+check 578 s. It ended with SIGNOFF FAIL: the delay bench at mismatch sample
+2 waited about 17 minutes for a simulation slot behind ten records of half
+an hour (agree's one record at each corner and range, and tran's four) and
+ran out of its 20 minutes (doc/failures.rst). Every other row was met or
+on the pending list, and the faults were caught as before (4 of 5, with
+retime_on_comparator_edge the listed miss).
+
+CPU is what each command bench printed (`cpu_s`) or ngspice's analysis
+time in a deck's log; wall is from the run folder's first file to its last.
+
+| Bench | Runs | CPU per run | Wall per run |
+|---|---|---|---|
+| tran | tt, four 2048-cycle records and the model | 8981 s | 40.2 min |
+| agree | three corners, both ranges; one record of five inputs each | 1675 to 2041 s, 11127 s in all | 37.5 to 57.5 min |
+| model | three corners, both ranges | 494 to 551 s | 6.8 to 9.2 min |
+| model | eight mismatch samples at tt, 200 MHz | 299 to 396 s | 3.6 to 7.7 min |
+| delay | three corners and seven of the eight samples | 141 to 238 s | 2.5 to 6.2 min |
+| startup | three corners | 314 to 386 s (analysis time) | 5.4 to 6.5 min |
+| flow | once | 237 s | 4.0 min |
+| powerdown | ff_hot | 125 s (analysis time) | 2.2 min |
+| frontend | three corners, both ranges | 57 to 91 s | 1.3 to 1.8 min |
+| loop_rc | three corners, both ranges | 51 to 67 s | 0.9 to 1.2 min |
+| bias | three corners | 36 to 43 s (analysis time) | 0.7 min |
+| rccal, cmfb, decim | | at most 3 s each (analysis time) | under 1 minute each |
+
+The spec check ended when agree's two last records at 200 MHz, which had
+waited for slots behind the others, finished at 66.5 and 66.8 minutes.
+tran started 7.3 minutes in (8.8 before). The fault check was the startup
+deck under the faulted flip-flop at tt and ss_cold side by side (6.1
+minutes), then at ff_hot (3.5 minutes).
+
+## Runs of commits d4baf0b and 82ff9c2
+
+d4baf0b left the last simulation slot to runs shorter than 5 us. Its
+clean-clone run was stopped after 46 minutes, with the three helpers of
+the next work simulating beside it at nice 19: the reserved slot stood
+idle while three of agree's records waited, so the spec check was heading
+past the run of 4a1a0f6. 82ff9c2 takes the reserve out and gives the
+benches that wait for slots at least 45 minutes; its clean-clone run
+started at 01:50 on 2026-12-25, with the helpers' last simulations at nice
+19 beside it until 02:15. At 34 minutes into its spec check two of agree's
+200 MHz records were still waiting for a slot, as in the run of 4a1a0f6.
+
 ## Run of commit 47a75ac
 
 A clean clone of commit 47a75ac in a folder from `mktemp -d`, run with
