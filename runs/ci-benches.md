@@ -48,7 +48,12 @@ past the run of 4a1a0f6. 82ff9c2 takes the reserve out and gives the
 benches that wait for slots at least 45 minutes; its clean-clone run
 started at 01:50 on 2026-12-25, with the helpers' last simulations at nice
 19 beside it until 02:15. At 34 minutes into its spec check two of agree's
-200 MHz records were still waiting for a slot, as in the run of 4a1a0f6.
+200 MHz records were still waiting for a slot, as in the run of 4a1a0f6;
+they started 48 minutes in. The run ended green, SIGNOFF OPEN for the
+modulator (every failure on the pending list) and SIGNOFF PASS for the three
+drawn cells, after 83.2 minutes of wall time and 583 CPU minutes (bash's
+`time`); signoff gave the spec check 4411 s and the fault check 506 s.
+tran_sndr read 57.56 dB and model_difference_db -0.46 dB.
 
 ## Run of commit 47a75ac
 
