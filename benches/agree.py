@@ -62,11 +62,7 @@ def analyse(signoff):
     parameters = model.load(signoff.folder / "parameters.json")
     wave = ngspice.read_wrdata(signoff.folder / "steps" / "wave.txt", SAVES)
     times = wave["scale"]
-    ready = bench.rise_after(times, wave["v(rdy)"], signoff.vddd / 2, bench.ENABLE_AT)
-    if ready > ready_limit:
-        raise sndr.MeasurementError(f"RDY rose at {ready * 1e9:.0f} ns, after {ready_limit * 1e9:.0f} ns")
-    edges = bench.rising_edges(signoff.range, stop)
-    edges = edges[edges > ready]
+    _, edges = bench.edges_after_ready(wave, signoff, stop, ready_limit)
     firsts = first_edges(edges, starts)
     count = firsts[-1] + SETTLE + WINDOW
     if len(edges) < count + 1:

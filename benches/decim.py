@@ -3,9 +3,10 @@
 import os
 import pathlib
 import re
-import resource
 import subprocess
 import sys
+
+from pipsa.bench import children_cpu_seconds
 
 SOURCES = ("rtl/pipsa_sinc3.sv", "rtl/pipsa_sinc3_tb.sv", "model/pipsa_mod2.sv")
 FIGURES = ("bits", "words", "failures", "unknown_outputs")
@@ -81,8 +82,7 @@ def main():
         print(line, file=sys.stderr)
     for name in FIGURES:
         print(f"{name} = {figures[name]}")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    print(f"cpu_s = {children_cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

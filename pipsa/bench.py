@@ -146,13 +146,19 @@ def sample_decisions(times, dout, edges, vddd):
     return (levels > 0.5).astype(int)
 
 
-def decisions_after_ready(wave, signoff, stop, settle, count, ready_limit):
-    """The count decisions that follow RDY by settle periods, and the count + 1 edges around them."""
-    times = wave["scale"]
-    ready = rise_after(times, wave["v(rdy)"], signoff.vddd / 2, ENABLE_AT)
+def edges_after_ready(wave, signoff, stop, ready_limit):
+    """RDY's rise, which must come by ready_limit, and the bench clock's rising edges after it up to stop."""
+    ready = rise_after(wave["scale"], wave["v(rdy)"], signoff.vddd / 2, ENABLE_AT)
     if ready > ready_limit:
         raise MeasurementError(f"RDY rose at {ready * 1e9:.0f} ns, after {ready_limit * 1e9:.0f} ns")
     edges = rising_edges(signoff.range, stop)
+    return ready, edges[edges > ready]
+
+
+def decisions_after_ready(wave, signoff, stop, settle, count, ready_limit):
+    """The count decisions that follow RDY by settle periods, and the count + 1 edges around them."""
+    times = wave["scale"]
+    ready, edges = edges_after_ready(wave, signoff, stop, ready_limit)
     edges = edges[edges > ready + settle * period_of(signoff.range)][:count + 1]
     if len(edges) < count + 1:
         raise MeasurementError("record too short")
