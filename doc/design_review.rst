@@ -229,3 +229,9 @@ outputs held, and an ideal-loop study of each error beside the CI run.
        8 each way; the model carries the DAC bias share as noise on I1
        times the DAC state, and tran injects it at IREF.
      - frontend bench (noise_uv with the units one way).
+   * - A fixed 10 uA IREF moves the full scale, and a DC input at 0.75
+       of full scale misses the start-up time.
+     - serious
+     - IREF specified from a bandgap over res_high_po, start-up stated up
+       to 0.3 of full scale.
+     - startup bench.

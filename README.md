@@ -4,7 +4,7 @@ PIPSA is a second-order, single-bit, continuous-time delta-sigma modulator IP
 on SKY130 for the link-monitor channel of an optical transceiver. It runs at
 200 MHz or 50 MHz with an oversampling ratio of 32 (signal bands of 3.125 MHz
 and 781 kHz), is powered only during monitoring bursts, and gives valid bits
-within 0.5 us of enable.
+within 0.5 us of enable for DC inputs up to 0.3 of full scale.
 
 Its loop is a gm-C filter. What sets it apart is the retiming flip-flop: the
 StrongARM comparator decides on the rising clock edge, but it never drives a
@@ -38,12 +38,17 @@ delayed NRZ pulse, instead of turning into signal-dependent jitter.
 | VDDD | supply | retiming flip-flop, DAC drivers, clock and sequencer, 1.71 to 1.89 V |
 | VSS | ground | |
 | INP, INN | input | 0.4 V peak differential full scale, common mode 1.1 V |
-| IREF | input | 10 uA into the pin |
+| IREF | input | 10 uA at tt into the pin, from a bandgap voltage over res_high_po |
 | CLK | input | 200 MHz with RANGE high, 50 MHz with RANGE low, VDDD levels, duty cycle 47 to 53% |
 | EN | input | asynchronous enable, active high |
 | RANGE | input | static while EN is high |
 | DOUT | output | 1 for +FS; changes after the falling CLK edge |
 | RDY | output | high once the integrators are released |
+
+IREF must track res_high_po, as a bandgap voltage over a res_high_po
+resistor does, because the full scale of 0.4 V is DAC1's current over Gm1.
+A fixed 10 uA moves the full scale with the resistor corner, and the
+start-up row then fails at ss_cold and ff_hot.
 
 The duty cycle of CLK is part of the loop delay, because the retiming
 flip-flop takes the falling edge. The loop is solved for 50% at the CLK pin.

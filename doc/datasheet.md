@@ -4,8 +4,8 @@ PIPSA is a second-order, single-bit, continuous-time delta-sigma modulator on
 SKY130 for the link-monitor channel of an optical transceiver. It samples a
 differential input at 200 MHz or 50 MHz with an oversampling ratio of 32, so
 its signal band is 3.125 MHz or 781 kHz, and it gives valid bits within
-0.5 us of enable. A sinc3 decimator by 32 turns the bit stream into 17-bit
-words at 6.25 MHz or 1.5625 MHz.
+0.5 us of enable for DC inputs up to 0.3 of full scale. A sinc3 decimator
+by 32 turns the bit stream into 17-bit words at 6.25 MHz or 1.5625 MHz.
 
 The loop is a gm-C filter: Gm1 integrates the input on C1, Gm2 integrates x1
 on C2, a small resonator Gm3 feeds x2 back into x1 to move the two noise
@@ -18,8 +18,10 @@ delay in the loop coefficients, which are solved from the
 continuous-to-discrete mapping of a delayed NRZ pulse (J. A. Cherry and
 W. M. Snelgrove, "Loop Delay and Jitter in Continuous-Time Delta Sigma
 Modulators", Sections II and III). At every enable an RC calibration trims
-C1 and C2 to the resistors, so the coefficients hold over the kit's RC
-spread.
+C1 and C2 to the resistors, so the coefficients hold at the sign-off
+corners. The trim's range ends at their codes, so slow transistors when
+hot, fast transistors when cold and the passive crossings run out of
+codes, and there the coefficients move with R times C.
 
 ## Ports
 
@@ -29,12 +31,17 @@ spread.
 | VDDD | supply | retiming flip-flop, DAC drivers, clock and sequencer, 1.71 to 1.89 V |
 | VSS | ground | |
 | INP, INN | input | 0.4 V peak differential full scale, common mode 1.1 V |
-| IREF | input | 10 uA into the pin |
+| IREF | input | 10 uA at tt into the pin, from a bandgap voltage over res_high_po |
 | CLK | input | 200 MHz with RANGE high, 50 MHz with RANGE low, VDDD levels, duty cycle 47 to 53% |
 | EN | input | asynchronous enable, active high |
 | RANGE | input | static while EN is high |
 | DOUT | output | 1 for +FS; changes after the falling CLK edge |
 | RDY | output | high once the integrators are released |
+
+IREF must track res_high_po, as a bandgap voltage over a res_high_po
+resistor does, because the full scale of 0.4 V is DAC1's current over Gm1.
+A fixed 10 uA moves the full scale with the resistor corner, and the
+start-up row then fails at ss_cold and ff_hot.
 
 The duty cycle of CLK adds to the loop delay, because the retiming
 flip-flop takes the falling edge. The loop is solved for 50%, and the model
@@ -55,12 +62,19 @@ gated at its first gate, and both supplies draw leakage only. When EN rises
 the bias starts, CLK is ungated, EN passes a two-flop synchroniser, and a
 counter holds the integrators in reset for 24 cycles while the bias settles
 and the RC calibration picks its trim code. RDY then rises and the loop
-starts from a zero state. At tt and 200 MHz RDY rises 133 ns after enable,
-and the first 64-sample window that lands within 6% of full scale ends
-452.5 ns after it (startup bench, schematic blocks with the extracted
-comparator, flip-flop and DAC unit). DAC1's current reaches 1% of its final
-value later than RDY, at about 180 to 239 ns (bias bench, `dac_settle_ns`);
-the start-up row, which ends at the first good window, is not moved by it.
+starts from a zero state. At tt and 200 MHz RDY rises 133 ns after enable.
+The start-up row ends at the first 64-sample window from which every
+window lies within 6% of full scale, and that window ends 452.5 ns after
+enable at a DC input of +0.3 of full scale (0.12 V differential), with
+IREF from a bandgap voltage over res_high_po (startup bench, schematic
+blocks with the extracted comparator, flip-flop and DAC unit, whole CI run
+of commit 47a75ac). The start-up time holds for DC inputs up to 0.3 of full
+scale. At 0.75 of full scale the row fails at every corner, because the
+settled error and the 64-sample mean's own steps leave no room in the 6%
+band, and capacitance on the IREF line, which delays DAC1's current, makes
+it later. With no capacitance on the IREF line, DAC1's current settles to
+within 1% of its final value at about 180 to 239 ns after enable, later
+than RDY (bias bench, `dac_settle_ns`).
 
 ## Decimator
 
