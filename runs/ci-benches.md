@@ -1,5 +1,26 @@
 # CPU time of every bench in a whole CI run
 
+## Run of commit 86258bb
+
+A clean clone of commit 86258bb (documents only against 82ff9c2's benches
+and circuits) in /tmp, run with `.ci/run` and an empty HOME on this
+project's 8-core machine, started at 18:04 on 2026-12-25 with nothing else
+simulating beside it. It ended green after 101.0 minutes of wall time
+(6061 s): SIGNOFF OPEN for the modulator, every failure on the pending
+list, and SIGNOFF PASS for the three drawn cells. signoff gave the spec
+check 5333 s and the fault check 658 s. The CPU of the whole run was not
+measured. Every figure of the spec table equals the run of 82ff9c2
+(tran_sndr 57.56 dB, model_difference_db -0.46 dB, sndr 54.24 dB at
+ff_hot, 200 MHz).
+
+The same decks took longer on the machine that day. tran printed cpu_s
+13846 s (9980 s in the run of 47a75ac), and its four records ran from 8.1
+to between 65.5 and 70.1 minutes. agree printed 2008 to 3060 s a record,
+15194 s in all. The spec check ended when agree's ss_cold and ff_hot
+records at 200 MHz, which started 11.9 and 16.6 minutes in, finished at
+88.4 and 88.8 minutes. The delay bench at mismatch sample 2 took 32.5
+minutes of wall time, most of it waiting for a slot.
+
 ## Run of commit 4a1a0f6
 
 A clean clone of commit 4a1a0f6 in a folder from `mktemp -d`, run with
