@@ -74,7 +74,8 @@ settled error and the 64-sample mean's own steps leave no room in the 6%
 band, and capacitance on the IREF line, which delays DAC1's current, makes
 it later. With no capacitance on the IREF line, DAC1's current settles to
 within 1% of its final value at about 180 to 239 ns after enable, later
-than RDY (bias bench, `dac_settle_ns`).
+than RDY (bias bench, `dac_settle_ns`, schematic, the final runs of the
+fifth front-end attempt in `runs/frontend-attempts.md`).
 
 ## Decimator
 

@@ -13,13 +13,15 @@ measured. Every figure of the spec table equals the run of 82ff9c2
 (tran_sndr 57.56 dB, model_difference_db -0.46 dB, sndr 54.24 dB at
 ff_hot, 200 MHz).
 
-The same decks took longer on the machine that day. tran printed cpu_s
-13846 s (9980 s in the run of 47a75ac), and its four records ran from 8.1
-to between 65.5 and 70.1 minutes. agree printed 2008 to 3060 s a record,
-15194 s in all. The spec check ended when agree's ss_cold and ff_hot
-records at 200 MHz, which started 11.9 and 16.6 minutes in, finished at
-88.4 and 88.8 minutes. The delay bench at mismatch sample 2 took 32.5
-minutes of wall time, most of it waiting for a slot.
+The benches' CPU in the run of 82ff9c2 was not recorded, so the nearest
+figure to compare is 47a75ac's. tran printed cpu_s 13846 s against 9980 s
+there, although 47a75ac's records waited for RDY until 400 ns, 40 periods
+more a record. In this run tran's four records ran from 8.1 to between 65.5 and 70.1
+minutes. agree printed 2008 to 3060 s a record, 15194 s in all. The spec
+check ended when agree's ss_cold and ff_hot records at 200 MHz, which
+started 11.9 and 16.6 minutes in, finished at 88.4 and 88.8 minutes. The
+delay bench at mismatch sample 2 took 32.5 minutes of wall time, most of
+it waiting for a slot.
 
 ## Run of commit 4a1a0f6
 
