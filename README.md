@@ -196,6 +196,6 @@ failed stands in `signoff/pending`.
 | `make layout` | draws the comparator, flip-flop and DAC unit into `build/gds/CELL.gds` |
 | `make pictures` | redraws `doc/layout_CELL.png` from those GDS files with KLayout |
 | `make signoff` | `signoff run signoff/pipsa.toml`, every bench at every corner |
-| `bash .ci/run` | what CI runs: `make test`, `make layout`, then `signoff run` on the modulator and on each drawn cell, then prints `signoff/pending`; 101.0 minutes on this project's 8-core machine in the last clean-clone run (86258bb, 83.2 minutes for the same benches in the run of 82ff9c2), over the 80 that CI is to stay under (`runs/ci-benches.md`, `signoff/pending`) |
+| `bash .ci/run` | what CI runs: `make test`, `make layout`, then `signoff run` on the modulator and on each drawn cell, then prints `signoff/pending`; 96.7 minutes and 624.4 CPU minutes on this project's 8-core machine in the last clean-clone run (41eb8d3; 101.0 and 83.2 minutes for the same benches in the runs of 86258bb and 82ff9c2), over the 80 that CI is to stay under (`runs/ci-benches.md`, `signoff/pending`) |
 
 The test command of the project is `make test`.

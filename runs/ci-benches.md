@@ -1,5 +1,25 @@
 # CPU time of every bench in a whole CI run
 
+## Run of commit 41eb8d3
+
+A clean clone of commit 41eb8d3 (records and documents only against
+86258bb) in a folder from `mktemp -d`, run with `.ci/run` and an empty HOME
+on this project's 8-core machine, started at 19:49 on 2026-12-25 with
+nothing else simulating beside it. It ended green after 96.7 minutes of
+wall time and 624.4 CPU minutes (bash's `time`, user and system): SIGNOFF
+OPEN for the modulator, every failure on the pending list, and SIGNOFF
+PASS for the three drawn cells. signoff gave the spec check 4818 s and the
+fault check 919 s. The spec table's figures equal those of the runs of
+86258bb and 82ff9c2.
+
+tran printed cpu_s 9953 s, against 13846 s for the same decks in the run
+of 86258bb, and its four records ended 47.3 to 54.3 minutes in. agree
+printed 2092 to 2332 s a record, 13118 s in all. The spec check ended when
+agree's tt and ss_cold records at 200 MHz, which started 10.5 and 11.9
+minutes in, finished at 79.0 and 80.2 minutes. The delay bench at
+mismatch sample 2 took 27.1 minutes of wall time, most of it waiting for a
+slot.
+
 ## Run of commit 86258bb
 
 A clean clone of commit 86258bb (documents only against 82ff9c2's benches
@@ -16,12 +36,12 @@ ff_hot, 200 MHz).
 The benches' CPU in the run of 82ff9c2 was not recorded, so the nearest
 figure to compare is 47a75ac's. tran printed cpu_s 13846 s against 9980 s
 there, although 47a75ac's records waited for RDY until 400 ns, 40 periods
-more a record. In this run tran's four records ran from 8.1 to between 65.5 and 70.1
-minutes. agree printed 2008 to 3060 s a record, 15194 s in all. The spec
-check ended when agree's ss_cold and ff_hot records at 200 MHz, which
-started 11.9 and 16.6 minutes in, finished at 88.4 and 88.8 minutes. The
-delay bench at mismatch sample 2 took 32.5 minutes of wall time, most of
-it waiting for a slot.
+more a record. In this run tran's four records ran from 8.1 to between
+65.5 and 70.1 minutes. agree printed 2008 to 3060 s a record, 15194 s in
+all. The spec check ended when agree's ss_cold and ff_hot records at 200
+MHz, which started 11.9 and 16.6 minutes in, finished at 88.4 and 88.8
+minutes. The delay bench at mismatch sample 2 took 32.5 minutes of wall
+time, most of it waiting for a slot.
 
 ## Run of commit 4a1a0f6
 
