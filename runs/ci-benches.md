@@ -30,8 +30,9 @@ simulating beside it. It ended green after 101.0 minutes of wall time
 list, and SIGNOFF PASS for the three drawn cells. signoff gave the spec
 check 5333 s and the fault check 658 s. The CPU of the whole run was not
 measured. Every figure of the spec table equals the run of 82ff9c2
-(tran_sndr 57.56 dB, model_difference_db -0.46 dB, sndr 54.24 dB at
-ff_hot, 200 MHz).
+(tran_sndr 57.56 dB on transistors at tt and sndr 54.24 dB from the model
+at ff_hot, both at 200 MHz with noise and distortion in band up to f_B,
+and model_difference_db -0.46 dB).
 
 The benches' CPU in the run of 82ff9c2 was not recorded, so the nearest
 figure to compare is 47a75ac's. tran printed cpu_s 13846 s against 9980 s
