@@ -24,7 +24,7 @@ rinn in inn 1k
 
 * first integrator
 xgm1 inp inn x1p x1n fb1 vbn preset vdda 0 pipsa_gm1
-xcm1 x1p x1n vcm fa1 vbn en vdda 0 pipsa_cmfb
+xcm1 x1p x1n vcm fa1 vbn en rst vdda 0 pipsa_cmfb
 xc1 x1p x1n range rst t0 t1 t2 t3 vdda 0 pipsa_intcap base=1.1217p step=0.05957p copybase=1.5686p copystep=0.069502p   $ as in pipsa_mod2
 xgm3 x2p x2n x1n x1p vbn en vdda 0 pipsa_gm3
 cwx1p x1p 0 15f   $ wire estimates of pipsa_mod2
@@ -51,7 +51,7 @@ xdac1p 0 don x1p x1n vbdac vbcas 0 pipsa_dac_unit
 
 * second integrator
 xgm2 x1p x1n x2p x2n fb2 vbn preset vdda 0 pipsa_gm2
-xcm2 x2p x2n vcm fa2 vbn en vdda 0 pipsa_cmfb
+xcm2 x2p x2n vcm fa2 vbn en rst vdda 0 pipsa_cmfb
 xc2 x2p x2n range rst t0 t1 t2 t3 vdda 0 pipsa_intcap base=0.14574p step=0.011607p copybase=0.2893p copystep=0.013528p   $ as in pipsa_mod2
 xr0p x2p qp 0 sky130_fd_pr__res_high_po w=1 l=19.7   $ R0 as in pipsa_mod2
 xr0n x2n qn 0 sky130_fd_pr__res_high_po w=1 l=19.7

@@ -235,3 +235,9 @@ outputs held, and an ideal-loop study of each error beside the CI run.
      - IREF specified from a bandgap over res_high_po, start-up stated up
        to 0.3 of full scale.
      - startup bench.
+   * - After a supply ramp the hold releases x2 off zero and both common
+       modes unsettled, so start-up misses 500 ns at ss_cold.
+     - minor
+     - nfet beside the reset pfet; CMFB tails and degeneration boosted
+       while rst is high.
+     - startup_ramp bench.

@@ -90,6 +90,23 @@ x1 stayed near 0 V for 300 ns after enable in the first whole-modulator run.
    the first eight counts of the hold, so the CM loops take over about 85 ns
    before RDY.
 
+Start-up missed 500 ns at ss_cold after a supply ramp (537.5 and 587.5 ns).
+   With the supplies ramped from 0 V in 200 ns and EN 100 ns later, RDY
+   found x1 488 mV above VCM and x2 284 mV below it, x2 at 108 mV and q at
+   156 mV differential. The preset's replica sets the load gates 16 to
+   54 mV below their final level at every corner, so the outputs end the
+   preset at VDDA, and the CMFB amplifier, whose degenerated sense pairs
+   give little current for a large error, had not brought them to VCM by
+   RDY (schematic). At x2's 0.8 V the pfet reset switch has 160 kOhm, so the DACs,
+   which run through the hold, charged C2. From a long power-down the hold
+   happened to leave x2 near zero, and the startup bench passed. The fix
+   adds an nfet to the reset switch and, while ``rst`` is high, gives each
+   CMFB amplifier four times its sense tail current and half its
+   degeneration. The CM loops then cross unity about 2.4 times higher with
+   60 to 75 degrees of margin. A full short of the degeneration rang.
+   Full deck copies of the startup_ramp bench now read 452.5 ns at every
+   corner and both signs (schematic, ``runs/startup-ramp.md``).
+
 Capacitor banks
 ---------------
 

@@ -1,5 +1,5 @@
 * Common-mode feedback amplifier for one integrator
-.subckt pipsa_cmfb outp outn vcm vcmfb vbn en vdda vss
+.subckt pipsa_cmfb outp outn vcm vcmfb vbn en hold vdda vss
 
 * sense pairs, outp and outn each against vcm
 xma1 dx outp sa1 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ gm/ID 20 at 2.5 uA (tt, l=1); body on vss lowers the sources for drain headroom
@@ -14,6 +14,22 @@ xta1 sa1 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=
 xta2 sa2 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtb1 sb1 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtb2 sb2 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* hold boost
+* While hold is high the sense tails carry four times their current and the degeneration is halved,
+* so that the loop slews the outputs from the preset to VCM and settles before the hold ends.
+xha1 sa1 vbn ka1 vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ three more quarter units
+xka1 ka1 hold vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xha2 sa2 vbn ka2 vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xka2 ka2 hold vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhb1 sb1 vbn kb1 vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xkb1 kb1 hold vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhb2 sb2 vbn kb2 vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xkb2 kb2 hold vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsa sa1 hold ga vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrga ga sa2 vss sky130_fd_pr__res_high_po w=0.35 l=450   $ a second 420 kOhm across the degeneration; a full short rang
+xsb sb1 hold gb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrgb gb sb2 vss sky130_fd_pr__res_high_po w=0.35 l=450
 
 * mirrors to the output
 xpx dx dx vdda vdda sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58   $ 0.13 uA/um at l=1; weak inversion keeps dx near 0.58 V at ss_cold

@@ -18,7 +18,10 @@ xi3p t3b t3 vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 xi3n t3b t3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * reset switch
-xsr p rstb n n sky130_fd_pr__pfet_01v8 w={10} l=0.15 ad={0.29*10} as={0.29*10} pd={2*10+0.58} ps={2*10+0.58}   $ 3.3 kOhm at ss_cold; 27 ns against 8 pF, inside the 24-cycle hold
+* A pfet alone fades below VCM at ss_cold (160 kOhm at 0.8 V), where the second integrator can sit
+* early in the hold, so an nfet shares the switch.
+xsr p rstb n n sky130_fd_pr__pfet_01v8 w={10} l=0.15 ad={0.29*10} as={0.29*10} pd={2*10+0.58} ps={2*10+0.58}   $ 3.2 kOhm at VCM (1.04 V), ss_cold; 13 ns against C1 at 200 MHz
+xsrn p rst n vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 4.4 kOhm at 0.8 V, ss_cold; small, so C2 barely moves
 
 * main bank, half 1
 xcb1 p n sky130_fd_pr__cap_mim_m3_1 w={sqrt(base/2/2e-15)-0.15} l={sqrt(base/2/2e-15)-0.15}   $ half the base

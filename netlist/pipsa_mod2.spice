@@ -8,12 +8,12 @@ xseq ckg en calout ck calck rst preset charge encal t0 t1 t2 t3 rdy vddd vss pip
 
 * first integrator
 xgm1 inp inn x1p x1n vcmfb1 vbn preset vdda vss pipsa_gm1
-xcmfb1 x1p x1n vcm vcmfb1 vbn en vdda vss pipsa_cmfb
+xcmfb1 x1p x1n vcm vcmfb1 vbn en rst vdda vss pipsa_cmfb
 xc1 x1p x1n range rst t0 t1 t2 t3 vdda vss pipsa_intcap base=1.1217p step=0.05957p copybase=1.5686p copystep=0.069502p   $ C1 4.13 and 16.17 pF effective in place at tt and code 6, 35 and 32 codes' worth, so the trim follows the replica's spread; a1 = 2.061 and 2.022 with I2 + I0 = 10 uA
 
 * second integrator
 xgm2 x1p x1n x2p x2n vcmfb2 vbn preset vdda vss pipsa_gm2
-xcmfb2 x2p x2n vcm vcmfb2 vbn en vdda vss pipsa_cmfb
+xcmfb2 x2p x2n vcm vcmfb2 vbn en rst vdda vss pipsa_cmfb
 xc2 x2p x2n range rst t0 t1 t2 t3 vdda vss pipsa_intcap base=0.14574p step=0.011607p copybase=0.2893p copystep=0.013528p   $ C2 0.75 and 3.0 pF effective in place at tt and code 6, 32.7 and 30.5 codes' worth; sets x2 swing
 
 * resonator, outputs crossed for negative feedback from x2 into x1

@@ -32,7 +32,7 @@ xnext4 c4 carry4 vss vss vddd vddd next4 sky130_fd_sc_hd__xor2_1
 * ready, one cycle after the count reaches 24
 xready cks done en vss vss vddd vddd ready sky130_fd_sc_hd__dfrtp_1
 xnready ready vss vss vddd vddd nrdy sky130_fd_sc_hd__inv_1
-xrst nrdy vss vss vddd vddd rst sky130_fd_sc_hd__buf_4   $ 8 reset and range switch gates in the two banks
+xrst nrdy vss vss vddd vddd rst sky130_fd_sc_hd__buf_4   $ both banks' reset switches and the 12 CMFB hold switches, 26 um of gate
 xrdy ready vss vss vddd vddd rdy sky130_fd_sc_hd__buf_2   $ output pin
 
 * load preset of the transconductors, from enable until the count reaches 8

@@ -1,7 +1,10 @@
 """Start-up time: bias settling and the first good 64-sample bitstream window."""
 
+from dataclasses import dataclass
+
 import numpy as np
 
+from pipsa import bench
 from pipsa.sndr import MeasurementError, bits_to_levels, check_pair
 
 
@@ -59,3 +62,36 @@ def window_settle_time(sample_times, decisions, expected, start, window=64, tole
         raise NotSettled("the last window is still outside the band", ends[-1] - start)
     first_good = np.flatnonzero(bad)[-1] + 1 if bad.any() else 0
     return ends[first_good] - start
+
+
+@dataclass
+class Start:
+    """One 200 MHz start-up record read: times from enable, s."""
+    bias: float
+    ready: float
+    window: float
+    settled: bool
+
+    @property
+    def time(self):
+        return max(self.bias, self.window)
+
+
+def read_start(wave, enable_at, expected, vddd, final_from):
+    """Bias settling, RDY and the first good window of a start-up record.
+
+    wave holds the scale, v(dout), v(rdy) and i(vprobe), the bias probe's current. A loop
+    that never settles gets the record's length from enable, a lower bound that fails the
+    row, instead of no figure at all.
+    """
+    times = wave["scale"]
+    bias = settle_time(times, -wave["i(vprobe)"], enable_at, final_from=final_from)
+    ready = bench.rise_after(times, wave["v(rdy)"], vddd / 2, enable_at)
+    edges = bench.rising_edges(1, times[-1] - bench.period_of(1))
+    edges = edges[edges > ready]
+    bits = bench.sample_decisions(times, wave["v(dout)"], edges[1:], vddd)
+    try:
+        window, settled = window_settle_time(edges[:-1], bits, expected, enable_at), True
+    except NotSettled as unsettled:
+        window, settled = unsettled.bound, False
+    return Start(bias=bias, ready=ready - enable_at, window=window, settled=settled)

@@ -86,3 +86,50 @@ def test_late_disturbance_moves_the_answer():
 def test_garbled_bitstream(times, bits):
     with pytest.raises(MeasurementError):
         startup.window_settle_time(times, bits, 0.0, start=0.0)
+
+
+def start_record(first_good=20, ready=133e-9, enable=10.05e-9, level=0.3, stop=1.0e-6, vddd=1.8):
+    """A start-up record: bias settling with tau 20 ns, RDY at ready, DOUT bits held over each period."""
+    period = 5e-9
+    edges = period / 2 + 50e-12 + period * np.arange(int(stop / period) + 1)
+    after = edges[edges > enable + ready]
+    bits = bitstream(first_good, length=len(after), level=level)
+    times = np.linspace(0, stop, 40001)
+    # each decision is read at the next edge, so it holds over the period that ends there
+    index = np.searchsorted(after, times, side="left") - 1
+    dout = np.where(index >= 0, bits[np.clip(index, 0, len(bits) - 1)], 0) * vddd
+    rdy = np.where(times > enable + ready, vddd, 0.0)
+    bias = 10e-6 * (1 - np.exp(-np.maximum(times - enable, 0) / 20e-9))
+    return {"scale": times, "v(dout)": dout, "v(rdy)": rdy, "i(vprobe)": -bias}, after
+
+
+def test_start_reads_ready_bias_and_window():
+    wave, edges = start_record()
+    start = startup.read_start(wave, 10.05e-9, 0.3, 1.8, final_from=0.9e-6)
+    assert start.ready == pytest.approx(133e-9, abs=0.1e-9)
+    assert start.bias == pytest.approx(20e-9 * np.log(100), rel=0.03)
+    assert start.settled
+    # the first clean window ends near decision 20 + 63, read at the edge after it
+    assert edges[75] - 10.05e-9 < start.window <= edges[86] - 10.05e-9
+    assert start.time == start.window
+
+
+def test_start_takes_the_later_of_bias_and_window():
+    wave, _ = start_record(first_good=0)
+    wave["i(vprobe)"] = -10e-6 * (1 - np.exp(-np.maximum(wave["scale"] - 10.05e-9, 0) / 120e-9))
+    start = startup.read_start(wave, 10.05e-9, 0.3, 1.8, final_from=0.9e-6)
+    assert start.bias == pytest.approx(120e-9 * np.log(100), rel=0.03)
+    assert start.time == start.bias > start.window
+
+
+def test_start_of_the_wrong_sign_is_unsettled():
+    wave, _ = start_record()
+    start = startup.read_start(wave, 10.05e-9, -0.3, 1.8, final_from=0.9e-6)
+    assert not start.settled
+
+
+def test_start_without_ready_is_refused():
+    wave, _ = start_record()
+    wave["v(rdy)"] = np.zeros_like(wave["v(rdy)"])
+    with pytest.raises(MeasurementError):
+        startup.read_start(wave, 10.05e-9, 0.3, 1.8, final_from=0.9e-6)

@@ -61,16 +61,25 @@ With EN low the bias is off, the integrator capacitors are shorted, CLK is
 gated at its first gate, and both supplies draw leakage only. When EN rises
 the bias starts, CLK is ungated, EN passes a two-flop synchroniser, and a
 counter holds the integrators in reset for 24 cycles while the bias settles
-and the RC calibration picks its trim code. RDY then rises and the loop
-starts from a zero state. At tt and 200 MHz RDY rises 133 ns after enable.
+and the RC calibration picks its trim code. Through the hold both CM
+loops run with boosted sense current, so the integrator outputs reach VCM
+before RDY. The loop then starts with x1 and x2 within about 40 mV of VCM,
+x1 within 50 mV and x2 within 30 mV of zero differential, after a supply
+ramp as well as after a long power-down (schematic, `runs/startup-ramp.md`).
+At tt and 200 MHz RDY rises 133 ns after enable. We have run EN 100 ns
+after the supplies reach their value, and no shorter wait.
 The start-up row ends at the first 64-sample window from which every
 window lies within 6% of full scale, and that window ends 452.5 ns after
 enable at a DC input of +0.3 of full scale (0.12 V differential), with
 IREF from a bandgap voltage over res_high_po (startup bench, schematic
 blocks with the extracted comparator, flip-flop and DAC unit, whole CI run
-of commit 47a75ac). The start-up time holds for DC inputs up to 0.3 of full
-scale. At 0.75 of full scale the row fails at every corner, because the
-settled error and the 64-sample mean's own steps leave no room in the 6%
+of commit 47a75ac). After a 200 ns ramp of both supplies and the bandgap
+voltage, with EN 100 ns later and IREF through a pfet mirror with 1 pF on
+its line, the same window ends 452.5 ns after enable at +0.3 and -0.3 of
+full scale at tt, ss_cold and ff_hot (startup_ramp bench's decks, the
+same schematic and extracted blocks, `runs/startup-ramp.md`). The start-up
+time holds for DC inputs up to 0.3 of full scale. At 0.75 of full scale the
+row fails at every corner, because the settled error and the 64-sample mean's own steps leave no room in the 6%
 band, and capacitance on the IREF line, which delays DAC1's current, makes
 it later. With no capacitance on the IREF line, DAC1's current settles to
 within 1% of its final value at about 180 to 239 ns after enable, later
