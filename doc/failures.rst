@@ -104,8 +104,8 @@ Start-up missed 500 ns at ss_cold after a supply ramp (537.5 and 587.5 ns).
    CMFB amplifier four times its sense tail current and half its
    degeneration. The CM loops then cross unity about 2.4 times higher with
    60 to 75 degrees of margin. A full short of the degeneration rang.
-   Full deck copies of the startup_ramp bench now read 452.5 ns at every
-   corner and both signs (schematic, ``runs/startup-ramp.md``).
+   The startup_ramp bench now reads 452.5 ns at every corner and both
+   signs (schematic, CI run of 21c1d4e, ``runs/startup-ramp.md``).
 
 Capacitor banks
 ---------------
@@ -512,6 +512,16 @@ The startup row failed in the first whole CI run, and a tran record died in the 
    files, and the longest records take free slots first. Every bench now
    prints its CPU time (cpu_s, or ngspice's analysis time in its log).
 
+A new mismatch draw spread the DAC edge by 27.52 ps.
+   In the clean-clone CI run of 21c1d4e delay_spread_mismatch read 27.52 ps
+   at tt sample 3 and 25.06 ps at sample 8 (limit 25 ps), against at most
+   17.08 ps in the runs before. The reset nfet added to pipsa_intcap is off
+   in the delay bench, but its C2 copy comes before the comparator in the
+   deck, so every later device draws other mismatch values. Without the
+   nfet the same sample reads 15.68 ps at most (``runs/ci-benches.md``).
+   The delay path is unchanged, and the new draws show a mismatch it does
+   not hold within 25 ps. Not yet mended.
+
 Decision path
 -------------
 
@@ -527,6 +537,12 @@ A single DAC unit's rising and falling edges differed by up to 21 ps with mismat
 
 Model and loop as built
 -----------------------
+
+model_tran missed after the CMFB hold boost (1.09 dB against 1 dB).
+   In the clean-clone CI run of 21c1d4e tran read 56.61 dB on transistors
+   at tt (record 1 at 53.90 dB) and the model 57.71 dB, both at 200 MHz
+   with noise and distortion in band up to f_B. The records now start from
+   a settled reset state. The cause is not yet found.
 
 a1 of the loop was 5% under its solved value at tt.
    The model bench fits the loop's elements from its sampled pulse

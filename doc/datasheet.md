@@ -76,8 +76,9 @@ blocks with the extracted comparator, flip-flop and DAC unit, whole CI run
 of commit 47a75ac). After a 200 ns ramp of both supplies and the bandgap
 voltage, with EN 100 ns later and IREF through a pfet mirror with 1 pF on
 its line, the same window ends 452.5 ns after enable at +0.3 and -0.3 of
-full scale at tt, ss_cold and ff_hot (startup_ramp bench's decks, the
-same schematic and extracted blocks, `runs/startup-ramp.md`). The start-up
+full scale at tt, ss_cold and ff_hot (startup_ramp bench, the same
+schematic and extracted blocks, whole CI run of commit 21c1d4e,
+`runs/startup-ramp.md`). The start-up
 time holds for DC inputs up to 0.3 of full scale. At 0.75 of full scale the
 row fails at every corner, because the settled error and the 64-sample mean's own steps leave no room in the 6%
 band, and capacitance on the IREF line, which delays DAC1's current, makes
@@ -128,42 +129,43 @@ estimate from .noise, not a periodic noise analysis.
 
 <!-- results: written by python3 -m pipsa.results from a sign-off run; edit the generator, not the table -->
 
-From the whole CI run of commit 47a75ac on a clean clone, 2026-12-24 (modulator), and the signoff run of each drawn cell's configuration in the same CI run.
+From the whole CI run of commit 21c1d4e on a clean clone, 2026-12-26 (modulator; that run ended SIGNOFF FAIL on delay_spread_mismatch and model_tran), and the signoff run of each drawn cell's configuration in the same CI run.
 
 `signoff/pipsa.toml`:
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Sign-off |
 |---|---|---|---|---|---|---|
-| sndr | at least 56 dB | 56.48 to 59.58 (6 values) | 55.06 to 59.49 (6 values) | 53.46 to 59.15 (6 values) | schematic; model fed with this corner's block runs | missed on the schematic |
-| delay_spread | at most 25 ps | 4 to 5.75 (3 values) | 5.15 to 5.97 (3 values) | 2.65 to 10.88 (3 values) | schematic | met on the schematic |
+| sndr | at least 56 dB | 56.37 to 59.56 (6 values) | 54.43 to 59.99 (6 values) | 54.03 to 59.16 (6 values) | schematic; model fed with this corner's block runs | missed on the schematic |
+| delay_spread | at most 25 ps | 4 to 5.75 (3 values) | 5.15 to 5.98 (3 values) | 2.65 to 10.88 (3 values) | schematic | met on the schematic |
 | startup | at most 500 ns | 452.5 | 452.5 | 452.5 | schematic | met on the schematic |
-| cmfb_pm | at least 55 deg | 72.18 to 75.77 (4 values) | 73.26 to 77.11 (4 values) | 69.64 to 73.47 (4 values) | schematic | met on the schematic |
+| cmfb_pm | at least 55 deg | 74.29 to 76.65 (4 values) | 74.96 to 77.9 (4 values) | 71.99 to 74.36 (4 values) | schematic | met on the schematic |
 | power | at most 1.3 mW | 1.084 | not run | not run | schematic | met on the schematic |
 | powerdown | at most 2 uA | not run | not run | 1.231 | schematic | met on the schematic |
-| sndr_typical | at least 62 dB | 56.48 to 59.58 (6 values) | not run | not run | schematic; model fed with this corner's block runs | missed on the schematic (stretch) |
-| sndr_jitter | at least 56 dB | 53.84 to 59.87 (6 values) | 53.35 to 59.42 (6 values) | 52.2 to 58.86 (6 values) | schematic; model fed with this corner's block runs | missed on the schematic (stretch) |
-| tran_sndr | at least 56 dB | 57.08 | not run | not run | schematic | met on the schematic |
+| sndr_typical | at least 62 dB | 56.37 to 59.56 (6 values) | not run | not run | schematic; model fed with this corner's block runs | missed on the schematic (stretch) |
+| sndr_jitter | at least 56 dB | 54.19 to 59.51 (6 values) | 53.86 to 59.2 (6 values) | 52.96 to 58.77 (6 values) | schematic; model fed with this corner's block runs | missed on the schematic (stretch) |
+| tran_sndr | at least 56 dB | 56.61 | not run | not run | schematic | met on the schematic |
 | tran_dc | at most 6 %FS | 2.187 to 2.969 (2 values) | 2.969 | 1.406 to 2.187 (2 values) | schematic | met on the schematic |
-| model_agreement | at most 3 %FS | 0.781 | 0.781 to 1.562 (2 values) | 0.781 | schematic; model against transistors | met on the schematic |
+| model_agreement | at most 3 %FS | 0.781 to 1.562 (2 values) | 0.781 to 2.344 (2 values) | 0.781 | schematic; model against transistors | met on the schematic |
 | bias_start | at most 500 ns | 0 to 34.47 (2 values) | 0 to 39.74 (2 values) | 0 to 29.83 (2 values) | schematic | met on the schematic |
-| delay_spread_mismatch | at most 25 ps | 0.92 to 17.08 (24 values) | not run | not run | schematic, 8 mismatch samples at tt | met on the schematic |
-| sndr_mismatch | at least 56 dB | 53.74 to 59.24 (24 values) | not run | not run | schematic, 8 mismatch samples at tt; model fed with this corner's block runs | missed on the schematic |
+| delay_spread_mismatch | at most 25 ps | 2.41 to 27.52 (24 values) | not run | not run | schematic, 8 mismatch samples at tt | missed on the schematic |
+| sndr_mismatch | at least 56 dB | 53.03 to 58.66 (24 values) | not run | not run | schematic, 8 mismatch samples at tt; model fed with this corner's block runs | missed on the schematic |
 | decim_bench | at most 0 words | 0 | not run | not run | logic | met |
 | decim_reset | at most 0 bits | 0 | not run | not run | logic | met |
 | decim_setup | at least 0 ns | 0.5267 | not run | not run | logic | met |
 | decim_hold | at least 0 ns | 0.1547 | not run | not run | logic | met |
 | decim_route | at most 0 violations | 0 | not run | not run | logic | met |
 | rccal_error | within 3 % | -0.0003916 to -0.000126 (2 values) | -0.6349 to -0.02752 (2 values) | 0.3071 to 0.6656 (2 values) | schematic | met on the schematic |
-| dac1_rise_fall | at most 10 ps | 3.65 | 4.67 | 2.54 | schematic | met on the schematic |
-| dac1_rise_fall_mismatch | at most 10 ps | 0.55 to 6.83 (8 values) | not run | not run | schematic, 8 mismatch samples at tt | met on the schematic |
+| dac1_rise_fall | at most 10 ps | 3.65 | 4.68 | 2.54 | schematic | met on the schematic |
+| dac1_rise_fall_mismatch | at most 10 ps | 2.07 to 8.43 (8 values) | not run | not run | schematic, 8 mismatch samples at tt | met on the schematic |
 | rccal_error_mismatch | within 3 % | -0.2383 to 0.5688 (16 values) | not run | not run | schematic, 8 mismatch samples at tt | met on the schematic |
-| loop_rc | within 3 % | 0.106 to 1.02 (4 values) | -0.653 to 1.259 (4 values) | 0.046 to 1.412 (4 values) | schematic | met on the schematic |
+| loop_rc | within 3 % | 0.18 to 1.085 (4 values) | -0.574 to 1.338 (4 values) | 0.119 to 1.466 (4 values) | schematic | met on the schematic |
+| startup_ramp | at most 500 ns | 452.5 | 452.5 | 452.5 | schematic | met on the schematic |
 | frontend_noise | at most 100 uV | 68.7 to 106.7 (2 values) | 65.4 to 100.6 (2 values) | 70 to 108.6 (2 values) | schematic | missed on the schematic |
-| frontend_hd3 | at most -66 dBc | -92.86 to -86.42 (2 values) | -73.46 to -73.02 (2 values) | -70.54 to -70.53 (2 values) | schematic | met on the schematic |
-| model_pulse | at most 2 % | 0.181 to 0.898 (2 values) | 0.803 to 1.323 (2 values) | 0.193 to 1.195 (2 values) | schematic; model fed with this corner's block runs | met on the schematic |
-| model_tran | within 1 dB | 0.21 | not run | not run | schematic; model against transistors | met on the schematic |
-| sndr_duty | at least 56 dB | 55.3 to 60 (12 values) | 53.67 to 59.43 (12 values) | 53.68 to 59.33 (12 values) | schematic; model fed with this corner's block runs | missed on the schematic |
-| loop_coefficients | at most 5 % | 1.9 | not run | not run | schematic; fitted from the transistors' pulse response | met on the schematic |
+| frontend_hd3 | at most -66 dBc | -92.98 to -86.53 (2 values) | -73.47 to -72.98 (2 values) | -70.53 to -70.52 (2 values) | schematic | met on the schematic |
+| model_pulse | at most 2 % | 0.16 to 0.911 (2 values) | 0.713 to 1.416 (2 values) | 0.154 to 1.094 (2 values) | schematic; model fed with this corner's block runs | met on the schematic |
+| model_tran | within 1 dB | 1.09 | not run | not run | schematic; model against transistors | missed on the schematic |
+| sndr_duty | at least 56 dB | 55.39 to 59.35 (12 values) | 53.58 to 59.78 (12 values) | 53.54 to 60.04 (12 values) | schematic; model fed with this corner's block runs | missed on the schematic |
+| loop_coefficients | at most 5 % | 2.7 | not run | not run | schematic; fitted from the transistors' pulse response | met on the schematic |
 
 `signoff/pipsa_comparator.toml`:
 

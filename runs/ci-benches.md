@@ -1,5 +1,52 @@
 # CPU time of every bench in a whole CI run
 
+## Run of commit 21c1d4e
+
+A clean clone of commit 21c1d4e (the startup_ramp bench and row, the
+reset nfet in pipsa_intcap and the CMFB hold boost) in a folder from
+`mktemp -d`, run with `.ci/run` and an empty HOME on this project's 8-core
+machine, started at 01:57 on 2026-12-26 with nothing else simulating beside
+it. It ended with exit 1 after 111.1 minutes of wall time and 775.2 CPU
+minutes (bash's `time`, 771.6 user and 3.6 system). The three drawn cells
+gave SIGNOFF PASS. The modulator gave SIGNOFF FAIL, because two rows that
+had held in the earlier runs missed and were not on the pending list (they
+are now, and no CI run has been made since):
+
+| Row | Figure in this run | Earlier runs |
+|---|---|---|
+| delay_spread_mismatch | 2.41 to 27.52 ps over 24 values, 27.52 ps at tt sample 3 and 25.06 ps at sample 8 (limit 25 ps) | 0.92 to 17.08 ps (47a75ac and the runs since) |
+| model_tran | 1.09 dB (tran 56.61 dB, records 59.78, 53.90, 57.43 and 57.46 dB; model 57.71 dB) (limit 1 dB) | 0.21 dB (47a75ac), -0.46 dB (82ff9c2) |
+
+The delay bench's sample 3 was run again outside CI on the same
+header.spice and cells.spice, with signoff's ngspice start-up file (HOME
+set to the run's spice folder, so HSPICE compatibility is on as in CI):
+it read the CI figures again (trip points -57.50 and 30.52 mV, spread 4.56,
+27.52 and 10.94 ps, DAC2's rise against fall 25.95 ps). With the new reset
+nfet taken out of pipsa_intcap in the same cells.spice it read 4.98, 15.68
+and 10.57 ps (trip points -31.50 and 55.71 mV), within the earlier runs'
+range. The nfet is off in that bench (rst low), but pipsa_intcap's C2 copy
+comes before the comparator in the bench's deck, so the added device moves
+every later device's mismatch draw: the sample is a new one, and it shows a
+comparator and DAC mismatch that the circuit does not hold within 25 ps.
+Runs of the same sample without the start-up file read other figures
+(0.55, 11.10 and 21.60 ps), so these reruns need it.
+The cause of model_tran's miss has not been found. tran's records start
+from the reset state, which the hold boost now leaves settled, and earlier
+runs showed the model's figure moving by up to 2 dB with its start state
+(`runs/model-tran.md`).
+
+signoff gave the spec check 5823 s and the fault check 770 s; the faults
+stood as before (4 of 5 caught, retime_on_comparator_edge the listed
+miss). The startup_ramp bench read 452.5 ns at every corner and both
+signs, with cpu_s 843.0, 897.9 and 796.1 s at tt, ss_cold and ff_hot; it
+started about 90 minutes in, after the model bench, and the spec check
+ended with it. tran printed cpu_s 13254 s and agree 2510 to 2801 s a
+record. The other listed misses moved within a tenth of their figures
+(sndr 54.03 dB at ff_hot against 53.46 dB, sndr_mismatch 53.03 dB against
+53.74 dB, frontend_noise 108.6 uV at ff_hot, 3.05 kHz to 3.125 MHz, as
+before, sndr_duty 53.54 dB against 53.67 dB; every SNDR from the model at
+-4 dBFS with noise and distortion in band up to f_B).
+
 ## Run of commit 41eb8d3
 
 A clean clone of commit 41eb8d3 (records and documents only against

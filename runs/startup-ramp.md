@@ -32,6 +32,17 @@ only the error over 420 kOhm (about 1.4 uA for 0.6 V, by hand), so x1
 comes down at 4 to 8 mV/ns and then with a time constant near 50 ns. x1 reaches VCM 150 to 250 ns after
 RDY.
 
+## The bench in the whole CI run of 21c1d4e
+
+| Corner | startup_ns (+0.3, -0.3 FS) | x1 differential at RDY, mV | x2 differential, mV | x1 CM against VCM, mV | x2 CM against VCM, mV |
+|---|---|---|---|---|---|
+| tt | 452.5, 452.5 | +37.3, +14.9 | +6.9, +6.3 | +4.7, +6.7 | -18.8, -18.1 |
+| ss_cold | 452.5, 452.5 | +6.4, -48.0 | -19.5, -25.7 | +10.3, +11.8 | -35.8, -36.5 |
+| ff_hot | 452.5, 452.5 | -16.2, -31.7 | -5.1, -5.3 | +6.9, +7.2 | -16.3, -17.2 |
+
+That run ended with exit 1 on two other rows, delay_spread_mismatch and
+model_tran (`runs/ci-benches.md`).
+
 ## Attempts
 
 All deck copies at ss_cold, +0.3 FS.
