@@ -542,7 +542,10 @@ model_tran missed after the CMFB hold boost (1.09 dB against 1 dB).
    In the clean-clone CI run of 21c1d4e tran read 56.61 dB on transistors
    at tt (record 1 at 53.90 dB) and the model 57.71 dB, both at 200 MHz
    with noise and distortion in band up to f_B. The records now start from
-   a settled reset state. The cause is not yet found.
+   a settled reset state. With the hold port tied to VSS the same circuit
+   reads -0.82 dB, and the circuit before the change -0.46 dB
+   (``runs/ci-benches.md``), so the miss comes with the new start state of
+   every record. Not yet mended.
 
 a1 of the loop was 5% under its solved value at tt.
    The model bench fits the loop's elements from its sampled pulse

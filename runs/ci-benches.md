@@ -30,10 +30,19 @@ every later device's mismatch draw: the sample is a new one, and it shows a
 comparator and DAC mismatch that the circuit does not hold within 25 ps.
 Runs of the same sample without the start-up file read other figures
 (0.55, 11.10 and 21.60 ps), so these reruns need it.
-The cause of model_tran's miss has not been found. tran's records start
-from the reset state, which the hold boost now leaves settled, and earlier
-runs showed the model's figure moving by up to 2 dB with its start state
-(`runs/model-tran.md`).
+tran was then run alone at tt (`signoff sim`, two worktrees side by side):
+
+| Circuit | tran_sndr, dB | model, dB | model_difference_db | records, dB |
+|---|---|---|---|---|
+| 5cd924f, before the change | 57.56 | 57.10 | -0.46 | 57.97, 58.23, 57.32, 56.86 |
+| 21c1d4e with the CMFB hold port tied to VSS (reset nfet kept) | 57.48 | 56.66 | -0.82 | 57.31, 56.21, 56.99, 60.47 |
+| 21c1d4e, this CI run | 56.61 | 57.71 | 1.09 | 59.78, 53.90, 57.43, 57.46 |
+
+All at 200 MHz, -4 dBFS, noise and distortion in band up to f_B. The miss
+comes with the hold boost, which changes the state from which every record
+and the model's start states leave the hold. The single records spread by
+up to 4 dB, so the row moves by about a decibel with a small change of the
+start; it is not yet mended.
 
 signoff gave the spec check 5823 s and the fault check 770 s; the faults
 stood as before (4 of 5 caught, retime_on_comparator_edge the listed
