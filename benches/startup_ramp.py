@@ -10,7 +10,7 @@ RAMP = 200e-9
 # EN's 50% point, 100 ns after the ramp ends
 ENABLE_AT = RAMP + 100e-9 + 50e-12
 # windows read up to 900 ns after enable, and one period to read the last decision
-STOP = ENABLE_AT + 900e-9 + 5e-9
+STOP = ENABLE_AT + 900e-9 + bench.period_of(1)
 FINAL_FROM = STOP - 100e-9
 INPUTS = {"positive": 0.3, "negative": -0.3}
 NODES = ["x1p", "x1n", "x2p", "x2n", "qp", "qn"]
@@ -18,13 +18,9 @@ SAVES = ["v(dout)", "v(rdy)", "i(vprobe)", "v(xdut.vcm)"] + [f"v(xdut.{node})" f
 
 
 def deck(signoff, root, value):
-    root = pathlib.Path(root).resolve()
     lines = [
         f"* start-up after a supply ramp, {value:+.1f} of full scale",
-        f".include {signoff.header}",
-        f".include {signoff.netlist}",
-        f".include {root / 'netlist' / 'pipsa_mod2.spice'}",
-        f".include {root / 'benches' / 'reference.spice'}",
+        *bench.modulator_includes(signoff, root),
         "* supplies and bandgap from 0 V",
         f"vdda vdda 0 pwl(0 0 {RAMP:.3e} {signoff.vdd})",
         f"vddd vddd 0 pwl(0 0 {RAMP:.3e} {signoff.vddd})",

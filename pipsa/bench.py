@@ -75,16 +75,19 @@ def largest_step(range_):
     return period / 5 if range_ == 0 else period / 20
 
 
+def modulator_includes(signoff, root):
+    """The kit, the cells, the modulator and the bench's reference, as .include lines."""
+    root = pathlib.Path(root).resolve()
+    return [f".include {signoff.header}", f".include {signoff.netlist}",
+            f".include {root / 'netlist' / 'pipsa_mod2.spice'}", f".include {root / 'benches' / 'reference.spice'}"]
+
+
 def modulator_deck(signoff, root, range_, stop, sources, saves, title="whole modulator"):
     """A deck of the whole modulator with the bench's reference, clock and supplies."""
     period = period_of(range_)
-    root = pathlib.Path(root).resolve()
     lines = [
         f"* {title}",
-        f".include {signoff.header}",
-        f".include {signoff.netlist}",
-        f".include {root / 'netlist' / 'pipsa_mod2.spice'}",
-        f".include {root / 'benches' / 'reference.spice'}",
+        *modulator_includes(signoff, root),
         f"vdda vdda 0 {signoff.vdd}",
         f"vddd vddd 0 {signoff.vddd}",
         "xref iref vdda 0 bench_iref",
