@@ -11,7 +11,7 @@ import numpy as np
 
 from benches import delay as delay_bench
 from benches import tran
-from pipsa import bench, ideal, loop, model, ngspice, pulse
+from pipsa import bench, ideal, loop, model, ngspice, pulse, shared
 from pipsa.frontend import band_rms
 from pipsa.sndr import MeasurementError, check_pair
 
@@ -193,12 +193,8 @@ class Decision:
     resolution: float
 
 
-def run_decision(signoff, root, period):
-    """Trip points once, then the delay tables, through the delay bench's own session.
-
-    The bench runs at 200 MHz; the flip-flop takes the falling edge, so at another period every
-    delay moves by the change in half a period.
-    """
+def decision_tables(signoff):
+    """Trip points once, then the delay tables, through the delay bench's own session at 200 MHz."""
     folder = signoff.folder / "delay"
     folder.mkdir(parents=True, exist_ok=True)
     deck = delay_bench.write_deck(folder, signoff.header, signoff.netlist)
@@ -206,9 +202,19 @@ def run_decision(signoff, root, period):
     try:
         runner = delay_bench.Bench(session)
         after_zero, after_one = delay_bench.trip_points(runner, TABLE_STEP)
-        rising, falling = delay_bench.tables(runner, after_zero, after_one, signoff.vddd, TABLE_STEP)
+        return delay_bench.tables(runner, after_zero, after_one, signoff.vddd, TABLE_STEP)
     finally:
         session.close()
+
+
+def run_decision(signoff, root, period):
+    """The delay tables at this period, from one run of decision_tables for both ranges.
+
+    The flip-flop takes the falling edge, so at another period than the tables' every delay moves
+    by the change in half a period.
+    """
+    rising, falling = shared.once(signoff, root, "decision",
+                                  lambda folder: decision_tables(dataclasses.replace(signoff, folder=folder)))
     magnitudes = list(delay_bench.MAGNITUDES)
     shift = (period - delay_bench.PERIOD) / 2
     delays = {}
@@ -538,17 +544,22 @@ def characterise(signoff, root=None, noise=True, densities=None, noise_folder=No
     root = pathlib.Path(root or pathlib.Path.cwd()).resolve()
     period = bench.period_of(signoff.range)
 
+    def in_folder(run):
+        return lambda folder: run(dataclasses.replace(signoff, folder=folder), root)
+
+    # Benches at the same corner and range share these runs; Gm1's sweep is the same at both ranges.
     def blocks():
         decision = run_decision(signoff, root, period)
-        gm1 = run_gm1(signoff, root)
-        switch = run_switch(signoff, root, period)
+        gm1 = shared.once(signoff, root, "gm1", in_folder(run_gm1))
+        switch = shared.once(signoff, root, "switch", lambda folder: run_switch(
+            dataclasses.replace(signoff, folder=folder), root, period), signoff.range)
         if not noise:
             return decision, gm1, switch, 0.0, (np.array([]), np.array([]), np.array([]))
-        jitter = run_jitter(signoff, root)
+        jitter = shared.once(signoff, root, "jitter", in_folder(run_jitter), signoff.range)
         return decision, gm1, switch, jitter, front_end_noise(signoff, densities, noise_folder)
 
     with ThreadPoolExecutor(max_workers=2) as pool:
-        pulse_future = pool.submit(run_pulse, signoff, root)
+        pulse_future = pool.submit(shared.once, signoff, root, "pulse", in_folder(run_pulse), signoff.range)
         blocks_future = pool.submit(blocks)
         waves, baseline, changed, change = pulse_future.result()
         decision, (gm1_input, gm1_current), switch, jitter, (frequencies, input_noise, dac_noise) = \

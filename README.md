@@ -72,7 +72,8 @@ schematics. Sign-off labels every figure of the modulator's configuration
 "schematic", since it is not a drawn cell of its own, so the Source column
 says schematic there although the three drawn cells were extracted in that
 run. The model rows come from the real-number model, fed with block runs
-that its bench makes at the same corner (`doc/datasheet.md` says which), so
+at the same corner, made once in a run for every bench that reads them
+(`doc/datasheet.md` says which), so
 their Source reads schematic too. The datasheet holds the same table with
 its curves.
 

@@ -116,13 +116,17 @@ A cell with several values holds both ranges, several tones or the mismatch
 samples that the row names. The model rows (sndr, sndr_typical,
 sndr_jitter, sndr_mismatch, sndr_duty, model_pulse, model_agreement and
 model_tran) come from the real-number model (`model/pipsa_mod2.sv`) fed with
-block runs made by the same bench at the same corner: the loop's sampled
+block runs at the same corner: the loop's sampled
 pulse response on the whole modulator (schematic blocks, with the extracted
 comparator, flip-flop and DAC unit), the delay tables of the extracted core,
 Gm1's transfer curve, the capacitance of the DAC switch nodes (which take
 charge from x1 and x2 at each DAC edge, in proportion to the integrator's
 voltage), the front end's .noise and an estimate of the clock buffer's
-jitter from .noise. Sign-off labels them "schematic" because the
+jitter from .noise. In one sign-off run each block run is made once for
+equal cells, corner and range and read by every bench that needs it (the
+delay tables and Gm1's curve once for both ranges), so the model, agree and
+tran benches at one corner feed their models the same runs. Sign-off labels
+them "schematic" because the
 modulator is not a drawn cell. Every SNDR counts noise and distortion in
 band (up to f_B). The front end's noise in the model and in tran is an
 estimate from .noise, not a periodic noise analysis.

@@ -142,3 +142,24 @@ else on the machine, schematic with the three drawn cells extracted):
 bypass moves the figure by 0.2 dB, well inside the scatter, so the drop
 from 57.84 dB belongs to the new R0 or to chance, not to bypass. In-band
 HD3 near -59 dBc in both runs is now close to what limits tran_sndr.
+
+# Block runs shared between benches
+
+The model, agree and tran benches each fed their models with their own block
+runs: at one corner and range the model bench and agree made the same two
+pulse runs, delay session, Gm1 sweep and switch run, and tran at tt repeated
+the model bench's runs at tt, 200 MHz, so 21 sets were run where 14 differ.
+The delay tables and Gm1's curve do not depend on the range, so 11 of the 21
+delay sessions differ. pipsa/shared.py now runs each once a sign-off run, in
+the run's `blocks` folder, keyed by the corner's header and the cells
+without their comment lines and the range parameter, the project's netlists
+and the range where the run reads it; the other benches wait for it and read
+its result, and a bench folder names the run it read in `<block>.shared`.
+
+The model bench at tt, both ranges, `signoff sim signoff/pipsa.toml model
+--corner tt --samples 0` on 2026-12-26, before and after: every printed
+figure the same at both ranges; one delay session (93.5 CPU-s) and one Gm1
+sweep where there were two. In the clean-clone CI run of 21c1d4e a
+characterisation cost about 300 CPU-s under load besides its pulse runs of
+about 100 to 130 CPU-s each, so agree's six and tran's one shared sets and
+the three shared delay sessions are expected to save 40 to 55 CPU minutes.
