@@ -26,7 +26,7 @@ sim: install
 	signoff sim $(CONFIG) tran --corner $(CORNER)
 	$(PYTHON) -m pipsa.plots spectrum build/signoff/pipsa.sim.tran/spec/tran/$(CORNER)/bits.npy doc/spectrum_tran.png
 
-# the model at tt, 200 MHz, from the parameters that a model bench run left (a minute of Icarus)
+# the model at tt, 200 MHz, from the parameters that a model bench run left (a second of Verilator after its build)
 MODEL_PARAMETERS ?= model/parameters/tt_200mhz.json
 model: install
 	$(PYTHON) -m pipsa.model --parameters $(MODEL_PARAMETERS)

@@ -1,10 +1,16 @@
-"""Parameters and runs of the real-number SystemVerilog model of the loop (Icarus)."""
+"""Parameters and runs of the real-number SystemVerilog model of the loop (Verilator, or Icarus to compare)."""
 
 import argparse
+import fcntl
+import functools
+import hashlib
 import json
 import math
 import pathlib
+import resource
+import shutil
 import subprocess
+import tempfile
 from dataclasses import dataclass, fields
 
 import numpy as np
@@ -14,9 +20,21 @@ from pipsa.ngspice import SimulationError
 from pipsa.sndr import MeasurementError
 
 FULL_SCALE = 0.4
-SOURCES = [pathlib.Path(__file__).resolve().parent.parent / "model" / name
-           for name in ("pipsa_mod2.sv", "pipsa_mod2_tb.sv")]
-EXECUTABLE = "pipsa_mod2_tb.vvp"
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+SOURCES = [ROOT / "model" / name for name in ("pipsa_mod2.sv", "pipsa_mod2_tb.sv")]
+BUILD_FOLDER = ROOT / "build" / "model"
+TOP = "pipsa_mod2_tb"
+ICARUS_EXECUTABLE = "pipsa_mod2_tb.vvp"
+SIMULATORS = ("verilator", "icarus")
+# Verilator's warnings stay fatal, since most of them mark a construct that it reads otherwise than
+# Icarus. Two are expected: the model drives the clock and dout by delayed non-blocking assignments
+# from its initial block (INITIALDLY), and its delays are computed, so Verilator keeps its handling
+# of #0 (ZERODLY). Fused multiply-adds would round otherwise than Icarus, so the compiler may not
+# contract them.
+VERILATOR_OPTIONS = ["--binary", "--timing", "--top-module", TOP, "-o", TOP, "-Wno-INITIALDLY", "-Wno-ZERODLY",
+                     "-j", "2", "-CFLAGS", "-ffp-contract=off", "-MAKEFLAGS", "OPT_FAST=-O3",
+                     "-MAKEFLAGS", "OPT_GLOBAL=-O3"]
+FAILURE_MARKS = ("FATAL", "ERROR", "%Fatal", "%Error")
 DELAY_NAMES = ("dac1_rise", "dac1_fall", "dac2_rise", "dac2_fall", "dac0_rise", "dac0_fall")
 LIST_NAMES = ("gm1_input", "gm1_current", "delay_magnitudes", "noise_frequencies", "input_noise", "dac_noise")
 
@@ -118,11 +136,11 @@ def write(parameters, path):
     pathlib.Path(path).write_text("\n".join(lines) + "\n")
 
 
-def compile_model(folder):
+def compile_icarus(folder):
     """The bench's vvp file in folder, compiled once and again only when a source is newer."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    executable = folder / EXECUTABLE
+    executable = folder / ICARUS_EXECUTABLE
     if executable.exists() and all(executable.stat().st_mtime >= source.stat().st_mtime for source in SOURCES):
         return executable
     try:
@@ -134,6 +152,64 @@ def compile_model(folder):
         executable.unlink(missing_ok=True)
         raise SimulationError(f"iverilog failed:\n{result.stdout}{result.stderr}")
     return executable
+
+
+# once a process, since the Perl wrapper takes 0.1 s, half a 2^16-period record
+@functools.cache
+def _verilator_version(tool):
+    result = subprocess.run([tool, "--version"], capture_output=True, text=True)
+    if result.returncode != 0 or not result.stdout.strip():
+        raise SimulationError(f"{tool} --version failed:\n{result.stdout}{result.stderr}")
+    return result.stdout.strip()
+
+
+def build():
+    """The bench's Verilator executable, built once for each content of the sources, options and Verilator.
+
+    It stands in BUILD_FOLDER under a hash of those; the first caller builds it in a temporary
+    folder under a lock and renames that into place, and callers that come meanwhile wait for it.
+    """
+    tool = shutil.which("verilator")
+    if tool is None:
+        raise SimulationError("verilator is not installed")
+    digest = hashlib.sha256(_verilator_version(tool).encode())
+    digest.update("\0".join(VERILATOR_OPTIONS).encode())
+    for source in SOURCES:
+        try:
+            digest.update(source.read_bytes())
+        except OSError as error:
+            raise SimulationError(f"model source unreadable: {error}") from error
+    folder = BUILD_FOLDER / digest.hexdigest()[:16]
+    executable = folder / TOP
+    if executable.exists():
+        return executable
+    BUILD_FOLDER.mkdir(parents=True, exist_ok=True)
+    with open(BUILD_FOLDER / f"{folder.name}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if executable.exists():
+            return executable
+        work = pathlib.Path(tempfile.mkdtemp(prefix=f"{folder.name}.", dir=BUILD_FOLDER))
+        try:
+            result = subprocess.run([tool, *VERILATOR_OPTIONS, "-Mdir", str(work), *map(str, SOURCES)],
+                                    capture_output=True, text=True)
+            if result.returncode != 0 or not (work / TOP).exists():
+                raise SimulationError(f"verilator failed ({result.returncode}):\n{result.stdout}{result.stderr}")
+            # readable by every user, which mkdtemp's folder is not
+            work.chmod(0o755)
+            work.rename(folder)
+        finally:
+            shutil.rmtree(work, ignore_errors=True)
+    return executable
+
+
+def _command(simulator, folder):
+    if simulator == "verilator":
+        return [str(build())]
+    if simulator == "icarus":
+        if shutil.which("vvp") is None:
+            raise SimulationError("vvp is not installed")
+        return ["vvp", "-n", str(compile_icarus(folder))]
+    raise MeasurementError(f"simulator {simulator!r} is not one of {', '.join(SIMULATORS)}")
 
 
 def _noise_file(parameters, count, path, given=None):
@@ -162,10 +238,11 @@ def _noise_file(parameters, count, path, given=None):
     return path
 
 
-def _simulate(parameters, folder, count, arguments, noise_records=None):
+def _simulate(parameters, folder, count, arguments, noise_records=None, simulator="verilator"):
     """Runs the bench for count sampling instants and returns the lines of its output file."""
     folder = pathlib.Path(folder)
-    executable = compile_model(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    command = _command(simulator, folder)
     parameter_path = folder / "parameters.txt"
     output_path = folder / "output.txt"
     write(parameters, parameter_path)
@@ -174,12 +251,9 @@ def _simulate(parameters, folder, count, arguments, noise_records=None):
     noise_path = _noise_file(parameters, count, folder / "noise.txt", noise_records)
     if noise_path is not None:
         arguments.append(f"+noise={noise_path}")
-    try:
-        result = subprocess.run(["vvp", "-n", str(executable)] + arguments, capture_output=True, text=True)
-    except FileNotFoundError as error:
-        raise SimulationError("vvp is not installed") from error
-    if result.returncode != 0 or "FATAL" in result.stdout or "ERROR" in result.stdout:
-        raise SimulationError(f"vvp failed ({result.returncode}):\n{result.stdout}{result.stderr}")
+    result = subprocess.run(command + arguments, capture_output=True, text=True)
+    if result.returncode != 0 or any(mark in result.stdout + result.stderr for mark in FAILURE_MARKS):
+        raise SimulationError(f"{simulator} failed ({result.returncode}):\n{result.stdout}{result.stderr}")
     if not output_path.exists():
         raise SimulationError(f"the model wrote no {output_path.name}:\n{result.stdout}{result.stderr}")
     lines = output_path.read_text().split("\n")[:-1]
@@ -189,12 +263,13 @@ def _simulate(parameters, folder, count, arguments, noise_records=None):
 
 
 def run(parameters, periods, folder, amplitude=None, cycles=None, phase=0.0, dc=None, settle=64, noise_records=None,
-        x1_start=0.0, levels=None):
+        x1_start=0.0, levels=None, simulator="verilator"):
     """Decisions (+-1) of the model for a tone (amplitude in full-scale units, cycles a record), a DC
     input, or levels, one full-scale input a period over the settle + periods sampling periods.
 
     noise_records, where given, are v_noise and n_dac at each of the settle + periods sampling
     instants, in place of noise drawn from the parameters' densities. x1_start is x1 at time 0, V.
+    simulator is one of SIMULATORS; both write the same output file.
     """
     if sum(given is not None for given in (amplitude, dc, levels)) != 1 or (amplitude is not None and cycles is None):
         raise MeasurementError("give one of amplitude and cycles, dc, or levels")
@@ -220,7 +295,7 @@ def run(parameters, periods, folder, amplitude=None, cycles=None, phase=0.0, dc=
     if not math.isfinite(x1_start):
         raise MeasurementError(f"x1_start {x1_start!r} is not finite")
     arguments.append(f"+x1_start={x1_start:.12e}")
-    lines = _simulate(parameters, folder, count, arguments, noise_records)
+    lines = _simulate(parameters, folder, count, arguments, noise_records, simulator)
     try:
         decisions = np.array([int(line) for line in lines], dtype=float)
     except ValueError as error:
@@ -230,7 +305,7 @@ def run(parameters, periods, folder, amplitude=None, cycles=None, phase=0.0, dc=
     return decisions[settle:]
 
 
-def forced(parameters, decisions, folder, x1_start=0.0):
+def forced(parameters, decisions, folder, x1_start=0.0, simulator="verilator"):
     """q, x1 and x2 at each sampling instant with the DACs driven by the given decisions and no input."""
     decisions = np.asarray(decisions, dtype=float)
     if decisions.ndim != 1 or len(decisions) == 0 or not np.all(np.abs(decisions) == 1):
@@ -242,7 +317,7 @@ def forced(parameters, decisions, folder, x1_start=0.0):
     decisions_path = folder / "decisions.txt"
     decisions_path.write_text("".join(f"{int(value)}\n" for value in decisions))
     lines = _simulate(parameters, folder, len(decisions),
-                      [f"+decisions={decisions_path}", f"+x1_start={x1_start:.12e}"])
+                      [f"+decisions={decisions_path}", f"+x1_start={x1_start:.12e}"], simulator=simulator)
     try:
         values = np.array([[float(word) for word in line.split()] for line in lines])
     except ValueError as error:
@@ -263,6 +338,12 @@ def load(path):
         raise MeasurementError(f"{path}: unreadable parameters: {error}") from error
 
 
+def child_cpu():
+    """CPU seconds of this process's waited-for children so far."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def main():
     from pipsa import sndr
 
@@ -270,13 +351,20 @@ def main():
     parser.add_argument("--parameters", help="parameters.json of a model bench run; the ideal loop without it")
     parser.add_argument("--range", type=int, default=1, help="1 for 200 MHz, 0 for 50 MHz (ideal loop only)")
     parser.add_argument("--folder", default="build/model")
+    parser.add_argument("--simulator", choices=SIMULATORS, default="verilator")
     arguments = parser.parse_args()
     parameters = load(arguments.parameters) if arguments.parameters else ideal(arguments.range)
+    if arguments.simulator == "verilator":
+        before = child_cpu()
+        build()
+        # nearly nothing where the executable was built before
+        print(f"build: {child_cpu() - before:.2f} CPU s")
     for index, cycles in enumerate((127, 331, 619)):
+        before = child_cpu()
         decisions = run(parameters, 2 ** 16, pathlib.Path(arguments.folder) / f"tone{index}",
-                        amplitude=10 ** (-4 / 20), cycles=cycles, phase=0.3)
+                        amplitude=10 ** (-4 / 20), cycles=cycles, phase=0.3, simulator=arguments.simulator)
         # noise and distortion counted in band
-        print(f"{cycles} cycles: sndr_db = {sndr.sndr([decisions], 32):.2f}")
+        print(f"{cycles} cycles: sndr_db = {sndr.sndr([decisions], 32):.2f}, {child_cpu() - before:.2f} CPU s")
 
 
 if __name__ == "__main__":

@@ -1,6 +1,7 @@
 import dataclasses
 import math
 import json
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 import pytest
@@ -316,3 +317,90 @@ def test_load_round_trip_and_bad_files(nominal, tmp_path):
     path.write_text(json.dumps({"period": 5e-9}))
     with pytest.raises(MeasurementError):
         model.load(path)
+
+
+# simulators
+
+def test_verilator_executable_is_built_once_for_concurrent_callers(nominal, tmp_path, monkeypatch):
+    monkeypatch.setattr(model, "BUILD_FOLDER", tmp_path / "build")
+    builds = []
+    original = model.subprocess.run
+
+    def counted(command, **options):
+        if "--binary" in command:
+            builds.append(command)
+        return original(command, **options)
+    monkeypatch.setattr(model.subprocess, "run", counted)
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        records = list(pool.map(lambda index: model.run(nominal, 256, tmp_path / f"run{index}", dc=0.2), range(3)))
+    later = model.run(nominal, 256, tmp_path / "later", dc=0.2)
+    assert len(builds) == 1
+    assert all(np.array_equal(record, later) for record in records)
+    assert [path.name for path in (tmp_path / "build").iterdir() if path.is_dir()] == [model.build().parent.name]
+
+
+def garbled_sources(tmp_path):
+    sources = []
+    for source in model.SOURCES:
+        sources.append(tmp_path / source.name)
+        sources[-1].write_text(source.read_text())
+    sources[0].write_text(sources[0].read_text().replace("endmodule", "endmodul"))
+    return sources
+
+
+@pytest.mark.parametrize("case", ["garbled source", "missing source", "missing tool"])
+def test_failed_build_raises(nominal, tmp_path, monkeypatch, case):
+    monkeypatch.setattr(model, "BUILD_FOLDER", tmp_path / "build")
+    if case == "garbled source":
+        monkeypatch.setattr(model, "SOURCES", garbled_sources(tmp_path))
+    elif case == "missing source":
+        monkeypatch.setattr(model, "SOURCES", [tmp_path / "missing.sv", model.SOURCES[1]])
+    else:
+        monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(SimulationError) as raised:
+        model.run(nominal, 64, tmp_path / "run", dc=0.1, settle=0)
+    if case == "garbled source":
+        assert "%Error" in str(raised.value)
+    assert not any(path.is_dir() for path in (tmp_path / "build").glob("*"))
+
+
+@pytest.mark.parametrize("mark", ["%Error: stopped", "%Fatal: stopped"])
+def test_a_run_that_reports_an_error_raises(nominal, tmp_path, monkeypatch, mark):
+    model.build()
+    original = model.subprocess.run
+
+    def marked(command, **options):
+        result = original(command, **options)
+        result.stdout += mark
+        return result
+    monkeypatch.setattr(model.subprocess, "run", marked)
+    with pytest.raises(SimulationError):
+        model.run(nominal, 64, tmp_path, dc=0.1, settle=0)
+
+
+def test_verilator_and_icarus_write_the_same_bytes(nominal, tmp_path):
+    # noise from the densities and clock jitter from $dist_normal, then the forced mode's samples
+    noisy = dataclasses.replace(nominal, jitter_rms=30e-12, seed=7, noise_frequencies=[1e3, 1e9],
+                                input_noise=[1e-7, 1e-7], dac_noise=[1e-6, 1e-6])
+    decisions = np.random.default_rng(1).choice([-1.0, 1.0], size=128)
+    outputs = {}
+    for simulator in model.SIMULATORS:
+        model.run(noisy, 512, tmp_path / simulator / "tone", amplitude=AMPLITUDE, cycles=7, simulator=simulator)
+        model.forced(nominal, decisions, tmp_path / simulator / "forced", simulator=simulator)
+        outputs[simulator] = [(tmp_path / simulator / kind / "output.txt").read_bytes() for kind in ("tone", "forced")]
+    assert outputs["verilator"] == outputs["icarus"]
+    assert len(outputs["verilator"][1].split(b"\n")) == 129
+
+
+def test_unknown_simulator_raises(nominal, tmp_path):
+    with pytest.raises(MeasurementError):
+        model.run(nominal, 64, tmp_path, dc=0.1, settle=0, simulator="xcelium")
+
+
+def test_main_prints_the_figures_and_cpu(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr("sys.argv", ["pipsa.model", "--folder", str(tmp_path)])
+    model.main()
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0].startswith("build: ") and lines[0].endswith(" CPU s")
+    assert [line.split(":")[0] for line in lines[1:]] == ["127 cycles", "331 cycles", "619 cycles"]
+    assert all(float(line.split("sndr_db = ")[1].split(",")[0]) > 50 for line in lines[1:])

@@ -180,7 +180,7 @@ Items not met or not built are listed, with their reasons, in
 
 ## Tools
 
-The project needs ngspice, Icarus Verilog, Yosys, OpenROAD with
+The project needs ngspice, Icarus Verilog, Verilator 5 (for `--timing`), Yosys, OpenROAD with
 OpenROAD-flow-scripts under `FLOW_HOME`, the SKY130 kit under `PDK_ROOT`,
 Python 3 with the packages in `requirements.txt`, and the sign-off command `signoff`, which is
 installed on the machine and is the project's sign-off. Only a last line of
@@ -192,7 +192,7 @@ failed stands in `signoff/pending`.
 | `make test` | installs the Python packages and runs the tests (`python3 -m pytest -q tests`) |
 | `make tables` | rebuilds the gm/ID and delay tables under `build/tables` from ngspice sweeps |
 | `make sim` | the main job: the whole modulator at -4 dBFS at the typical corner on transistors, four 2048-cycle records side by side and the model beside them, printing its figures and writing `doc/spectrum_tran.png`; about 40 minutes of wall time on a machine with four free cores |
-| `make model` | the model at tt, 200 MHz, three tones at -4 dBFS, from `model/parameters/tt_200mhz.json`; about a minute of Icarus |
+| `make model` | the model at tt, 200 MHz, three tones at -4 dBFS, from `model/parameters/tt_200mhz.json`; under a second of Verilator after its build of about 17 CPU s under `build/model`, which is made once for each content of the model's sources; `python3 -m pipsa.model --simulator icarus` runs the same records in Icarus |
 | `make plots` | the datasheet's plots from a sign-off run folder (`RUN=build/signoff/pipsa`) |
 | `make layout` | draws the comparator, flip-flop and DAC unit into `build/gds/CELL.gds` |
 | `make pictures` | redraws `doc/layout_CELL.png` from those GDS files with KLayout |

@@ -103,3 +103,35 @@ a1 and a0 moved by 0.8% and 0.6%. tran_sndr, whose records take the step
 but no delay table, read 56.04 dB against 57.08 dB. At 50 MHz a1 and a0
 stayed within 0.1%. The 200 MHz decks, startup's among them, keep a
 twentieth of a period.
+
+# The model in Verilator
+
+The loop model ran in Icarus, about 50 CPU minutes of vvp in a whole
+sign-off. pipsa/model.py now builds it with Verilator (`verilator --binary
+--timing`, the C++ at -O3 without fused multiply-adds) once for each content
+of its two sources, options and Verilator version, under build/model, and
+runs that executable; Icarus stays behind `--simulator icarus`. Measured on
+2026-12-26 on this project's 8-core machine, which other simulations kept
+nearly full, one run of ours at a time, Verilator 5.046 and Icarus 13.0.
+The records are `python3 -m pipsa.model --parameters
+model/parameters/tt_200mhz.json`, with and without `--simulator icarus`:
+three 2^16-period tones at -4 dBFS with the file's noise records and jitter.
+
+| Item | Figure | Taken |
+|---|---|---|
+| One tone record in vvp | 11.5, 15.1 and 14.4 CPU s for the three tones; 12.8 to 14.5 s in three more runs of the first | before |
+| the same records, Verilator's executable | 0.18 CPU s each, in two runs of the three | yes |
+| Verilator's build from an empty build/model, two make jobs | 17.6 CPU s, once for each content of the sources | |
+| SNDR of the three tones | 58.02, 56.48 and 57.89 dB in both simulators | |
+
+We compared the output files of both simulators byte for byte on the ideal
+loop at 200 MHz and 50 MHz and on model/parameters/tt_200mhz.json, each at
+4096 and at 2^16 periods: a DC input, a tone as the parameters give it, the
+tone without noise and jitter, the tone with noise records, the tone with
+30 ps of clock jitter (`$dist_normal`), stepped levels, and forced random
+decisions (the q, x1 and x2 lines). All 42 records were identical, as were
+the three tones above; at 4096 periods the 21 records were identical with
+Debian's Verilator 5.032 as well. The tests compare one short tone with noise
+and jitter and one forced record on every run. A sign-off's model records
+should now take under a CPU minute beside one build, which no sign-off run
+has measured yet.
