@@ -114,6 +114,9 @@ cwx1n x1n 0 15f
 vi1p x1p i1p 0
 vi1n x1n i1n 0
 {dac1}
+
+* KLU: 9% less CPU than Sparse 1.3 here, the same printed delays (runs/ci-time.md)
+.options klu
 .end
 """
 

@@ -25,8 +25,8 @@ xprobe probe xdut.vbn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.5
 vprobe vprobe probe 0
 rprobe vdda vprobe 10k
 
-* bypass: about a fifth less CPU; figures compared in runs/ci-time.md
-.options method=trap bypass=1
+* bypass: about a fifth less CPU; KLU: a third less than Sparse 1.3 (runs/ci-time.md)
+.options method=trap bypass=1 klu
 .control
 set wr_singlescale
 save v(dout) v(rdy) i(vprobe) v(xdut.t0) v(xdut.t1) v(xdut.t2) v(xdut.t3)

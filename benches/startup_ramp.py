@@ -41,7 +41,7 @@ def deck(signoff, root, value):
         "xprobe probe xdut.vbn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
         "vprobe vprobe probe 0",
         "rprobe vdda vprobe 10k",
-        ".options method=trap bypass=1",
+        ".options method=trap bypass=1 klu",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",

@@ -69,7 +69,7 @@ def largest_step(range_):
 
     A fifth of a period at 50 MHz cut its CPU by 18% with a1 and a0 unchanged; at 200 MHz it saved
     4% but moved the pulse fit's Gm3 and leakages by 15 to 60%, so there it stays a twentieth
-    (runs/cpu.md).
+    (runs/ci-time.md).
     """
     period = period_of(range_)
     return period / 5 if range_ == 0 else period / 20
@@ -98,8 +98,8 @@ def modulator_deck(signoff, root, range_, stop, sources, saves, title="whole mod
         *sources,
         "xdut inp inn iref clk en range dout rdy vdda vddd 0 pipsa_mod2",
         "cdout dout 0 20f",
-        # bypass cuts the CPU by about a fifth; agree and startup figures compared in runs/ci-time.md
-        ".options method=trap bypass=1",
+        # bypass cuts the CPU by about a fifth, KLU by a third against Sparse 1.3 (runs/ci-time.md)
+        ".options method=trap bypass=1 klu",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",

@@ -163,3 +163,43 @@ sweep where there were two. In the clean-clone CI run of 21c1d4e a
 characterisation cost about 300 CPU-s under load besides its pulse runs of
 about 100 to 130 CPU-s each, so agree's six and tran's one shared sets and
 the three shared delay sessions are expected to save 40 to 55 CPU minutes.
+
+# KLU in the transient decks
+
+Under signoff's ngspice start-up file the whole-modulator decks ran on
+Sparse 1.3 (their logs say "Using SPARSE 1.3 as Direct Linear Solver"),
+and `.options klu` selects KLU. Measured on 2026-12-26 on this project's
+8-core machine with agree's deck from the clean-clone CI run of 21c1d4e (tt,
+200 MHz, cut to 400 ns, with `rusage all`):
+
+| Item | Sparse 1.3 | KLU |
+|---|---|---|
+| One run, two side by side | 92.5 CPU s | 61.5 CPU s |
+| of which matrix load, factor, solve | 57.9, 17.9, 7.8 s | 40.3, 8.2, 2.4 s |
+| Iterations, accepted and rejected points | 22662, 4070, 700 | 22607, 4064, 701 |
+| Four runs of each side by side (eight at once) | 92.6 to 106.0 CPU s | 65.4 to 71.5 CPU s |
+| Delay bench at tt, `signoff sim` | 127.2 CPU s | 116.3 CPU s, every printed figure the same |
+
+The two solvers round differently, so x1 differed by tens of microvolts
+through the hold and the first decision that differs came 15 periods
+after RDY, as with any other numeric option (the loop is chaotic at the
+level of single decisions). Every transient deck of the modulator
+(`bench.modulator_deck`, the startup and startup_ramp decks) and the delay
+bench's deck now set KLU; the .noise decks keep Sparse 1.3, since KLU
+breaks .noise. The rows that read those decks, run alone on the same
+circuit with KLU and the shared block runs (`signoff sim`, 2026-12-26):
+
+| Row | With KLU | Clean-clone CI run of 21c1d4e, Sparse 1.3 |
+|---|---|---|
+| tran_sndr, tt (noise and distortion in band up to f_B) | 57.14 dB (records 59.27, 56.43, 57.27, 56.22 dB) | 56.61 dB (59.78, 53.90, 57.43, 57.46 dB) |
+| model_tran, tt | 0.12 dB (model 57.26 dB) | 1.09 dB (model 57.71 dB) |
+| power, tt | 1.0844 mW | |
+| tran_dc and model_agreement, tt, both ranges | 2.187 and 0.781 %FS | 2.969 and 1.562 %FS at 200 MHz |
+| startup and startup_ramp, ss_cold | 452.5 ns, both signs | 452.5 ns |
+| delay_spread, tt | 5.75 ps, every figure as with Sparse 1.3 | |
+
+tran printed cpu_s 7234 s and agree 1420 and 1443 s, with the startup
+benches at ss_cold beside them for 20 of their 39 minutes, against 13254 s
+and 2510 to 2801 s a record in the CI run of 21c1d4e. model_tran's figure
+moves with the records' trajectories, which any numeric change re-draws,
+so its return within 1 dB is not a repair of a cause.
