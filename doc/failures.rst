@@ -545,7 +545,11 @@ model_tran missed after the CMFB hold boost (1.09 dB against 1 dB).
    a settled reset state. With the hold port tied to VSS the same circuit
    reads -0.82 dB, and the circuit before the change -0.46 dB
    (``runs/ci-benches.md``), so the miss comes with the new start state of
-   every record. Not yet mended.
+   every record. The decks then moved from Sparse 1.3 to KLU, which rounds
+   otherwise and so re-draws every record's trajectory: in the clean-clone
+   CI run of 48dec31 tran read 57.14 dB and the model 57.26 dB (0.12 dB).
+   The row holds again, but no cause was mended; the figure moves by about
+   a decibel with any change of the records' start.
 
 a1 of the loop was 5% under its solved value at tt.
    The model bench fits the loop's elements from its sampled pulse
@@ -610,6 +614,20 @@ A delay bench ran out of its 20 minutes behind eight long records.
    taken out again. The time-outs of the benches that wait for those slots
    are now at least 45 minutes of wall time, since a bench of a few CPU
    minutes may wait half an hour for a slot.
+
+CI ran past its 120 minutes after the start-up-ramp bench came in.
+   The clean-clone run of 21c1d4e took 111.1 minutes and 775 CPU minutes on
+   this project's 8-core machine, and on the CI machine the same benches
+   were stopped at 120 minutes. The machine was full through the whole spec
+   check, so only less CPU could shorten it. Three cuts went in. Under
+   signoff's start-up file ngspice had solved every deck with Sparse 1.3;
+   KLU takes a third less CPU on the whole modulator. The loop model ran in
+   Icarus at 11 to 15 CPU seconds a 2^16-period record; Verilator's build
+   of the same sources writes the same bytes in 0.18 s. The model, agree and
+   tran benches each made their own block runs, 21 sets where 14 differ;
+   each is now made once a run and read by the others. The clean-clone run
+   of 48dec31 took 55.5 minutes and 369 CPU minutes (``runs/ci-time.md``,
+   ``runs/cpu.md``, ``runs/ci-benches.md``).
 
 A larger time step at 200 MHz moved the pulse fit's small elements.
    The same run took a largest step of a fifth of a period in every

@@ -90,26 +90,26 @@ at 200 MHz, 763 Hz at 50 MHz) to f_B, with DAC1 steered all one way.
 
 <!-- results: written by python3 -m pipsa.results from a sign-off run; edit the generator, not the table -->
 
-From the whole CI run of commit 21c1d4e on a clean clone, 2026-12-26 (modulator; that run ended SIGNOFF FAIL on delay_spread_mismatch and model_tran), and the signoff run of each drawn cell's configuration in the same CI run.
+From the whole CI run of commit 48dec31 on a clean clone, 2026-12-26 (modulator), and the signoff run of each drawn cell's configuration in the same CI run.
 
 `signoff/pipsa.toml`:
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Sign-off |
 |---|---|---|---|---|---|---|
-| sndr | at least 56 dB | 56.37 to 59.56 (6 values) | 54.43 to 59.99 (6 values) | 54.03 to 59.16 (6 values) | schematic; model fed with this corner's block runs | missed on the schematic |
+| sndr | at least 56 dB | 56.22 to 59.88 (6 values) | 54.92 to 59.72 (6 values) | 53.9 to 59.59 (6 values) | schematic; model fed with this corner's block runs | missed on the schematic |
 | delay_spread | at most 25 ps | 4 to 5.75 (3 values) | 5.15 to 5.98 (3 values) | 2.65 to 10.88 (3 values) | schematic | met on the schematic |
 | startup | at most 500 ns | 452.5 | 452.5 | 452.5 | schematic | met on the schematic |
 | cmfb_pm | at least 55 deg | 74.29 to 76.65 (4 values) | 74.96 to 77.9 (4 values) | 71.99 to 74.36 (4 values) | schematic | met on the schematic |
 | power | at most 1.3 mW | 1.084 | not run | not run | schematic | met on the schematic |
 | powerdown | at most 2 uA | not run | not run | 1.231 | schematic | met on the schematic |
-| sndr_typical | at least 62 dB | 56.37 to 59.56 (6 values) | not run | not run | schematic; model fed with this corner's block runs | missed on the schematic (stretch) |
-| sndr_jitter | at least 56 dB | 54.19 to 59.51 (6 values) | 53.86 to 59.2 (6 values) | 52.96 to 58.77 (6 values) | schematic; model fed with this corner's block runs | missed on the schematic (stretch) |
-| tran_sndr | at least 56 dB | 56.61 | not run | not run | schematic | met on the schematic |
-| tran_dc | at most 6 %FS | 2.187 to 2.969 (2 values) | 2.969 | 1.406 to 2.187 (2 values) | schematic | met on the schematic |
-| model_agreement | at most 3 %FS | 0.781 to 1.562 (2 values) | 0.781 to 2.344 (2 values) | 0.781 | schematic; model against transistors | met on the schematic |
+| sndr_typical | at least 62 dB | 56.22 to 59.88 (6 values) | not run | not run | schematic; model fed with this corner's block runs | missed on the schematic (stretch) |
+| sndr_jitter | at least 56 dB | 54.3 to 58.98 (6 values) | 53.4 to 59.61 (6 values) | 53.25 to 59.01 (6 values) | schematic; model fed with this corner's block runs | missed on the schematic (stretch) |
+| tran_sndr | at least 56 dB | 57.14 | not run | not run | schematic | met on the schematic |
+| tran_dc | at most 6 %FS | 2.187 | 2.969 | 1.406 to 2.187 (2 values) | schematic | met on the schematic |
+| model_agreement | at most 3 %FS | 0.781 | 0.781 to 2.344 (2 values) | 0.781 | schematic; model against transistors | met on the schematic |
 | bias_start | at most 500 ns | 0 to 34.47 (2 values) | 0 to 39.74 (2 values) | 0 to 29.83 (2 values) | schematic | met on the schematic |
 | delay_spread_mismatch | at most 25 ps | 2.41 to 27.52 (24 values) | not run | not run | schematic, 8 mismatch samples at tt | missed on the schematic |
-| sndr_mismatch | at least 56 dB | 53.03 to 58.66 (24 values) | not run | not run | schematic, 8 mismatch samples at tt; model fed with this corner's block runs | missed on the schematic |
+| sndr_mismatch | at least 56 dB | 53.06 to 59.21 (24 values) | not run | not run | schematic, 8 mismatch samples at tt; model fed with this corner's block runs | missed on the schematic |
 | decim_bench | at most 0 words | 0 | not run | not run | logic | met |
 | decim_reset | at most 0 bits | 0 | not run | not run | logic | met |
 | decim_setup | at least 0 ns | 0.5267 | not run | not run | logic | met |
@@ -123,10 +123,10 @@ From the whole CI run of commit 21c1d4e on a clean clone, 2026-12-26 (modulator;
 | startup_ramp | at most 500 ns | 452.5 | 452.5 | 452.5 | schematic | met on the schematic |
 | frontend_noise | at most 100 uV | 68.7 to 106.7 (2 values) | 65.4 to 100.6 (2 values) | 70 to 108.6 (2 values) | schematic | missed on the schematic |
 | frontend_hd3 | at most -66 dBc | -92.98 to -86.53 (2 values) | -73.47 to -72.98 (2 values) | -70.53 to -70.52 (2 values) | schematic | met on the schematic |
-| model_pulse | at most 2 % | 0.16 to 0.911 (2 values) | 0.713 to 1.416 (2 values) | 0.154 to 1.094 (2 values) | schematic; model fed with this corner's block runs | met on the schematic |
-| model_tran | within 1 dB | 1.09 | not run | not run | schematic; model against transistors | missed on the schematic |
-| sndr_duty | at least 56 dB | 55.39 to 59.35 (12 values) | 53.58 to 59.78 (12 values) | 53.54 to 60.04 (12 values) | schematic; model fed with this corner's block runs | missed on the schematic |
-| loop_coefficients | at most 5 % | 2.7 | not run | not run | schematic; fitted from the transistors' pulse response | met on the schematic |
+| model_pulse | at most 2 % | 0.179 to 0.924 (2 values) | 0.76 to 1.412 (2 values) | 0.147 to 1.066 (2 values) | schematic; model fed with this corner's block runs | met on the schematic |
+| model_tran | within 1 dB | 0.12 | not run | not run | schematic; model against transistors | met on the schematic |
+| sndr_duty | at least 56 dB | 54.86 to 59.99 (12 values) | 54.24 to 60.16 (12 values) | 53.63 to 59.62 (12 values) | schematic; model fed with this corner's block runs | missed on the schematic |
+| loop_coefficients | at most 5 % | 3.04 | not run | not run | schematic; fitted from the transistors' pulse response | met on the schematic |
 
 `signoff/pipsa_comparator.toml`:
 
@@ -198,6 +198,6 @@ failed stands in `signoff/pending`.
 | `make layout` | draws the comparator, flip-flop and DAC unit into `build/gds/CELL.gds` |
 | `make pictures` | redraws `doc/layout_CELL.png` from those GDS files with KLayout |
 | `make signoff` | `signoff run signoff/pipsa.toml`, every bench at every corner |
-| `bash .ci/run` | what CI runs: `make test`, `make layout`, then `signoff run` on the modulator and on each drawn cell, then prints `signoff/pending`; 111.1 minutes and 775.2 CPU minutes on this project's 8-core machine in the last clean-clone run (21c1d4e, which ended with exit 1 on delay_spread_mismatch and model_tran, now both on the pending list; 96.7 minutes for the benches before the startup_ramp bench in the run of 41eb8d3), over the 80 that CI is to stay under (`runs/ci-benches.md`, `signoff/pending`) |
+| `bash .ci/run` | what CI runs: `make test`, `make layout`, then `signoff run` on the modulator and on each drawn cell, then prints `signoff/pending`; 55.5 minutes and 368.9 CPU minutes on this project's 8-core machine in the last clean-clone run (48dec31), within the 80 that CI is to stay under there; on a 2-core machine the CPU alone would take about three hours (`runs/ci-benches.md`, `signoff/pending`) |
 
 The test command of the project is `make test`.

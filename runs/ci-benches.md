@@ -1,5 +1,45 @@
 # CPU time of every bench in a whole CI run
 
+## Run of commit 48dec31
+
+A clean clone of commit 48dec31 (KLU in the transient decks, the loop
+model in Verilator, block runs shared between benches) in a folder from
+`mktemp -d`, run with `.ci/run` and an empty HOME on this project's 8-core
+machine, started at 08:29 on 2026-12-26 with nothing else simulating beside
+it. It ended green (exit 0) after 55.5 minutes of wall time and 368.9 CPU
+minutes (bash's `time`, 366.5 user and 2.4 system), against 111.1 minutes
+and 775.2 CPU minutes for 21c1d4e. The modulator gave SIGNOFF OPEN with
+every failure on the pending list, and the three drawn cells SIGNOFF PASS.
+signoff gave the spec check 2879 s and the fault check 406 s; the 350 tests
+took 37 s. The faults stood as before (4 of 5 caught, retime_on_comparator_edge
+the listed miss).
+
+| Bench | Runs | CPU per run | Wall per run |
+|---|---|---|---|
+| tran | tt, four 2048-cycle records and the model | 6158 s | 28.2 min |
+| agree | three corners, both ranges; one record of five inputs each | 954 to 1122 s, 6164 s in all | 16.7 to 40.8 min |
+| model | three corners, both ranges, and eight mismatch samples at tt, 200 MHz | 190 to 355 s, 3469 s in all | 1.8 to 7.7 min |
+| delay | three corners and eight mismatch samples | 105 to 184 s, 1544 s in all | 1.9 to 13.8 min |
+| startup_ramp | three corners, both signs | 365 to 408 s | 3.1 to 3.6 min |
+| startup | three corners | 259 to 288 s (analysis time) | 4.4 to 4.9 min |
+| flow | once | 216 s | 3.0 min |
+| powerdown | ff_hot | 118 s (analysis time) | 2.0 min |
+| frontend | three corners, both ranges | 72 to 109 s | 1.5 to 4.4 min |
+| loop_rc | three corners, both ranges | 37 to 53 s | 0.7 to 3.2 min |
+| bias | three corners | 38 to 44 s (analysis time) | 0.6 to 0.8 min |
+| rccal, cmfb, decim | | short | under 1 minute each |
+
+A bench's cpu_s counts only the block runs that it made itself: the run
+folder's `blocks` held 64 runs (14 pulse pairs, switch and jitter runs, 11
+delay sessions and Gm1 sweeps), each made by the first bench to ask. The
+long records started 5 minutes into the spec check (7 to 14 before), once
+the model benches had finished, and the spec check ended when agree's
+ff_hot record at 200 MHz, which had waited for a slot, finished 47 minutes
+in. The figures that these decks give moved with the solver (`runs/ci-time.md`):
+tran_sndr 57.14 dB and model_tran 0.12 dB at tt, the model's lowest SNDR
+53.90 dB at ff_hot, 200 MHz (noise and distortion in band up to f_B);
+delay_spread_mismatch printed the figures of 21c1d4e again.
+
 ## Run of commit 21c1d4e
 
 A clean clone of commit 21c1d4e (the startup_ramp bench and row, the

@@ -159,10 +159,14 @@ its result, and a bench folder names the run it read in `<block>.shared`.
 The model bench at tt, both ranges, `signoff sim signoff/pipsa.toml model
 --corner tt --samples 0` on 2026-12-26, before and after: every printed
 figure the same at both ranges; one delay session (93.5 CPU-s) and one Gm1
-sweep where there were two. In the clean-clone CI run of 21c1d4e a
-characterisation cost about 300 CPU-s under load besides its pulse runs of
-about 100 to 130 CPU-s each, so agree's six and tran's one shared sets and
-the three shared delay sessions are expected to save 40 to 55 CPU minutes.
+sweep where there were two. Alone, one set at tt took about 300 CPU-s
+(two pulse runs of 106 to 120 s, the delay session 94 s, the others under
+25 s each), so agree's six and tran's one shared sets and the three shared
+delay sessions were expected to save 35 to 55 CPU minutes under load. The
+clean-clone CI run of 48dec31 made 64 block runs in its `blocks` folder;
+with KLU and the model in Verilator it took 369 CPU minutes against 775 for
+21c1d4e (`runs/ci-benches.md`), and the share of each cut was not measured
+apart.
 
 # KLU in the transient decks
 
