@@ -197,10 +197,10 @@ circuit with KLU and the shared block runs (`signoff sim`, 2026-12-26):
 |---|---|---|
 | tran_sndr, tt (noise and distortion in band up to f_B) | 57.14 dB (records 59.27, 56.43, 57.27, 56.22 dB) | 56.61 dB (59.78, 53.90, 57.43, 57.46 dB) |
 | model_tran, tt | 0.12 dB (model 57.26 dB) | 1.09 dB (model 57.71 dB) |
-| power, tt | 1.0844 mW | |
+| power, tt | 1.0844 mW | 1.0843 mW |
 | tran_dc and model_agreement, tt, both ranges | 2.187 and 0.781 %FS | 2.969 and 1.562 %FS at 200 MHz |
 | startup and startup_ramp, ss_cold | 452.5 ns, both signs | 452.5 ns |
-| delay_spread, tt | 5.75 ps, every figure as with Sparse 1.3 | |
+| delay_spread, tt | 4.00 to 5.75 ps | 4.00 to 5.75 ps, and every other printed figure the same |
 
 tran printed cpu_s 7234 s and agree 1420 and 1443 s, with the startup
 benches at ss_cold beside them for 20 of their 39 minutes, against 13254 s
