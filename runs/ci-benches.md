@@ -1,5 +1,15 @@
 # CPU time of every bench in a whole CI run
 
+## Run of commit e76f4ac
+
+The same check on a clean clone of commit e76f4ac (records, results tables
+and pending reasons from the run of 48dec31; the same benches and circuits),
+started at 09:29 on 2026-12-26 with nothing else simulating: exit 0 after
+54.7 minutes of wall time and 348.5 CPU minutes (346.3 user and 2.2 system);
+spec check 2782 s, fault check 458 s. The verdicts, the listed misses and
+their figures, and the caught and missed faults were those of the run of
+48dec31.
+
 ## Run of commit 48dec31
 
 A clean clone of commit 48dec31 (KLU in the transient decks, the loop
