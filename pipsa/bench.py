@@ -69,7 +69,7 @@ def largest_step(range_):
 
     A fifth of a period at 50 MHz cut its CPU by 18% with a1 and a0 unchanged; at 200 MHz it saved
     4% but moved the pulse fit's Gm3 and leakages by 15 to 60%, so there it stays a twentieth
-    (runs/ci-time.md).
+    (runs/cpu.md).
     """
     period = period_of(range_)
     return period / 5 if range_ == 0 else period / 20

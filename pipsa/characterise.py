@@ -544,15 +544,14 @@ def characterise(signoff, root=None, noise=True, densities=None, noise_folder=No
     root = pathlib.Path(root or pathlib.Path.cwd()).resolve()
     period = bench.period_of(signoff.range)
 
-    def in_folder(run):
-        return lambda folder: run(dataclasses.replace(signoff, folder=folder), root)
+    def in_folder(run, *arguments):
+        return lambda folder: run(dataclasses.replace(signoff, folder=folder), root, *arguments)
 
     # Benches at the same corner and range share these runs; Gm1's sweep is the same at both ranges.
     def blocks():
         decision = run_decision(signoff, root, period)
         gm1 = shared.once(signoff, root, "gm1", in_folder(run_gm1))
-        switch = shared.once(signoff, root, "switch", lambda folder: run_switch(
-            dataclasses.replace(signoff, folder=folder), root, period), signoff.range)
+        switch = shared.once(signoff, root, "switch", in_folder(run_switch, period), signoff.range)
         if not noise:
             return decision, gm1, switch, 0.0, (np.array([]), np.array([]), np.array([]))
         jitter = shared.once(signoff, root, "jitter", in_folder(run_jitter), signoff.range)

@@ -7,7 +7,6 @@ import hashlib
 import json
 import math
 import pathlib
-import resource
 import shutil
 import subprocess
 import tempfile
@@ -338,14 +337,8 @@ def load(path):
         raise MeasurementError(f"{path}: unreadable parameters: {error}") from error
 
 
-def child_cpu():
-    """CPU seconds of this process's waited-for children so far."""
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def main():
-    from pipsa import sndr
+    from pipsa import bench, sndr
 
     parser = argparse.ArgumentParser(description="The model at -4 dBFS, three tones, 2^16 periods each.")
     parser.add_argument("--parameters", help="parameters.json of a model bench run; the ideal loop without it")
@@ -355,16 +348,17 @@ def main():
     arguments = parser.parse_args()
     parameters = load(arguments.parameters) if arguments.parameters else ideal(arguments.range)
     if arguments.simulator == "verilator":
-        before = child_cpu()
+        before = bench.children_cpu_seconds()
         build()
         # nearly nothing where the executable was built before
-        print(f"build: {child_cpu() - before:.2f} CPU s")
+        print(f"build: {bench.children_cpu_seconds() - before:.2f} CPU s")
     for index, cycles in enumerate((127, 331, 619)):
-        before = child_cpu()
+        before = bench.children_cpu_seconds()
         decisions = run(parameters, 2 ** 16, pathlib.Path(arguments.folder) / f"tone{index}",
                         amplitude=10 ** (-4 / 20), cycles=cycles, phase=0.3, simulator=arguments.simulator)
         # noise and distortion counted in band
-        print(f"{cycles} cycles: sndr_db = {sndr.sndr([decisions], 32):.2f}, {child_cpu() - before:.2f} CPU s")
+        spent = bench.children_cpu_seconds() - before
+        print(f"{cycles} cycles: sndr_db = {sndr.sndr([decisions], 32):.2f}, {spent:.2f} CPU s")
 
 
 if __name__ == "__main__":
