@@ -547,7 +547,8 @@ model_tran missed after the CMFB hold boost (1.09 dB against 1 dB).
    (``runs/ci-benches.md``), so the miss comes with the new start state of
    every record. The decks then moved from Sparse 1.3 to KLU, which rounds
    otherwise and so re-draws every record's trajectory: in the clean-clone
-   CI run of 48dec31 tran read 57.14 dB and the model 57.26 dB (0.12 dB).
+   CI run of 48dec31 tran read 57.14 dB and the model 57.26 dB (0.12 dB),
+   noise and distortion in band up to f_B.
    The row holds again, but no cause was mended; the figure moves by about
    a decibel with any change of the records' start.
 

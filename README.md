@@ -198,6 +198,6 @@ failed stands in `signoff/pending`.
 | `make layout` | draws the comparator, flip-flop and DAC unit into `build/gds/CELL.gds` |
 | `make pictures` | redraws `doc/layout_CELL.png` from those GDS files with KLayout |
 | `make signoff` | `signoff run signoff/pipsa.toml`, every bench at every corner |
-| `bash .ci/run` | what CI runs: `make test`, `make layout`, then `signoff run` on the modulator and on each drawn cell, then prints `signoff/pending`; 55.5 minutes and 368.9 CPU minutes on this project's 8-core machine in the last clean-clone run (48dec31), within the 80 that CI is to stay under there; on a 2-core machine the CPU alone would take about three hours (`runs/ci-benches.md`, `signoff/pending`) |
+| `bash .ci/run` | what CI runs: `make test`, `make layout`, then `signoff run` on the modulator and on each drawn cell, then prints `signoff/pending`; 68.4 minutes and 423.0 CPU minutes on this project's 8-core machine in the last clean-clone run (c999147; 54.7 to 68.4 minutes in three runs of the same benches), within the 80 that CI is to stay under there; on a 2-core machine the CPU alone would take about three hours (`runs/ci-benches.md`, `signoff/pending`) |
 
 The test command of the project is `make test`.

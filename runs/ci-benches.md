@@ -1,5 +1,19 @@
 # CPU time of every bench in a whole CI run
 
+## Run of commit c999147
+
+The same check on a clean clone of commit c999147 (one CPU counter for the
+model's command line, a citation, and the DAC switch run through
+characterise's own folder helper; the same decks), started at 10:27 on
+2026-12-26 with nothing else simulating: exit 0 after 68.4 minutes of wall
+time and 423.0 CPU minutes (420.5 user and 2.5 system); spec check 3474 s,
+fault check 588 s. The verdicts, the listed misses and their figures, and
+the caught and missed faults were those of the runs of 48dec31 and e76f4ac.
+The same decks cost more CPU than in those runs (tran 7003 s against 6158 s,
+agree 7762 s in all against 6164 s), and agree's two ff_hot records waited
+about 25 minutes for a slot, so the spec check ended 58 minutes in; the
+three runs of these benches took 54.7 to 68.4 minutes on this machine.
+
 ## Run of commit e76f4ac
 
 The same check on a clean clone of commit e76f4ac (records, results tables

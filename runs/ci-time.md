@@ -202,6 +202,7 @@ circuit with KLU and the shared block runs (`signoff sim`, 2026-12-26):
 | startup and startup_ramp, ss_cold | 452.5 ns, both signs | 452.5 ns |
 | delay_spread, tt | 4.00 to 5.75 ps | 4.00 to 5.75 ps, and every other printed figure the same |
 
+Every SNDR in the table counts noise and distortion in band up to f_B.
 tran printed cpu_s 7234 s and agree 1420 and 1443 s, with the startup
 benches at ss_cold beside them for 20 of their 39 minutes, against 13254 s
 and 2510 to 2801 s a record in the CI run of 21c1d4e. model_tran's figure

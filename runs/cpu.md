@@ -122,7 +122,7 @@ three 2^16-period tones at -4 dBFS with the file's noise records and jitter.
 | One tone record in vvp | 11.5, 15.1 and 14.4 CPU s for the three tones; 12.8 to 14.5 s in three more runs of the first | before |
 | the same records, Verilator's executable | 0.18 CPU s each, in two runs of the three | yes |
 | Verilator's build from an empty build/model, two make jobs | 17.6 CPU s, once for each content of the sources | |
-| SNDR of the three tones | 58.02, 56.48 and 57.89 dB in both simulators | |
+| SNDR of the three tones, noise and distortion in band up to f_B | 58.02, 56.48 and 57.89 dB in both simulators | |
 
 We compared the output files of both simulators byte for byte on the ideal
 loop at 200 MHz and 50 MHz and on model/parameters/tt_200mhz.json, each at
